@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/harcc6.toml
+export PDK ?= ihp-sg13g2
+
+.PHONY: all netlist test loop plots bench signoff pending clean
+
+all: netlist
+
+netlist: build/netlist/check.log
+
+build/netlist/check.log: blocks/*.sp model/netlist_check.py
+	$(PYTHON) model/netlist_check.py --folder build/netlist > $@.tmp && mv $@.tmp $@
+	cat $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) model/plot_lock.py build/signoff/harcc6.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+bench:
+	$(PYTHON) model/runbench.py $(DECK) --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure, ngspice  # noqa: E402
+from benches import vco as vcobench  # noqa: E402
+
+RATIO = 24
+REFERENCE_HZ = 250e6
+REFERENCE_EDGE = 187.5e-12
+PHASE_ERROR = 200e-12
+PHASE_STEP = 50e-12
+ICP_CODE = 3
+TRIM_CODE = 24
+LOGIC_HIGH = 1.2
+SETTLING_TIME = 1.6e-6
+FREQUENCY_CYCLES = 20
+PHASE_CYCLES = 10
+STEP_CYCLES = 10
+LOOP_NODES = ("refck", "fb", "vtune")
+VCO_TUNE_POINTS = (0.3, 0.4, 0.6, 0.8, 0.9)
+
+
+def codes(band, trim=TRIM_CODE, icp=ICP_CODE):
+    levels = {}
+    for bit in range(4):
+        levels[f"b{bit}"] = LOGIC_HIGH * ((band >> bit) & 1)
+    for bit in range(5):
+        levels[f"trim{bit}"] = LOGIC_HIGH * ((trim >> bit) & 1)
+    for bit in range(3):
+        levels[f"i{bit}"] = LOGIC_HIGH * ((icp >> bit) & 1)
+    return levels
+
+
+def code_sources(levels):
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"V{name} {name}_drive 0 {level}")
+        lines.append(f"R{name} {name}_drive {name} 1k")
+    return "\n".join(lines)
+
+
+def reference_pwl(edges, period, stop):
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + period / 2
+        if rise - REFERENCE_EDGE / 2 <= points[-1][0] or fall > stop:
+            continue
+        points += [(rise - REFERENCE_EDGE / 2, 0.0), (rise + REFERENCE_EDGE / 2, LOGIC_HIGH),
+                   (fall - REFERENCE_EDGE / 2, LOGIC_HIGH), (fall + REFERENCE_EDGE / 2, 0.0)]
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+
+def reference_fixture(pwl):
+    return "\n".join([
+        f"Vreference source 0 pwl({pwl})",
+        "Rsource source refin 50",
+        "Cpad refin 0 0.5p",
+    ])
+
+
+def header_lines(header, netlist, *extra):
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in extra]
+    return "\n".join(lines)
+
+
+def capacitor_nodes(block):
+    text = (ROOT / "blocks" / f"{block}.sp").read_text()
+    ports = None
+    nodes = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            ports = fields[2:]
+        elif fields[0].upper().startswith("X") and "cap_cmim" in fields:
+            nodes.update(fields[1:3])
+    if ports is None:
+        raise RuntimeError(f"blocks/{block}.sp holds no subcircuit")
+    return sorted(nodes - set(ports) - {"0"}), ports
+
+
+def filter_initial(instance, voltage):
+    inner, ports = capacitor_nodes("lf")
+    lines = [f".ic v({instance}.{node})={voltage}" for node in inner]
+    return "\n".join(lines)
+
+
+# settling run: behavioural vco and dividers, every other loop block as transistors
+
+def settling_deck(header, netlist, fit, behavioural, pwl, phase0, stop, enable=True, sample=None):
+    blocks = {
+        "refbuf": "Xrefbuf vdd 0 refin refck {}",
+        "pfd": "Xpfd vdd 0 refck fb up upb dn dnb {}",
+        "cp": "Xcp vdd 0 up upb dn dnb ibcp i0 i1 i2 en vcp {}",
+    }
+    lines = [
+        "harcc6 settling run",
+        header_lines(header, netlist, ROOT / "model" / "behavioural.sp"),
+        ".option reltol=1e-4 method=trap",
+        "Vdd vdd 0 {vdd}",
+        reference_fixture(pwl),
+        code_sources({**codes(fit["band"]), "en": LOGIC_HIGH if enable else 0.0, "ldo_en": LOGIC_HIGH,
+                      "pre": 0.0, "fast": 0.0}),
+        "Xbias vdd 0 ldo_en trim0 trim1 trim2 trim3 trim4 vref ibcp_bias ibpk vamp vbm vba vbv vmid vlo vhi"
+        " fast bias",
+        "Rpeak ibpk 0 20k",
+    ]
+    for block, line in blocks.items():
+        name = f"b{block}" if block in behavioural else block
+        lines.append(line.format(name))
+    lines += [
+        "Vibcp ibcp_bias ibcp 0" if "cp" not in behavioural else "Ribcp ibcp_bias 0 28k\nVibcp ibcp 0 0",
+        "Xlf vdd 0 vcp vtune vmid pre lf",
+        "Xvtmon vdd 0 vtune vlo vhi vt_lo vt_hi vtmon",
+        f"Xvco vdd 0 vtune fb bfbdiv fnom={fit['fnom']:.9e} v0={fit['v0']:.6f} k1={fit['k1']:.6e}"
+        f" k2={fit['k2']:.6e} k3={fit['k3']:.6e} phase0={phase0:.9f} cvt={fit['cvt']:.4e}",
+        f".ic v(vtune)={fit['vlock']:.6f} v(vcp)={fit['vlock']:.6f}",
+        filter_initial("xlf", f"{fit['vlock']:.6f}"),
+        ".control",
+        f"tran 2p {stop:.6e} 0 10p",
+        f"wrdata settling.txt {' '.join(f'v({node})' for node in LOOP_NODES)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def loop_edges(folder):
+    table = ngspice.read_table(folder / "settling.txt")
+    time = table[:, 0]
+    signals = {node: table[:, 2 * index + 1] for index, node in enumerate(LOOP_NODES)}
+    ref = measure.crossings(time, signals["refck"], LOGIC_HIGH / 2, "rise")
+    fb = measure.crossings(time, signals["fb"], LOGIC_HIGH / 2, "rise")
+    return time, signals, ref, fb
+
+
+def lock_figures(ref, fb, reference_hz):
+    if fb.size < FREQUENCY_CYCLES + 1 or ref.size < FREQUENCY_CYCLES + 1:
+        raise RuntimeError(f"too few edges to judge lock ({ref.size} reference, {fb.size} feedback)")
+    last = fb[-(FREQUENCY_CYCLES + 1):]
+    fb_hz = FREQUENCY_CYCLES / (last[-1] - last[0])
+    freq_err_ppm = abs(fb_hz / reference_hz - 1.0) * 1e6
+    offsets = measure.edge_offsets(ref, fb[-PHASE_CYCLES:])
+    return freq_err_ppm, abs(float(np.mean(offsets))) * 1e12
+
+
+def settling_run(header, netlist, folder, fit, behavioural=(), jobs=None):
+    period = 1.0 / REFERENCE_HZ
+    stop = SETTLING_TIME
+    edges = 1e-9 + period * np.arange(int(stop / period) + 1)
+    pwl = reference_pwl(edges, period, stop)
+
+    probe = settling_deck(header, netlist, fit, behavioural, pwl, 0.0, 12e-9, enable=False)
+    probe_folder = ngspice.run_decks({"settling_probe": probe}, folder, jobs)["settling_probe"]
+    _, _, ref, fb = loop_edges(probe_folder)
+    first_ref = ref[0]
+    first_fb = fb[fb > first_ref][0]
+    shift = first_ref + PHASE_ERROR - first_fb
+    phase0 = (-shift * fit["fnom"]) % 1.0
+
+    deck = settling_deck(header, netlist, fit, behavioural, pwl, phase0, stop)
+    run = ngspice.run_decks({"settling": deck}, folder, jobs)["settling"]
+    time, signals, ref, fb = loop_edges(run)
+    start_offset = measure.edge_offsets(ref, fb[:1])[0]
+    freq_err_ppm, phase_err_ps = lock_figures(ref, fb, REFERENCE_HZ)
+    return {
+        "freq_err_ppm": freq_err_ppm,
+        "phase_err_ps": phase_err_ps,
+        "start_offset_ps": start_offset * 1e12,
+        "vtune_final_v": float(signals["vtune"][-1]),
+        "folder": str(run),
+    }
+
+
+# transistor run: the whole pll, started in lock, then a phase step
+
+TRANSISTOR_NODES = ("xpll.refck", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vtune")
+PROBE_TIME = 40e-9
+CLOSE_CYCLES = 2
+
+
+def control_pwl(initial, final, when):
+    return f"pwl(0 {initial} {when - 50e-12:.6e} {initial} {when + 50e-12:.6e} {final})"
+
+
+def transistor_deck(header, netlist, band, pwl, stop, close=None):
+    levels = {**codes(band), "ldo_en": LOGIC_HIGH, "fast": 0.0, "out_mode": 0.0, "out_en": LOGIC_HIGH}
+    if close is None:
+        controls = ["Vcp_en cp_en_drive 0 0", "Vpre pre_drive 0 1.2"]
+    else:
+        controls = [f"Vcp_en cp_en_drive 0 {control_pwl(0, LOGIC_HIGH, close)}",
+                    f"Vpre pre_drive 0 {control_pwl(LOGIC_HIGH, 0, close)}"]
+    controls += ["Rcp_en cp_en_drive cp_en 1k", "Rpre pre_drive pre 1k"]
+    saved = " ".join(f"v({node})" for node in TRANSISTOR_NODES) + " i(vdd)"
+    lines = [
+        "harcc6 transistor loop",
+        header_lines(header, netlist, ROOT / "blocks" / "fbdiv.sp", ROOT / "blocks" / "pll.sp"),
+        ".option reltol=1e-4 method=trap",
+        "Vdd vdd 0 {vdd}",
+        reference_fixture(pwl),
+        code_sources(levels),
+        *controls,
+        "Xpll vdd 0 refin out ldo_en cp_en pre fast trim0 trim1 trim2 trim3 trim4 b0 b1 b2 b3 i0 i1 i2"
+        " out_mode out_en clk fb_cnt amp_ok vt_lo vt_hi pll",
+        "Cadc out 0 150f",
+        ".ic v(xpll.tankp)=1.1 v(xpll.tankn)=0.9",
+        ".control",
+        f"save {saved}",
+        f"tran 1p {stop:.6e} 0 3p",
+        f"wrdata transistor.txt {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_waveforms(folder):
+    table = ngspice.read_table(folder / "transistor.txt")
+    time = table[:, 0]
+    names = [*TRANSISTOR_NODES, "supply"]
+    signals = {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+    ref = measure.crossings(time, signals["xpll.refck"], LOGIC_HIGH / 2, "rise")
+    fb = measure.crossings(time, signals["xpll.fb"], LOGIC_HIGH / 2, "rise")
+    return time, signals, ref, fb
+
+
+def transistor_run(header, netlist, folder, band, jobs=None):
+    period = 1.0 / REFERENCE_HZ
+    source_edges = 1e-9 + period * np.arange(int(PROBE_TIME / period) + 1)
+    probe = transistor_deck(header, netlist, band, reference_pwl(source_edges, period, PROBE_TIME), PROBE_TIME)
+    probe_folder = ngspice.run_decks({"transistor_probe": probe}, folder, jobs)["transistor_probe"]
+    time, signals, ref, fb = transistor_waveforms(probe_folder)
+    if fb.size < 6:
+        raise RuntimeError(f"the feedback divider gave {fb.size} edges in {PROBE_TIME * 1e9:.0f} ns of the probe run")
+    fb_period = float(np.mean(np.diff(fb[-4:])))
+    refbuf_delay = float(np.median(ref - source_edges[:ref.size]))
+    fb_rise = edge_time(time, signals["xpll.fb"], fb[-1])
+
+    anchor = fb[-1]
+    count = int(np.ceil((anchor + (CLOSE_CYCLES + STEP_CYCLES + 3) * fb_period) / fb_period)) + 1
+    first = anchor - refbuf_delay - fb_period * np.floor((anchor - refbuf_delay - 0.5e-9) / fb_period)
+    edges = first + fb_period * np.arange(count)
+    close = anchor + fb_period / 2
+    step_time = anchor + (CLOSE_CYCLES + 0.5) * fb_period
+    edges = np.where(edges > step_time, edges - PHASE_STEP, edges)
+    stop = step_time + (STEP_CYCLES + 1.2) * fb_period
+    deck = transistor_deck(header, netlist, band, reference_pwl(edges, fb_period, stop), stop, close=close)
+    run = ngspice.run_decks({"transistor": deck}, folder, jobs)["transistor"]
+    time, signals, ref, fb = transistor_waveforms(run)
+
+    after = fb[fb > step_time][:STEP_CYCLES + 1]
+    if after.size < STEP_CYCLES + 1:
+        raise RuntimeError(f"only {after.size} feedback edges after the phase step")
+    offsets = measure.edge_offsets(ref, after)
+    pull_in = (offsets[0] - offsets[-1]) * np.sign(offsets[0])
+
+    tank = signals["xpll.tankp"] - signals["xpll.tankn"]
+    vco_edges = measure.crossings(time, tank, 0.0, "rise")
+    counted = fb[fb > close - CLOSE_CYCLES * fb_period]
+    per_ref = measure.count_between(vco_edges, counted)
+
+    window = (time >= fb[-6]) & (time <= fb[-1])
+    supply = -np.trapezoid(signals["supply"][window], time[window]) / (fb[-1] - fb[-6])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    return {
+        "vco_per_ref_min": int(per_ref.min()),
+        "vco_per_ref_max": int(per_ref.max()),
+        "pull_in_ps": float(pull_in * 1e12),
+        "step_offset_ps": float(offsets[0] * 1e12),
+        "offsets_ps": [float(value * 1e12) for value in offsets],
+        "reference_hz": 1.0 / fb_period,
+        "refbuf_delay_ps": refbuf_delay * 1e12,
+        "fb_rise_ps": fb_rise * 1e12,
+        "total_mw": supply * vdd * 1e3,
+        "folder": str(run),
+    }
+
+
+def edge_time(time, wave, near):
+    low = measure.crossings(time, wave, 0.2 * LOGIC_HIGH, "rise")
+    high = measure.crossings(time, wave, 0.8 * LOGIC_HIGH, "rise")
+    low = low[np.argmin(np.abs(low - near))]
+    high = high[np.argmin(np.abs(high - near))]
+    if high <= low:
+        raise RuntimeError("feedback edge has no clean 20 to 80 % rise")
+    return high - low
+
+
+# vco fit: the band nearest the target, then a cubic in vtune through five points
+
+def fit_vco(header, netlist, folder, jobs=None):
+    target = RATIO * REFERENCE_HZ
+    middle = vcobench.measure_vco(header, netlist, folder / "vco_bands", range(16), [0.6], jobs)
+    band = min(middle, key=lambda code: abs(middle[code][0.6] - target))
+    table = vcobench.measure_vco(header, netlist, folder / "vco_fit", [band], VCO_TUNE_POINTS, jobs)[band]
+    vtune = np.array(sorted(table))
+    vco_hz = np.array([table[point] for point in vtune])
+    if not (vco_hz.min() < target < vco_hz.max()):
+        raise RuntimeError(f"band {band} spans {vco_hz.min() / 1e9:.4f} to {vco_hz.max() / 1e9:.4f} GHz,"
+                           f" missing {target / 1e9:.4f} GHz")
+    fine = np.linspace(vtune[0], vtune[-1], 2001)
+    curve = np.polyfit(vtune, vco_hz, 3)
+    vlock = float(fine[np.argmin(np.abs(np.polyval(curve, fine) - target))])
+    shifted = np.polyfit(vtune - vlock, (vco_hz - target) / RATIO, 3)
+    k3, k2, k1, k0 = (float(value) for value in shifted)
+    return {
+        "band": int(band), "fnom": REFERENCE_HZ, "v0": vlock, "vlock": vlock,
+        "k0": k0, "k1": k1, "k2": k2, "k3": k3,
+        "kvco_mhz_per_v": k1 * RATIO / 1e6,
+        "cvt": vcobench.VTUNE_LOAD_F,
+        "table": {f"{point:.2f}": float(table[point]) for point in vtune},
+    }
+
+
+def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
+    summary = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown")}
+    fit = fit_vco(header, netlist, folder, jobs)
+    summary["fit"] = fit
+    print(f"vtune_lock_v = {fit['vlock']:.4f}")
+    print(f"kvco_lock_mhz_per_v = {fit['kvco_mhz_per_v']:.2f}")
+    print(f"band_code = {fit['band']}")
+
+    if bench in ("loop", "settling"):
+        settled = settling_run(header, netlist, folder, fit, behavioural, jobs)
+        summary["settling"] = settled
+        print(f"# freq_err_ppm, phase_err_ps: settling run, behavioural vco and dividers fitted at this corner,"
+              f" every other loop block as transistors, {settled['folder']}")
+        print(f"freq_err_ppm = {settled['freq_err_ppm']:.3f}")
+        print(f"phase_err_ps = {settled['phase_err_ps']:.3f}")
+        print(f"start_offset_ps = {settled['start_offset_ps']:.1f}")
+
+    if bench in ("loop", "power"):
+        locked = transistor_run(header, netlist, folder, fit["band"], jobs)
+        summary["transistor"] = locked
+        print(f"# vco_per_ref, pull_in_ps, total_mw: transistor run of the whole pll, {locked['folder']}")
+        if bench == "loop":
+            print(f"vco_per_ref_min = {locked['vco_per_ref_min']}")
+            print(f"vco_per_ref_max = {locked['vco_per_ref_max']}")
+            print(f"pull_in_ps = {locked['pull_in_ps']:.2f}")
+            print(f"step_offset_ps = {locked['step_offset_ps']:.2f}")
+        print(f"total_mw = {locked['total_mw']:.3f}")
+
+    (folder / f"{bench}_summary.json").write_text(json.dumps(summary, indent=1))
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="harcc6 corner bench")
+    parser.add_argument("bench", choices=["loop", "power", "settling"])
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
+    arguments = parser.parse_args()
+    header = ngspice.corner_header()
+    netlist = ngspice.corner_netlist()
+    folder = ngspice.run_folder()
+    behavioural = [name for name in arguments.behavioural.split(",") if name]
+    raise SystemExit(run_bench(arguments.bench, header, netlist, folder, behavioural))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,122 @@
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KIT = "ihp-sg13g2"
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|timestep too small|no such (vector|file)"
+                        r"|is not a valid|unknown subckt|could not find|unable to find|undefined|cannot open|not found",
+                        re.IGNORECASE)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise RuntimeError(f"kit {KIT} not found under {root}")
+    return path
+
+
+def _signoff_file(variable):
+    value = os.environ.get(variable)
+    if not value:
+        raise RuntimeError(f"{variable} is not set: run this bench through signoff, or set it to a corner file")
+    path = Path(value)
+    if not path.is_file():
+        raise RuntimeError(f"{variable} names a missing file: {path}")
+    return path
+
+
+def corner_header():
+    return _signoff_file("SIGNOFF_HEADER")
+
+
+def corner_netlist():
+    return _signoff_file("SIGNOFF_NETLIST")
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def jobs_default():
+    return max(1, int(os.environ.get("HARCC6_JOBS", "8")))
+
+
+def _spiceinit(folder):
+    source = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    text = source.read_text()
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+def run_deck(name, text, folder):
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    _spiceinit(folder)
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment)
+    output = (folder / "ngspice.log").read_text(errors="replace")
+    bad = [line for line in output.splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {result.returncode}"
+        raise RuntimeError(f"ngspice run {name} failed ({detail}); log in {folder / 'ngspice.log'}")
+    return folder
+
+
+def run_decks(decks, folder, jobs=None):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    if not decks:
+        raise RuntimeError("no decks to run")
+    jobs = jobs or jobs_default()
+    folders = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_deck, name, text, folder): name for name, text in decks.items()}
+        failures = []
+        for future in concurrent.futures.as_completed(futures):
+            name = futures[future]
+            try:
+                folders[name] = future.result()
+            except RuntimeError as error:
+                failures.append(str(error))
+    if failures:
+        raise RuntimeError("; ".join(sorted(failures)))
+    return folders
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"missing simulation output {path}")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError:
+            raise RuntimeError(f"{path}:{number}: not a table of numbers") from None
+    if not rows:
+        raise RuntimeError(f"{path} is empty")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise RuntimeError(f"{path}: rows of unequal length")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise RuntimeError(f"{path}: holds a value that is not finite")
+    return table
+
+
+def deck_includes(*paths):
+    return "\n".join(f".include {Path(path).resolve()}" for path in paths)

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import ngspice  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "harcc6.limits.toml"
+HIERARCHY = ("fbdiv", "pll")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table.get("corner", [])}
+
+
+def corner_header(name, temp=None, vdd=None):
+    known = corners()
+    if name not in known:
+        raise SystemExit(f"unknown corner {name!r}; the limits file has {', '.join(known)}")
+    corner = known[name]
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    models = ngspice.pdk_root() / "libs.tech" / "ngspice" / "models"
+    lines = [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process if process in ('tt', 'ss', 'ff') else 'tt'}",
+        f".temp {corner['temp'] if temp is None else temp}",
+        f".param vdd={corner['vdd'] if vdd is None else vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_netlist():
+    files = sorted(path for path in (ROOT / "blocks").glob("*.sp") if path.stem not in HIERARCHY)
+    if not files:
+        raise SystemExit("blocks/ holds no subcircuit")
+    return "\n".join(path.read_text() for path in files)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run one block bench deck at one corner")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--folder", type=Path)
+    arguments = parser.parse_args()
+    if not arguments.deck.is_file():
+        raise SystemExit(f"no bench deck {arguments.deck}")
+    label = arguments.corner
+    if arguments.temp is not None:
+        label += f"_t{arguments.temp:g}"
+    if arguments.vdd is not None:
+        label += f"_v{arguments.vdd:g}"
+    folder = arguments.folder or ROOT / "build" / "bench" / arguments.deck.stem / label
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(corner_header(arguments.corner, arguments.temp, arguments.vdd))
+    (folder / "cells.spice").write_text(leaf_netlist())
+    title, _, body = arguments.deck.read_text().partition("\n")
+    hierarchy = "".join(f".include {ROOT / 'blocks' / name}.sp\n" for name in HIERARCHY
+                        if re.search(rf"\b{name}\b", body) and f"{name}.sp" not in body)
+    deck = f"{title}\n.include header.spice\n.include cells.spice\n{hierarchy}{body}"
+    run = ngspice.run_deck("run", deck, folder)
+    figures = [line for line in (run / "ngspice.log").read_text().splitlines() if FIGURE.match(line)]
+    if not figures:
+        raise SystemExit(f"{arguments.deck} printed no figure; log in {run / 'ngspice.log'}")
+    print("\n".join(figures))
+
+
+if __name__ == "__main__":
+    main()

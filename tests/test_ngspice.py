@@ -1,0 +1,47 @@
+import numpy as np
+import pytest
+
+from model import ngspice
+
+RC_DECK = """rc step
+v1 in 0 pwl(0 0 1n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 10p 10n
+wrdata out.txt v(out)
+.endc
+.end
+"""
+
+
+def test_run_decks_and_read_table(tmp_path):
+    folders = ngspice.run_decks({"rc": RC_DECK}, tmp_path, jobs=1)
+    table = ngspice.read_table(folders["rc"] / "out.txt")
+    assert table.shape[1] == 2
+    assert table[-1, 1] == pytest.approx(1.0 - np.exp(-9.0), abs=0.02)
+
+
+def test_a_failing_deck_raises(tmp_path):
+    broken = RC_DECK.replace("r1 in out 1k", "r1 in out")
+    with pytest.raises(RuntimeError):
+        ngspice.run_decks({"broken": broken}, tmp_path, jobs=1)
+
+
+def test_read_table_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(RuntimeError):
+        ngspice.read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1 2\n3 x\n")
+    with pytest.raises(RuntimeError):
+        ngspice.read_table(garbled)
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("1 2\n3\n")
+    with pytest.raises(RuntimeError):
+        ngspice.read_table(ragged)
+
+
+def test_corner_files_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(RuntimeError):
+        ngspice.corner_header()

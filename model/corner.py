@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure, ngspice  # noqa: E402
-from benches import vco as vcobench  # noqa: E402
 
 RATIO = 24
 REFERENCE_HZ = 250e6
@@ -129,7 +128,7 @@ def settling_deck(header, netlist, fit, behavioural, pwl, phase0, stop, enable=T
         f".ic v(vtune)={fit['vlock']:.6f} v(vcp)={fit['vlock']:.6f}",
         filter_initial("xlf", f"{fit['vlock']:.6f}"),
         ".control",
-        f"tran 2p {stop:.6e} 0 10p",
+        f"tran 2p {stop:.6e} 0 40p",
         f"wrdata settling.txt {' '.join(f'v({node})' for node in LOOP_NODES)}",
         ".endc",
         ".end",
@@ -260,11 +259,7 @@ def transistor_run(header, netlist, folder, band, jobs=None):
     run = ngspice.run_decks({"transistor": deck}, folder, jobs)["transistor"]
     time, signals, ref, fb = transistor_waveforms(run)
 
-    after = fb[fb > step_time][:STEP_CYCLES + 1]
-    if after.size < STEP_CYCLES + 1:
-        raise RuntimeError(f"only {after.size} feedback edges after the phase step")
-    offsets = measure.edge_offsets(ref, after)
-    pull_in = (offsets[0] - offsets[-1]) * np.sign(offsets[0])
+    offsets, pull_in = pull_in_figure(ref, fb, step_time)
 
     tank = signals["xpll.tankp"] - signals["xpll.tankn"]
     vco_edges = measure.crossings(time, tank, 0.0, "rise")
@@ -288,6 +283,16 @@ def transistor_run(header, netlist, folder, band, jobs=None):
     }
 
 
+def pull_in_figure(ref, fb, step_time, cycles=STEP_CYCLES):
+    after = np.asarray(fb)[np.asarray(fb) > step_time][:cycles + 1]
+    if after.size < cycles + 1:
+        raise RuntimeError(f"only {after.size} feedback edges after the phase step, {cycles + 1} needed")
+    offsets = measure.edge_offsets(ref, after)
+    if offsets[0] == 0:
+        raise RuntimeError("the phase step left no offset to correct")
+    return offsets, float((offsets[0] - offsets[-1]) * np.sign(offsets[0]))
+
+
 def edge_time(time, wave, near):
     low = measure.crossings(time, wave, 0.2 * LOGIC_HIGH, "rise")
     high = measure.crossings(time, wave, 0.8 * LOGIC_HIGH, "rise")
@@ -301,6 +306,8 @@ def edge_time(time, wave, near):
 # vco fit: the band nearest the target, then a cubic in vtune through five points
 
 def fit_vco(header, netlist, folder, jobs=None):
+    from benches import vco as vcobench
+
     target = RATIO * REFERENCE_HZ
     middle = vcobench.measure_vco(header, netlist, folder / "vco_bands", range(16), [0.6], jobs)
     band = min(middle, key=lambda code: abs(middle[code][0.6] - target))

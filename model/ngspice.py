@@ -57,10 +57,14 @@ def _spiceinit(folder):
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
 
-def run_deck(name, text, folder):
-    folder = Path(folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    _spiceinit(folder)
+OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.IGNORECASE)
+
+# the large loop decks hold dynamic nodes and a bandgap, whose operating point Newton sometimes misses;
+# each retry adds a slightly larger shunt conductance to every node (at most 1 nA at 1 V)
+OPERATING_POINT_RETRIES = (".option rshunt=1e10", ".option rshunt=1e9", ".option rshunt=1e9 gmin=1e-11")
+
+
+def _run_once(text, folder, name):
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
@@ -68,10 +72,25 @@ def run_deck(name, text, folder):
                                 stderr=subprocess.STDOUT, env=environment)
     output = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in output.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit code {result.returncode}"
-        raise RuntimeError(f"ngspice run {name} failed ({detail}); log in {folder / 'ngspice.log'}")
-    return folder
+    return result.returncode, bad, bool(OPERATING_POINT_FAILED.search(output))
+
+
+def run_deck(name, text, folder, retries=OPERATING_POINT_RETRIES):
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    _spiceinit(folder)
+    title, _, body = text.partition("\n")
+    attempts = [text] + [f"{title}\n{option}\n{body}" for option in retries]
+    for attempt, deck in enumerate(attempts):
+        code, bad, operating_point = _run_once(deck, folder, name)
+        if code == 0 and not bad:
+            (folder / "retries").write_text(f"{attempt}\n")
+            return folder
+        if not operating_point:
+            break
+    detail = bad[0] if bad else f"exit code {code}"
+    raise RuntimeError(f"ngspice run {name} failed ({detail}) after {attempt + 1} attempts;"
+                       f" log in {folder / 'ngspice.log'}")
 
 
 def run_decks(decks, folder, jobs=None):

@@ -1,0 +1,31 @@
+# Loop filter values
+
+The filter keeps the starting values: R1 = 14 kΩ, C1 = 25 pF, C2 = 1.0 pF, R3 = 6 kΩ and C3 = 0.2 pF, with Icp = 100 µA and N = 24. model/loopfilter.py solves the filter as one network, with the varactor load on vtune in parallel with C3, and gives the figures below for Kvco = 180 MHz/V.
+
+| case | crossover (MHz) | bandwidth (MHz) | margin (deg) |
+|---|---|---|---|
+| nominal, 0.3 pF load | 1.60 | 2.47 | 61.2 |
+| Kvco ×0.85, 0.2 pF | 1.39 | 2.09 | 61.5 |
+| Kvco ×0.85, 0.45 pF | 1.38 | 2.13 | 59.2 |
+| Kvco ×1.3, 0.2 pF | 2.05 | 3.18 | 62.3 |
+| Kvco ×1.3, 0.45 pF | 2.00 | 3.24 | 59.3 |
+
+Over Kvco ×0.85 to ×1.3, rppd ±12 %, cap_cmim ±10 % and 0.2 to 0.45 pF of load, the bandwidth stays within 2.07 to 3.26 MHz and the margin at or above 57.4°. Icp follows vref over an rppd resistor, so it moves against R1 and R3. The pump current also moves with vcp, by -8 % at 0.3 V to +7 % at 0.9 V at the worst corner, and with that added the range is 1.95 to 3.43 MHz with at least 56.6°.
+
+Kvco here is the plan's figure. The model rows take the slope measured at each corner, and the values above must be solved again once the VCO bench gives it and the varactor load.
+
+## Layout of the parts
+
+| part | device | size |
+|---|---|---|
+| R1 | rppd | w 1 µm, l 54.2 µm |
+| C1 | 4 × cap_cmim | 64.5 × 64.5 µm each |
+| C2 | cap_cmim | 25.8 × 25.8 µm |
+| R3 | rppd | w 1 µm, l 23.1 µm |
+| C3 | cap_cmim | 11.5 × 11.5 µm |
+
+The rppd lengths include the head resistance, checked by a DC run at res_typ (13.69 kΩ for 53 µm, 5.85 kΩ for 22.5 µm).
+
+## Precharge
+
+While pre is high, two transmission gates tie vcp and vtune to vmid. vmid comes from the bias block's reference ladder with roughly 20 kΩ of source resistance, so C1 settles through about 34 kΩ with a time constant near 0.85 µs. The BAND state holds pre for 4.5 µs, which leaves more than five time constants.

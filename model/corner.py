@@ -125,7 +125,7 @@ def settling_deck(header, netlist, fit, behavioural, pwl, phase0, stop, enable=T
         "Xvtmon vdd 0 vtune vlo vhi vt_lo vt_hi vtmon",
         f"Xvco vdd 0 vtune fb bfbdiv fnom={fit['fnom']:.9e} v0={fit['v0']:.6f} k1={fit['k1']:.6e}"
         f" k2={fit['k2']:.6e} k3={fit['k3']:.6e} phase0={phase0:.9f} cvt={fit['cvt']:.4e}",
-        f".ic v(vtune)={fit['vlock']:.6f} v(vcp)={fit['vlock']:.6f}",
+        f".ic v(vtune)={fit['vlock']:.6f} v(vcp)={fit['vlock']:.6f} v(xvco.deviation)=0",
         filter_initial("xlf", f"{fit['vlock']:.6f}"),
         ".control",
         f"tran 2p {stop:.6e} 0 40p",

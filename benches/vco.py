@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import ngspice  # noqa: E402
+from model.measure import crossings, local_slope  # noqa: E402
+
+BANDS = list(range(16))
+VTUNES = [0.3, 0.4, 0.6, 0.8, 0.9]
+WINDOW = (0.4, 0.8)
+WIDE = (0.3, 0.9)
+KVCO_POINTS = [0.3, 0.4, 0.6, 0.8, 0.9]
+
+TRIM_BAND = 8
+TRIM_VTUNE = 0.6
+TRIM_CODES = [11, 14, 17, 20, 23, 26, 29, 31]
+TRIM_TARGET_V = 0.75
+PUSH_VDDL = 1.05
+
+# varactor load on vtune, measured by small-signal analysis at 0.3 to 0.9 V (upper end, tt)
+VTUNE_LOAD_F = 0.10e-12
+
+STOP = 24e-9
+SAVE_FROM = 11e-9
+MAX_STEP = 3.3e-12
+MEASURE = 6e-9
+SETTLE_TOLERANCE = 0.02
+
+
+class VcoBenchError(ValueError):
+    pass
+
+
+# decks
+
+def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from=SAVE_FROM, extra_save=""):
+    bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
+    trims = "\n".join(f"vt{k} t{k} 0 {{{'vdd' if (trim >> k) & 1 else 0}}}" for k in range(5))
+    if vddl is None:
+        supply = "xldol vdd 0 vdd vref vddl ldo"
+    else:
+        supply = f"vddl vddl 0 {vddl}"
+    return f"""vco bench band {band} vtune {vtune} trim {trim}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{trims}
+{bits}
+
+* bias and both regulators
+xbias vdd 0 en t0 t1 t2 t3 t4 vref ibcp ibpk vamp vbm vba vbv vmid vlo vhi 0 bias
+xmcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=1u ng=1
+{supply}
+xldoo vdd 0 en vref vddo ldo
+
+* vco, its supply measured alone
+vmeas vddl vcosup 0
+xvco vcosup 0 outp outn vtune vbm vba vbv b0 b1 b2 b3 vco
+
+* loop filter output as seen from vtune
+vtsrc vtsrc 0 {vtune}
+rtune vtsrc vtune 6k
+ctune vtune 0 0.2p
+
+* real loads: feedback and output buffers, peak detector
+xbufl vddl 0 outp outn ckl vcobuf
+xbufo vddo 0 outp outn cko vcobuf
+xpk vdd 0 outp outn vamp ibpk ampok pkdet
+cckl ckl 0 8f
+ccko cko 0 8f
+cok ampok 0 2f
+
+* start-up kick
+ikick outp outn pwl(0 0 100p 0 110p 0.5m 130p 0.5m 140p 0)
+
+.control
+set num_threads=1
+tran {MAX_STEP} {stop} {save_from} {MAX_STEP}
+wrdata out.txt v(outp) v(outn) i(vmeas) v(vcosup) v(vbm) v(vba) v(vbv) {extra_save}
+.endc
+.end
+"""
+
+
+# measurements
+
+def settled_oscillation(t, outp, outn, window=MEASURE, tolerance=SETTLE_TOLERANCE):
+    """Frequency (Hz) and differential peak amplitude over the last window, after checking the
+    amplitude has settled against the window before it."""
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
+    if t.ndim != 1 or t.shape != diff.shape or t.size < 4:
+        raise VcoBenchError("waveform must be vectors of one length")
+    if t[-1] - t[0] < 2 * window:
+        raise VcoBenchError(f"waveform spans {t[-1] - t[0]:.3e} s, less than two windows")
+    last = t >= t[-1] - window
+    before = (t >= t[-1] - 2 * window) & ~last
+    amplitude = 0.5 * (diff[last].max() - diff[last].min())
+    previous = 0.5 * (diff[before].max() - diff[before].min())
+    if amplitude < 0.05:
+        raise VcoBenchError(f"no oscillation (differential amplitude {amplitude:.3f} V)")
+    if abs(amplitude - previous) > tolerance * amplitude:
+        raise VcoBenchError(f"amplitude still moving: {previous:.3f} then {amplitude:.3f} V")
+    edges = crossings(t[last], diff[last], 0.0, "rise")
+    if edges.size < 10:
+        raise VcoBenchError(f"only {edges.size} cycles in the window")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    return frequency, amplitude
+
+
+def band_overlaps(table, low, high, middle=0.6):
+    """Overlap of each pair of adjacent bands over low..high volts, as % of their step at middle.
+    table[band][vtune] holds Hz; band order may run either way in frequency."""
+    bands = sorted(table)
+    if len(bands) < 2:
+        raise VcoBenchError("need two bands for an overlap")
+    result = {}
+    for upper, lower in zip(bands[:-1], bands[1:]):
+        a, b = table[upper], table[lower]
+        for row in (a, b):
+            for point in (low, high, middle):
+                if point not in row:
+                    raise VcoBenchError(f"band table lacks vtune {point}")
+        step = a[middle] - b[middle]
+        if step == 0:
+            raise VcoBenchError(f"bands {upper} and {lower} have no step")
+        if step > 0:
+            overlap = b[high] - a[low]
+        else:
+            overlap = a[high] - b[low]
+        result[(upper, lower)] = 100.0 * overlap / abs(step)
+    return result
+
+
+def kvco_table(table, points=KVCO_POINTS):
+    """Local slope in Hz/V of every band at each point."""
+    slopes = {}
+    for band, row in table.items():
+        vtune = np.array(sorted(row))
+        hz = np.array([row[v] for v in vtune])
+        slopes[band] = dict(zip(points, local_slope(vtune, hz, points)))
+    return slopes
+
+
+# runs
+
+def _measure(folder, required=True):
+    data = ngspice.read_table(Path(folder) / "out.txt")
+    if data.shape[1] < 14:
+        raise VcoBenchError(f"{folder}: expected 7 saved vectors")
+    t = data[:, 0]
+    try:
+        frequency, amplitude = settled_oscillation(t, data[:, 1], data[:, 3])
+    except VcoBenchError:
+        if required:
+            raise
+        frequency, amplitude = None, 0.0
+    last = t >= t[-1] - MEASURE
+    current = np.mean(data[last, 5])
+    supply = np.mean(data[last, 7])
+    return dict(hz=frequency, amp=amplitude, power_w=current * supply, vddl=supply,
+                vbm=float(np.mean(data[last, 9])), vba=float(np.mean(data[last, 11])),
+                vbv=float(np.mean(data[last, 13])))
+
+
+def find_trim(header, netlist, folder, jobs=None):
+    """Lowest trim code whose amplitude reaches the target in the reset band, as the logic's TRIM finds it."""
+    decks = {f"trim{code}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code) for code in TRIM_CODES}
+    folders = ngspice.run_decks(decks, folder, jobs)
+    results = {code: _measure(folders[f"trim{code}"], required=False) for code in TRIM_CODES}
+    passing = [code for code in TRIM_CODES if results[code]["amp"] >= TRIM_TARGET_V]
+    if not passing:
+        best = max(results[code]["amp"] for code in TRIM_CODES)
+        raise VcoBenchError(f"no trim code reaches {TRIM_TARGET_V} V (best {best:.3f} V)")
+    return min(passing), results
+
+
+def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, details=None):
+    """f(band, vtune) in Hz as table[band][vtune], with the trim code found first unless given."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    known = {}
+    if trim is None:
+        trim, trials = find_trim(header, netlist, folder, jobs)
+        known[(TRIM_BAND, TRIM_VTUNE)] = trials[trim]
+    decks = {}
+    for band in bands:
+        for vtune in vtunes:
+            if (band, vtune) not in known:
+                decks[f"b{band}_v{vtune:.2f}"] = vco_deck(header, netlist, band, vtune, trim)
+    folders = ngspice.run_decks(decks, folder, jobs) if decks else {}
+    results = dict(known)
+    for band in bands:
+        for vtune in vtunes:
+            if (band, vtune) not in results:
+                results[(band, vtune)] = _measure(folders[f"b{band}_v{vtune:.2f}"])
+    if details is not None:
+        details.update(trim=trim, runs=results)
+    return {band: {vtune: results[(band, vtune)]["hz"] for vtune in vtunes} for band in bands}
+
+
+def main():
+    header = ngspice.corner_header()
+    netlist = ngspice.corner_netlist()
+    folder = ngspice.run_folder()
+    jobs = ngspice.jobs_default()
+
+    started = time.time()
+    details = {}
+    table = measure_vco(header, netlist, folder, BANDS, VTUNES, jobs, details=details)
+    trim = details["trim"]
+    runs = details["runs"]
+
+    centre = runs[(TRIM_BAND, TRIM_VTUNE)]
+    pushed = ngspice.run_decks({"push": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, trim, vddl=PUSH_VDDL)},
+                               folder, 1)
+    push = _measure(pushed["push"])
+    if abs(push["vddl"] - centre["vddl"]) < 0.02:
+        raise VcoBenchError("pushing run did not move vddl")
+    pushing = (push["hz"] - centre["hz"]) / (push["vddl"] - centre["vddl"])
+
+    lows = [table[band][WIDE[0]] for band in BANDS]
+    highs = [table[band][WIDE[1]] for band in BANDS]
+    overlap = band_overlaps(table, *WINDOW)
+    overlap_wide = band_overlaps(table, *WIDE)
+    slopes = kvco_table(table)
+    kvco = [value for row in slopes.values() for value in row.values()]
+    highest = max(BANDS, key=lambda band: table[band][0.6])
+    rising = all(table[band][WIDE[1]] > table[band][WIDE[0]] for band in BANDS)
+    amplitudes = [run["amp"] for run in runs.values()]
+
+    record = {
+        "unit": "Hz", "trim_code": trim, "bands": BANDS, "vtunes": VTUNES,
+        "f_hz": [[table[band][vtune] for vtune in VTUNES] for band in BANDS],
+        "amp_diff_v": [[runs[(band, vtune)]["amp"] for vtune in VTUNES] for band in BANDS],
+        "vddl_v": centre["vddl"], "vbm_v": centre["vbm"], "vba_v": centre["vba"], "vbv_v": centre["vbv"],
+        "highest_band": highest, "frequency_rises_with_vtune": rising,
+        "pushing_hz_per_v": pushing, "vtune_load_f": VTUNE_LOAD_F,
+    }
+    (folder / "vco_table.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    print(f"f_low_ghz = {min(lows) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(highs) / 1e9:.4f}")
+    print(f"overlap_pct = {min(overlap.values()):.1f}")
+    print(f"overlap_wide_pct = {min(overlap_wide.values()):.1f}")
+    print(f"kvco_min_mhz_per_v = {min(kvco) / 1e6:.1f}")
+    print(f"kvco_max_mhz_per_v = {max(kvco) / 1e6:.1f}")
+    print(f"pushing_mhz_per_v = {pushing / 1e6:.1f}")
+    print(f"vco_power_mw = {centre['power_w'] * 1e3:.3f}")
+    print(f"amp_diff_v = {centre['amp']:.3f}")
+    print(f"amp_min_v = {min(amplitudes):.3f}")
+    print(f"amp_max_v = {max(amplitudes):.3f}")
+    print(f"trim_code = {trim}")
+    print(f"highest_band = {highest}")
+    print(f"runs = {len(runs) + 1 + len(TRIM_CODES) - 1}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,12 +20,12 @@ KVCO_POINTS = [0.3, 0.4, 0.6, 0.8, 0.9]
 
 TRIM_BAND = 8
 TRIM_VTUNE = 0.6
-TRIM_CODES = [11, 14, 17, 20, 23, 26, 29, 31]
+TRIM_CODES = [15, 19, 21, 23, 25, 27, 29, 31]
 TRIM_TARGET_V = 0.75
-PUSH_VDDL = 1.05
+PUSH_VDDL = (0.975, 1.025)
 
-# varactor load on vtune, measured by small-signal analysis at 0.3 to 0.9 V (upper end, tt)
-VTUNE_LOAD_F = 0.10e-12
+# varactor load on vtune at 0.6 V, small signal at tt (0.28 pF at 0.3 V, 0.10 pF at 0.9 V)
+VTUNE_LOAD_F = 0.15e-12
 
 STOP = 24e-9
 SAVE_FROM = 11e-9
@@ -44,7 +44,7 @@ def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from
     bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
     trims = "\n".join(f"vt{k} t{k} 0 {{{'vdd' if (trim >> k) & 1 else 0}}}" for k in range(5))
     if vddl is None:
-        supply = "xldol vdd 0 vdd vref vddl ldo"
+        supply = "xldol vdd 0 en vref vddl ldo"
     else:
         supply = f"vddl vddl 0 {vddl}"
     return f"""vco bench band {band} vtune {vtune} trim {trim}
@@ -58,7 +58,7 @@ ven en 0 {{vdd}}
 
 * bias and both regulators
 xbias vdd 0 en t0 t1 t2 t3 t4 vref ibcp ibpk vamp vbm vba vbv vmid vlo vhi 0 bias
-xmcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xmcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ; stands in for the pump's input diode
 {supply}
 xldoo vdd 0 en vref vddo ldo
 
@@ -75,12 +75,13 @@ ctune vtune 0 0.2p
 xbufl vddl 0 outp outn ckl vcobuf
 xbufo vddo 0 outp outn cko vcobuf
 xpk vdd 0 outp outn vamp ibpk ampok pkdet
-cckl ckl 0 8f
-ccko cko 0 8f
+cckl ckl 0 8f ; prediv clock input
+ccko cko 0 8f ; odiv clock input
 cok ampok 0 2f
 
 * start-up kick
 ikick outp outn pwl(0 0 100p 0 110p 0.5m 130p 0.5m 140p 0)
+{".save all " + extra_save if extra_save else ""}
 
 .control
 set num_threads=1
@@ -221,12 +222,14 @@ def main():
     runs = details["runs"]
 
     centre = runs[(TRIM_BAND, TRIM_VTUNE)]
-    pushed = ngspice.run_decks({"push": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, trim, vddl=PUSH_VDDL)},
-                               folder, 1)
-    push = _measure(pushed["push"])
-    if abs(push["vddl"] - centre["vddl"]) < 0.02:
-        raise VcoBenchError("pushing run did not move vddl")
-    pushing = (push["hz"] - centre["hz"]) / (push["vddl"] - centre["vddl"])
+
+    # Both pushing runs use a plain supply, because the regulator's output network changes the tank's
+    # common-mode current and would add its own shift to a comparison with the regulated run.
+    decks = {f"push{index}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, trim, vddl=level)
+             for index, level in enumerate(PUSH_VDDL)}
+    pushed = ngspice.run_decks(decks, folder, jobs)
+    low, high = (_measure(pushed[f"push{index}"]) for index in range(2))
+    pushing = (high["hz"] - low["hz"]) / (high["vddl"] - low["vddl"])
 
     lows = [table[band][WIDE[0]] for band in BANDS]
     highs = [table[band][WIDE[1]] for band in BANDS]
@@ -261,7 +264,7 @@ def main():
     print(f"amp_max_v = {max(amplitudes):.3f}")
     print(f"trim_code = {trim}")
     print(f"highest_band = {highest}")
-    print(f"runs = {len(runs) + 1 + len(TRIM_CODES) - 1}")
+    print(f"runs = {len(runs) + len(PUSH_VDDL) + len(TRIM_CODES) - 1}")
     print(f"wall_s = {time.time() - started:.0f}")
     return 0
 

@@ -7,43 +7,41 @@ XMB2 pb pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * input coupling, gates held at vamp
 * a longer bias resistor loads the tank through its own substrate capacitance, a shorter one through its loss
-XCP inp gp cap_cmim w=7u l=7u ; smallest valid, 0.9 of the swing reaches the gate
+XCP inp gp cap_cmim w=7u l=7u ; smallest valid, about 0.9 of the swing reaches the gate
 XCN inn gn cap_cmim w=7u l=7u
-XRP gp vamp vss rppd w=0.5u l=60u b=0 ; about 30k, 13k of loss per side at 6 GHz
+XRP gp vamp vss rppd w=0.5u l=60u b=0 ; about 30k
 XRN gn vamp vss rppd w=0.5u l=60u b=0
 
 * trough followers, each well tied to its source against body effect
 XMF1 vss gp hs hs sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; minimum length keeps the gate small
 XMF2 vss gn hs hs sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XMF3 hs pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA droop current
-XCH hs vss cap_cmim w=15u l=15u ; about 0.34 pF, 5 mV of ripple and 3 mV/ns of droop
+XMF3 hs pb vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 4 uA droop, tracks a falling amplitude at 12 mV/ns
+XCH hs vss cap_cmim w=15u l=15u ; about 0.34 pF against the 12 GHz ripple
 
-* replica at vr, the amplitude threshold less the rectifier's own drop
+* replica, gates at vr so that hs meets hr near 0.7 V differential peak
 XMR0 vr pb vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u ; 5 uA
-XRR vr vss vss rppd w=0.5u l=94u b=0 ; rppd like the ladder behind vamp, so the threshold tracks
-XCR vr vss cap_cmim w=10u l=10u ; filter
+XRR vr vss vss rppd w=0.5u l=102u b=0 ; rppd like the ladder behind vamp, so the threshold tracks
+XCR vr vss cap_cmim w=10u l=10u
 XMF4 vss vr hr hr sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches the followers
 XMF5 vss vr hr hr sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XMF6 hr pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCHR hr vss cap_cmim w=15u l=15u ; matches the hold node
+XMF6 hr pb vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XCHR hr vss cap_cmim w=15u l=15u
 
 * comparator, amp_ok high when hs sits below hr
-XMC0 ct ibpk vss vss sg13_lv_nmos w=2u l=2u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u ; 4 uA for a delay near 15 ns
-XMC1 ca hr ct vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMC2 cb hs ct vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 5 cross fingers against 4 diode fingers for about 8 mV of hysteresis
-XMC3 ca ca vdd vdd sg13_lv_pmos w=2u l=0.5u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
-XMC4 cb cb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
-XMC5 ca cb vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
-XMC6 cb ca vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
+XMC0 ct ibpk vss vss sg13_lv_nmos w=2u l=2u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u ; 4 uA
+XMC1 ca hs ct vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2 co hr ct vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC3 ca ca vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC4 co ca vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5 amp_ok co vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMC6 amp_ok co vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC7 okb amp_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMC8 okb amp_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* current comparison at half the load current
-XMC7 co cb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
-XMC8 cm ca vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
-XMC9 cm cm vss vss sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
-XMC10 co cm vss vss sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
-XMC11 amp_ok co vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMC12 amp_ok co vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* hysteresis, lifts hr by about 4 mV while amp_ok is high
+* it acts on the replica because a latch in the comparator lagged a 1 V/us ramp by 20 mV
+XMH1 hx pb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.25 uA
+XMH2 hr okb hx vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire
 Cwinp inp vss 3f ; wire, 40 um from the tank

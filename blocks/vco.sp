@@ -2,10 +2,15 @@
 
 * tank
 Xcoil outp outn vddl coil
+* The centre tap takes 2f0 current pulses of several mA, so it is decoupled here rather than through the regulator's output network.
+XCS1 vddl vss cap_cmim w=30u l=30u ; 5.4 pF, 2.5 ohm at 12 GHz
+XCS2 vddl vss cap_cmim w=30u l=30u
+XCS3 vddl vss cap_cmim w=30u l=30u
+XCS4 vddl vss cap_cmim w=30u l=30u
 XCF outp outn cap_cmim w=8.8u l=8.8u ; centres band 7.5 at 6.0 GHz
 
 * main pair, class C below threshold
-XM1 outp gp tail vss sg13_lv_nmos w=192u l=0.13u ng=96 as=37.08p ad=36.48p ps=233.1u pd=228.5u ; 8 mA pulses at the peaks
+XM1 outp gp tail vss sg13_lv_nmos w=192u l=0.13u ng=96 as=37.08p ad=36.48p ps=233.1u pd=228.5u ; 4 mA pulses at the peaks
 XM2 outn gn tail vss sg13_lv_nmos w=192u l=0.13u ng=96 as=37.08p ad=36.48p ps=233.1u pd=228.5u
 XC1 outn gp cap_cmim w=26u l=26u ; 1 pF, 0.8 of the swing reaches the gate
 XC2 outp gn cap_cmim w=26u l=26u

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import json
 import os
 import re
@@ -110,7 +111,7 @@ def settling_deck(header, netlist, fit, behavioural, pwl, phase0, stop, enable=T
         ".option reltol=1e-4 method=trap",
         "Vdd vdd 0 {vdd}",
         reference_fixture(pwl),
-        code_sources({**codes(fit["band"]), "en": LOGIC_HIGH if enable else 0.0, "ldo_en": LOGIC_HIGH,
+        code_sources({**codes(fit["band"], fit["trim"]), "en": LOGIC_HIGH if enable else 0.0, "ldo_en": LOGIC_HIGH,
                       "pre": 0.0, "fast": 0.0}),
         "Xbias vdd 0 ldo_en trim0 trim1 trim2 trim3 trim4 vref ibcp_bias ibpk vamp vbm vba vbv vmid vlo vhi"
         " fast bias",
@@ -194,8 +195,8 @@ def control_pwl(initial, final, when):
     return f"pwl(0 {initial} {when - 50e-12:.6e} {initial} {when + 50e-12:.6e} {final})"
 
 
-def transistor_deck(header, netlist, band, pwl, stop, close=None):
-    levels = {**codes(band), "ldo_en": LOGIC_HIGH, "fast": 0.0, "out_mode": 0.0, "out_en": LOGIC_HIGH}
+def transistor_deck(header, netlist, band, trim, pwl, stop, close=None):
+    levels = {**codes(band, trim), "ldo_en": LOGIC_HIGH, "fast": 0.0, "out_mode": 0.0, "out_en": LOGIC_HIGH}
     if close is None:
         controls = ["Vcp_en cp_en_drive 0 0", "Vpre pre_drive 0 1.2"]
     else:
@@ -235,10 +236,10 @@ def transistor_waveforms(folder):
     return time, signals, ref, fb
 
 
-def transistor_run(header, netlist, folder, band, jobs=None):
+def transistor_run(header, netlist, folder, band, trim, jobs=None):
     period = 1.0 / REFERENCE_HZ
     source_edges = 1e-9 + period * np.arange(int(PROBE_TIME / period) + 1)
-    probe = transistor_deck(header, netlist, band, reference_pwl(source_edges, period, PROBE_TIME), PROBE_TIME)
+    probe = transistor_deck(header, netlist, band, trim, reference_pwl(source_edges, period, PROBE_TIME), PROBE_TIME)
     probe_folder = ngspice.run_decks({"transistor_probe": probe}, folder, jobs)["transistor_probe"]
     time, signals, ref, fb = transistor_waveforms(probe_folder)
     if fb.size < 6:
@@ -255,7 +256,7 @@ def transistor_run(header, netlist, folder, band, jobs=None):
     step_time = anchor + (CLOSE_CYCLES + 0.5) * fb_period
     edges = np.where(edges > step_time, edges - PHASE_STEP, edges)
     stop = step_time + (STEP_CYCLES + 1.2) * fb_period
-    deck = transistor_deck(header, netlist, band, reference_pwl(edges, fb_period, stop), stop, close=close)
+    deck = transistor_deck(header, netlist, band, trim, reference_pwl(edges, fb_period, stop), stop, close=close)
     run = ngspice.run_decks({"transistor": deck}, folder, jobs)["transistor"]
     time, signals, ref, fb = transistor_waveforms(run)
 
@@ -309,9 +310,11 @@ def fit_vco(header, netlist, folder, jobs=None):
     from benches import vco as vcobench
 
     target = RATIO * REFERENCE_HZ
-    middle = vcobench.measure_vco(header, netlist, folder / "vco_bands", range(16), [0.6], jobs)
+    details = {}
+    middle = vcobench.measure_vco(header, netlist, folder / "vco_bands", range(16), [0.6], jobs, details=details)
+    trim = details["trim"]
     band = min(middle, key=lambda code: abs(middle[code][0.6] - target))
-    table = vcobench.measure_vco(header, netlist, folder / "vco_fit", [band], VCO_TUNE_POINTS, jobs)[band]
+    table = vcobench.measure_vco(header, netlist, folder / "vco_fit", [band], VCO_TUNE_POINTS, jobs, trim=trim)[band]
     vtune = np.array(sorted(table))
     vco_hz = np.array([table[point] for point in vtune])
     if not (vco_hz.min() < target < vco_hz.max()):
@@ -323,7 +326,7 @@ def fit_vco(header, netlist, folder, jobs=None):
     shifted = np.polyfit(vtune - vlock, (vco_hz - target) / RATIO, 3)
     k3, k2, k1, k0 = (float(value) for value in shifted)
     return {
-        "band": int(band), "fnom": REFERENCE_HZ, "v0": vlock, "vlock": vlock,
+        "band": int(band), "trim": int(trim), "fnom": REFERENCE_HZ, "v0": vlock, "vlock": vlock,
         "k0": k0, "k1": k1, "k2": k2, "k3": k3,
         "kvco_mhz_per_v": k1 * RATIO / 1e6,
         "cvt": vcobench.VTUNE_LOAD_F,
@@ -339,25 +342,32 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
     print(f"kvco_lock_mhz_per_v = {fit['kvco_mhz_per_v']:.2f}")
     print(f"band_code = {fit['band']}")
 
-    if bench in ("loop", "settling"):
-        settled = settling_run(header, netlist, folder, fit, behavioural, jobs)
-        summary["settling"] = settled
-        print(f"# freq_err_ppm, phase_err_ps: settling run, behavioural vco and dividers fitted at this corner,"
-              f" every other loop block as transistors, {settled['folder']}")
-        print(f"freq_err_ppm = {settled['freq_err_ppm']:.3f}")
-        print(f"phase_err_ps = {settled['phase_err_ps']:.3f}")
-        print(f"start_offset_ps = {settled['start_offset_ps']:.1f}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = transistor = None
+        if bench in ("loop", "settling"):
+            settling = pool.submit(settling_run, header, netlist, folder, fit, behavioural, jobs)
+        if bench in ("loop", "power"):
+            transistor = pool.submit(transistor_run, header, netlist, folder, fit["band"], fit["trim"], jobs)
 
-    if bench in ("loop", "power"):
-        locked = transistor_run(header, netlist, folder, fit["band"], jobs)
-        summary["transistor"] = locked
-        print(f"# vco_per_ref, pull_in_ps, total_mw: transistor run of the whole pll, {locked['folder']}")
-        if bench == "loop":
-            print(f"vco_per_ref_min = {locked['vco_per_ref_min']}")
-            print(f"vco_per_ref_max = {locked['vco_per_ref_max']}")
-            print(f"pull_in_ps = {locked['pull_in_ps']:.2f}")
-            print(f"step_offset_ps = {locked['step_offset_ps']:.2f}")
-        print(f"total_mw = {locked['total_mw']:.3f}")
+        if settling is not None:
+            settled = settling.result()
+            summary["settling"] = settled
+            print(f"# freq_err_ppm, phase_err_ps: settling run, behavioural vco and dividers fitted at this corner,"
+                  f" every other loop block as transistors, {settled['folder']}")
+            print(f"freq_err_ppm = {settled['freq_err_ppm']:.3f}")
+            print(f"phase_err_ps = {settled['phase_err_ps']:.3f}")
+            print(f"start_offset_ps = {settled['start_offset_ps']:.1f}")
+
+        if transistor is not None:
+            locked = transistor.result()
+            summary["transistor"] = locked
+            print(f"# vco_per_ref, pull_in_ps, total_mw: transistor run of the whole pll, {locked['folder']}")
+            if bench == "loop":
+                print(f"vco_per_ref_min = {locked['vco_per_ref_min']}")
+                print(f"vco_per_ref_max = {locked['vco_per_ref_max']}")
+                print(f"pull_in_ps = {locked['pull_in_ps']:.2f}")
+                print(f"step_offset_ps = {locked['step_offset_ps']:.2f}")
+            print(f"total_mw = {locked['total_mw']:.3f}")
 
     (folder / f"{bench}_summary.json").write_text(json.dumps(summary, indent=1))
     return 0

@@ -3,13 +3,14 @@ CORNER ?= tt
 CONFIG := signoff/harcc6.toml
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlist test loop plots bench signoff pending clean
+.PHONY: all netlist test loop bringup bench signoff pending clean
 
 all: netlist
 
 netlist: build/netlist/check.log
 
 build/netlist/check.log: blocks/*.sp model/netlist_check.py
+	mkdir -p build/netlist
 	$(PYTHON) model/netlist_check.py --folder build/netlist > $@.tmp && mv $@.tmp $@
 	cat $@
 
@@ -19,6 +20,9 @@ test:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) model/plot_lock.py build/signoff/harcc6.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+bringup:
+	$(PYTHON) model/bringup.py --corner $(CORNER)
 
 bench:
 	$(PYTHON) model/runbench.py $(DECK) --corner $(CORNER)

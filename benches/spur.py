@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -8,19 +9,27 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import ngspice  # noqa: E402
+from model import measure, ngspice  # noqa: E402
 
 REFERENCE_HZ = 250e6
 RATIO = 24
 OUTPUT_DIVIDE = 2
 HARMONICS = 5
 VTUNE_LOAD_F = 0.3e-12
+LOGIC_HIGH = 1.2
+EDGE_LEVEL = 0.6
+REFERENCE_EDGE = 150e-12 / 0.8
+FEEDBACK_EDGE = 60e-12
 SEARCH_CYCLES = 16
-RIPPLE_CYCLES = 40
+RIPPLE_CYCLES = 24
 MEASURED_CYCLES = 8
-SEARCH_STEPS = 4
+FIRST_SKEWS = (40e-12, 90e-12, 140e-12, 190e-12)
+SEARCH_ROUNDS = 3
+CHARGE_TOLERANCE = 0.2e-15
 SKEW_LIMIT = 150e-12
 STEP = 10e-12
+TUNE_POINTS = (0.4, 0.5, 0.7, 0.8)
+BANDS = 16
 
 
 class SpurError(ValueError):
@@ -52,9 +61,9 @@ def uniform_periods(t, v, period, cycles):
 def harmonic_amplitudes(t, v, fundamental, cycles, count=HARMONICS):
     """Peak amplitude of harmonics 1..count over the last whole cycles, after a straight-line detrend."""
     samples, step = uniform_periods(t, v, 1 / fundamental, cycles)
-    time = np.arange(samples.size) * step
-    slope, offset = np.polyfit(time, samples, 1)
-    ripple = samples - (slope * time + offset)
+    time_axis = np.arange(samples.size) * step
+    slope, offset = np.polyfit(time_axis, samples, 1)
+    ripple = samples - (slope * time_axis + offset)
     if count < 1 or count * 2 >= samples.size // cycles:
         raise SpurError("too many harmonics for the sampling")
     spectrum = np.fft.rfft(ripple) * 2 / samples.size
@@ -81,32 +90,88 @@ def net_charge(t, i, period, cycles):
 
 
 def zero_crossing(points, target=0.0):
-    """Secant estimate where the measured charge crosses target, from (skew, charge) pairs."""
+    """Secant estimate where the measured charge crosses target, from (skew, charge) pairs.
+
+    A bracketing pair is preferred, so a bent curve far from the crossing does not throw the estimate.
+    """
     if len(points) < 2:
         raise SpurError("need two points")
-    (x0, y0), (x1, y1) = sorted(points, key=lambda pair: abs(pair[1] - target))[:2]
+    ordered = sorted(points)
+    pairs = [(a, b) for a, b in zip(ordered[:-1], ordered[1:]) if (a[1] - target) * (b[1] - target) <= 0]
+    if pairs:
+        (x0, y0), (x1, y1) = min(pairs, key=lambda pair: abs(pair[1][0] - pair[0][0]))
+    else:
+        (x0, y0), (x1, y1) = sorted(points, key=lambda pair: abs(pair[1] - target))[:2]
     if y1 == y0:
         raise SpurError("charge does not move with skew")
     return x0 + (target - y0) * (x1 - x0) / (y1 - y0)
 
 
+def input_offset(t, ref, fb, cycles, level=EDGE_LEVEL):
+    """Mean feedback-minus-reference rising-edge offset at the pfd inputs over the last cycles, s."""
+    try:
+        ref_edges = measure.crossings(t, ref, level, "rise")
+        fb_edges = measure.crossings(t, fb, level, "rise")
+        if fb_edges.size < cycles or ref_edges.size < cycles:
+            raise SpurError(f"only {ref_edges.size} reference and {fb_edges.size} feedback edges")
+        return float(np.mean(measure.edge_offsets(ref_edges, fb_edges[-cycles:])))
+    except measure.MeasureError as problem:
+        raise SpurError(str(problem)) from None
+
+
 # vco gain at this corner
+
+def band_estimate(ends, target):
+    """Band nearest the target from the two end bands at one vtune; the binary bank makes 1/f^2 about linear in
+    the code."""
+    low, high = min(ends), max(ends)
+    if low == high or ends[low] <= 0 or ends[high] <= 0:
+        raise SpurError("need two distinct end bands with positive frequencies")
+    inverse_low, inverse_high = ends[low] ** -2, ends[high] ** -2
+    if inverse_low == inverse_high:
+        raise SpurError("end bands have one frequency")
+    estimate = low + (target ** -2 - inverse_low) / (inverse_high - inverse_low) * (high - low)
+    return int(np.clip(round(estimate), low, high))
+
+
+def lock_point(row, target):
+    """Local tuning slope (Hz/V) and the vtune that meets the target, from the pair of points that brackets it
+    in one band's {vtune: Hz}; None when the band misses the target over those points."""
+    points = sorted(row)
+    if len(points) < 2:
+        raise SpurError("need two tuning points")
+    for low, high in zip(points[:-1], points[1:]):
+        f_low, f_high = row[low], row[high]
+        if f_low != f_high and min(f_low, f_high) <= target <= max(f_low, f_high):
+            kvco = (f_high - f_low) / (high - low)
+            return kvco, low + (target - f_low) / kvco
+    return None
+
 
 def vco_lock(header, netlist, folder, jobs):
     from benches import vco as vcobench
 
     target = RATIO * REFERENCE_HZ
-    middle = vcobench.measure_vco(header, netlist, folder / "vco_bands", range(16), [0.6], jobs)
-    band = min(middle, key=lambda code: abs(middle[code][0.6] - target))
-    points = [0.5, 0.7]
-    table = vcobench.measure_vco(header, netlist, folder / "vco_slope", [band], points, jobs)[band]
-    low, high = table[points[0]], table[points[1]]
-    kvco = (high - low) / (points[1] - points[0])
-    if kvco == 0:
-        raise RuntimeError(f"band {band} does not tune between {points[0]} and {points[1]} V")
-    vlock = min(0.9, max(0.3, points[0] + (target - low) / kvco))
+    details = {}
+    ends = vcobench.measure_vco(header, netlist, folder / "vco_ends", [0, BANDS - 1], [0.6], jobs, details=details)
+    trim = details["trim"]
+    rising = ends[BANDS - 1][0.6] > ends[0][0.6]
+    band = band_estimate({code: row[0.6] for code, row in ends.items()}, target)
+    for attempt in range(3):
+        row = vcobench.measure_vco(header, netlist, folder / f"vco_lock{attempt}", [band], TUNE_POINTS, jobs,
+                                   trim=trim)[band]
+        found = lock_point(row, target)
+        if found is not None:
+            break
+        higher = target > max(row.values())
+        band += 1 if higher == rising else -1
+        if not 0 <= band < BANDS:
+            break
+    if found is None:
+        raise SpurError(f"no band reaches {target / 1e9:.4f} GHz within {TUNE_POINTS[0]} to {TUNE_POINTS[-1]} V")
+    kvco, vlock = found
     load = getattr(vcobench, "VTUNE_LOAD_F", VTUNE_LOAD_F)
-    return dict(band=int(band), kvco=abs(kvco), vlock=vlock, load=load)
+    return dict(band=int(band), trim=int(trim), kvco=abs(kvco), vlock=vlock, load=load)
 
 
 # decks
@@ -115,8 +180,8 @@ def lock_deck(header, netlist, skew, vlock, hold, load=VTUNE_LOAD_F):
     period = 1 / REFERENCE_HZ
     cycles = SEARCH_CYCLES if hold else RIPPLE_CYCLES
     stop = cycles * period
-    edge = 150e-12 / 0.8
-    width = period / 2 - edge
+    width = period / 2 - REFERENCE_EDGE
+    fb_width = period / 2 - FEEDBACK_EDGE
     side = math.sqrt(load / 1.5e-15) if load > 0 else 0.0
     lines = [
         "pfd, pump and filter in lock",
@@ -126,11 +191,12 @@ def lock_deck(header, netlist, skew, vlock, hold, load=VTUNE_LOAD_F):
         "Vsupply vdd 0 {vdd}",
         "Vlow vddl 0 1.0",
         "",
-        "* reference through 50 ohm and the pad, feedback as the divider's last stage drives it",
-        f"Vref refsrc 0 pulse(0 {{vdd}} 0.5n {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})",
+        "* reference through 50 ohm and the pad, feedback with the edges of the divider's last stage",
+        f"Vref refsrc 0 pulse(0 {{vdd}} 0.5n {REFERENCE_EDGE:.4g} {REFERENCE_EDGE:.4g} {width:.6g} {period:.6g})",
         "Rref refsrc pad 50",
         "Cpad pad 0 0.5p",
-        f"Vfb fbsrc 0 pulse(0 1.0 {0.5e-9 + skew:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})",
+        f"Vfb fbsrc 0 pulse(0 1.0 {0.5e-9 + skew:.6g} {FEEDBACK_EDGE:.4g} {FEEDBACK_EDGE:.4g} {fb_width:.6g}"
+        f" {period:.6g})",
         "Rfb fbsrc fbin 50",
         "Xrefbuf vdd 0 pad refck refbuf",
         "Xlvlsh vddl vdd 0 fbin fb lvlsh",
@@ -152,7 +218,7 @@ def lock_deck(header, netlist, skew, vlock, hold, load=VTUNE_LOAD_F):
             f"Vhold vcp 0 {vlock:.4f}",
             ".control",
             f"tran {STEP:.3g} {stop:.6g}",
-            "wrdata charge.txt i(Vhold)",
+            "wrdata charge.txt i(Vhold) v(refck) v(fb)",
             ".endc",
         ]
     else:
@@ -176,51 +242,68 @@ def lock_deck(header, netlist, skew, vlock, hold, load=VTUNE_LOAD_F):
 
 
 def charge_at(header, netlist, folder, skews, vlock, jobs):
+    """(skew, charge per cycle, offset at the pfd inputs) for each source skew."""
     decks = {f"skew_{index}": lock_deck(header, netlist, skew, vlock, True) for index, skew in enumerate(skews)}
     runs = ngspice.run_decks(decks, folder, jobs)
     period = 1 / REFERENCE_HZ
     result = []
     for index, skew in enumerate(skews):
         table = ngspice.read_table(runs[f"skew_{index}"] / "charge.txt")
-        result.append((skew, net_charge(table[:, 0], table[:, 1], period, MEASURED_CYCLES)))
+        if table.shape[1] < 6:
+            raise SpurError(f"{runs[f'skew_{index}']}: expected three saved vectors")
+        charge = net_charge(table[:, 0], table[:, 1], period, MEASURED_CYCLES)
+        offset = input_offset(table[:, 0], table[:, 3], table[:, 5], MEASURED_CYCLES)
+        result.append((skew, charge, offset))
     return result
 
 
 def lock_skew(header, netlist, folder, vlock, jobs):
-    points = charge_at(header, netlist, folder / "search0", [-20e-12, 20e-12], vlock, jobs)
-    for step in range(SEARCH_STEPS):
-        skew = max(-SKEW_LIMIT, min(SKEW_LIMIT, zero_crossing(points)))
-        points += charge_at(header, netlist, folder / f"search{step + 1}", [skew], vlock, jobs)
-        if abs(points[-1][1]) < 5e-17:
+    """Source skew of zero net pump charge, the pfd input offset there, and the pump's charge gain (A)."""
+    runs = charge_at(header, netlist, folder / "search0", FIRST_SKEWS, vlock, jobs)
+    for step in range(1, SEARCH_ROUNDS):
+        estimate = max(-SKEW_LIMIT, min(SKEW_LIMIT, zero_crossing([run[:2] for run in runs])))
+        runs += charge_at(header, netlist, folder / f"search{step}", [estimate - 2e-12, estimate + 2e-12], vlock,
+                          jobs)
+        if min(abs(run[1]) for run in runs) < CHARGE_TOLERANCE:
             break
-    skew, charge = min(points, key=lambda pair: abs(pair[1]))
-    return skew, charge
+    skew = zero_crossing([run[:2] for run in runs])
+    near = sorted(runs, key=lambda run: abs(run[0] - skew))[:2]
+    gain = (near[1][1] - near[0][1]) / (near[1][0] - near[0][0])
+    path = float(np.mean([run[2] - run[0] for run in runs]))
+    charge = min(runs, key=lambda run: abs(run[1]))[1]
+    return dict(skew=skew, offset=skew + path, gain=gain, charge=charge, runs=runs)
 
 
 def main():
+    started = time.time()
     header = ngspice.corner_header()
     netlist = ngspice.corner_netlist()
     folder = ngspice.run_folder()
     jobs = ngspice.jobs_default()
 
     vco = vco_lock(header, netlist, folder, jobs)
-    skew, charge = lock_skew(header, netlist, folder, vco["vlock"], jobs)
-    run = ngspice.run_decks({"ripple": lock_deck(header, netlist, skew, vco["vlock"], False, vco["load"])},
+    lock = lock_skew(header, netlist, folder, vco["vlock"], jobs)
+    run = ngspice.run_decks({"ripple": lock_deck(header, netlist, lock["skew"], vco["vlock"], False, vco["load"])},
                             folder, jobs)["ripple"]
     table = ngspice.read_table(run / "ripple.txt")
     amplitudes = harmonic_amplitudes(table[:, 0], table[:, 1], REFERENCE_HZ, MEASURED_CYCLES)
     spurs = sideband_dbc(amplitudes, vco["kvco"], REFERENCE_HZ)
     worst = int(np.argmax(spurs))
 
-    print(f"# reference spur at the 3 GHz output from the vtune ripple, band {vco['band']},"
+    print(f"# reference spur at the 3 GHz output from the vtune ripple, band {vco['band']}, trim {vco['trim']},"
           f" vtune {vco['vlock']:.3f} V, schematic")
     print(f"ref_spur_dbc = {spurs[worst]:.2f}")
     print(f"ref_spur_harmonic = {worst + 1}")
     print(f"ref_spur_first_dbc = {spurs[0]:.2f}")
     print(f"vtune_ripple_mv = {1e3 * amplitudes[0]:.4f}")
     print(f"kvco_mhz_per_v = {vco['kvco'] / 1e6:.2f}")
-    print(f"lock_skew_ps = {skew * 1e12:.2f}")
-    print(f"residual_charge_fc = {charge * 1e15:.4f}")
+    print(f"vtune_lock_v = {vco['vlock']:.4f}")
+    print("# static offset at the pfd inputs (fb minus ref at 0.6 V) where the pump's net charge is zero")
+    print(f"lock_offset_ps = {lock['offset'] * 1e12:.2f}")
+    print(f"lock_skew_ps = {lock['skew'] * 1e12:.2f}")
+    print(f"pump_gain_ua = {lock['gain'] * 1e6:.2f}")
+    print(f"residual_charge_fc = {lock['charge'] * 1e15:.4f}")
+    print(f"wall_s = {time.time() - started:.0f}")
     return 0
 
 

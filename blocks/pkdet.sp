@@ -18,13 +18,13 @@ XMF2 vss gn hs hs sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2
 XMF3 hs pb vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 4 uA droop, tracks a falling amplitude at 12 mV/ns
 XCH hs vss cap_cmim w=15u l=15u ; about 0.34 pF against the 12 GHz ripple
 
-* replica, gates at vr so that hs meets hr near 0.7 V differential peak
+* replica at three times the followers' current density, which matches the rise of their drop with temperature
+* vr then sets the threshold, near 0.7 V differential peak
 XMR0 vr pb vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u ; 5 uA
-XRR vr vss vss rppd w=0.5u l=102u b=0 ; rppd like the ladder behind vamp, so the threshold tracks
+XRR vr vss vss rppd w=0.5u l=80u b=0 ; rppd like the ladder behind vamp, so the threshold tracks
 XCR vr vss cap_cmim w=10u l=10u
-XMF4 vss vr hr hr sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches the followers
-XMF5 vss vr hr hr sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XMF6 hr pb vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMF4 vss vr hr hr sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; half the followers' fingers
+XMF6 hr pb vdd vdd sg13_lv_pmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u ; 6 uA
 XCHR hr vss cap_cmim w=15u l=15u
 
 * comparator, amp_ok high when hs sits below hr
@@ -38,7 +38,7 @@ XMC6 amp_ok co vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMC7 okb amp_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMC8 okb amp_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* hysteresis, lifts hr by about 4 mV while amp_ok is high
+* hysteresis, lifts hr by about 3 mV (18 mV of differential amplitude) while amp_ok is high
 * it acts on the replica because a latch in the comparator lagged a 1 V/us ramp by 20 mV
 XMH1 hx pb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.25 uA
 XMH2 hr okb hx vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -187,7 +187,8 @@ def settling_run(header, netlist, folder, fit, behavioural=(), jobs=None):
 # transistor run: the whole pll, started in lock, then a phase step
 
 TRANSISTOR_NODES = ("xpll.refck", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vtune")
-PROBE_TIME = 40e-9
+PROBE_TIME = 32e-9
+PROBE_SETTLE = 10e-9
 CLOSE_CYCLES = 2
 
 
@@ -207,7 +208,8 @@ def transistor_deck(header, netlist, band, trim, pwl, stop, close=None):
     lines = [
         "harcc6 transistor loop",
         header_lines(header, netlist, ROOT / "blocks" / "fbdiv.sp", ROOT / "blocks" / "pll.sp"),
-        ".option reltol=1e-4 method=trap",
+        "* edge times are taken relative to the probe run of the same deck, so the default tolerance serves",
+        ".option reltol=1e-3 method=trap",
         "Vdd vdd 0 {vdd}",
         reference_fixture(pwl),
         code_sources(levels),
@@ -215,10 +217,12 @@ def transistor_deck(header, netlist, band, trim, pwl, stop, close=None):
         "Xpll vdd 0 refin out ldo_en cp_en pre fast trim0 trim1 trim2 trim3 trim4 b0 b1 b2 b3 i0 i1 i2"
         " out_mode out_en clk fb_cnt amp_ok vt_lo vt_hi pll",
         "Cadc out 0 150f",
-        ".ic v(xpll.tankp)=1.1 v(xpll.tankn)=0.9",
+        "* a small tank imbalance starts the vco, and the buffered clocks are held low during the operating"
+        " point because a toggle stage clocked at its trip point has no stable state",
+        ".ic v(xpll.tankp)=1.02 v(xpll.tankn)=0.98 v(xpll.vcoclk)=0 v(xpll.outclk)=0",
         ".control",
         f"save {saved}",
-        f"tran 1p {stop:.6e} 0 3p",
+        f"tran 1p {stop:.6e} 0 4p",
         f"wrdata transistor.txt {saved}",
         ".endc",
         ".end",
@@ -242,20 +246,23 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None):
     probe = transistor_deck(header, netlist, band, trim, reference_pwl(source_edges, period, PROBE_TIME), PROBE_TIME)
     probe_folder = ngspice.run_decks({"transistor_probe": probe}, folder, jobs)["transistor_probe"]
     time, signals, ref, fb = transistor_waveforms(probe_folder)
-    if fb.size < 6:
-        raise RuntimeError(f"the feedback divider gave {fb.size} edges in {PROBE_TIME * 1e9:.0f} ns of the probe run")
-    fb_period = float(np.mean(np.diff(fb[-4:])))
+    settled = fb[fb > PROBE_SETTLE]
+    if settled.size < 4:
+        raise RuntimeError(f"only {settled.size} feedback edges after {PROBE_SETTLE * 1e9:.0f} ns of the probe run")
+    fb_period = float(np.mean(np.diff(settled[-4:])))
     refbuf_delay = float(np.median(ref - source_edges[:ref.size]))
     fb_rise = edge_time(time, signals["xpll.fb"], fb[-1])
 
-    anchor = fb[-1]
-    count = int(np.ceil((anchor + (CLOSE_CYCLES + STEP_CYCLES + 3) * fb_period) / fb_period)) + 1
-    first = anchor - refbuf_delay - fb_period * np.floor((anchor - refbuf_delay - 0.5e-9) / fb_period)
-    edges = first + fb_period * np.arange(count)
-    close = anchor + fb_period / 2
+    # the reference follows the probe's own feedback edges, then runs on at their period
+    anchor = settled[0]
     step_time = anchor + (CLOSE_CYCLES + 0.5) * fb_period
-    edges = np.where(edges > step_time, edges - PHASE_STEP, edges)
     stop = step_time + (STEP_CYCLES + 1.2) * fb_period
+    close = anchor + fb_period / 2
+    before = settled[0] - fb_period * np.arange(1, int(settled[0] / fb_period) + 1)[::-1]
+    after = settled[-1] + fb_period * np.arange(1, int((stop - settled[-1]) / fb_period) + 2)
+    edges = np.concatenate([before, settled, after]) - refbuf_delay
+    edges = edges[edges > REFERENCE_EDGE]
+    edges = np.where(edges > step_time - refbuf_delay, edges - PHASE_STEP, edges)
     deck = transistor_deck(header, netlist, band, trim, reference_pwl(edges, fb_period, stop), stop, close=close)
     run = ngspice.run_decks({"transistor": deck}, folder, jobs)["transistor"]
     time, signals, ref, fb = transistor_waveforms(run)
@@ -311,12 +318,23 @@ def fit_vco(header, netlist, folder, jobs=None):
 
     target = RATIO * REFERENCE_HZ
     details = {}
-    middle = vcobench.measure_vco(header, netlist, folder / "vco_bands", range(16), [0.6], jobs, details=details)
+    ends = vcobench.measure_vco(header, netlist, folder / "vco_ends", [0, 15], [0.6], jobs, details=details)
     trim = details["trim"]
-    band = min(middle, key=lambda code: abs(middle[code][0.6] - target))
-    table = vcobench.measure_vco(header, netlist, folder / "vco_fit", [band], VCO_TUNE_POINTS, jobs, trim=trim)[band]
-    vtune = np.array(sorted(table))
-    vco_hz = np.array([table[point] for point in vtune])
+
+    # the bank is binary weighted, so 1/f^2 is close to linear in the band code
+    inverse = {band: ends[band][0.6] ** -2 for band in ends}
+    estimate = (target ** -2 - inverse[0]) / (inverse[15] - inverse[0]) * 15
+    guess = int(np.clip(round(estimate), 0, 15))
+    neighbours = [band for band in (guess - 1, guess + 1) if 0 <= band <= 15]
+    table = vcobench.measure_vco(header, netlist, folder / "vco_fit", [guess], VCO_TUNE_POINTS, jobs, trim=trim)
+    table.update(vcobench.measure_vco(header, netlist, folder / "vco_near", neighbours, [0.6], jobs, trim=trim))
+    band = min(table, key=lambda code: abs(table[code][0.6] - target))
+    if band != guess:
+        table.update(vcobench.measure_vco(header, netlist, folder / "vco_refit", [band], VCO_TUNE_POINTS, jobs,
+                                          trim=trim))
+    points = table[band]
+    vtune = np.array(sorted(points))
+    vco_hz = np.array([points[point] for point in vtune])
     if not (vco_hz.min() < target < vco_hz.max()):
         raise RuntimeError(f"band {band} spans {vco_hz.min() / 1e9:.4f} to {vco_hz.max() / 1e9:.4f} GHz,"
                            f" missing {target / 1e9:.4f} GHz")
@@ -329,8 +347,10 @@ def fit_vco(header, netlist, folder, jobs=None):
         "band": int(band), "trim": int(trim), "fnom": REFERENCE_HZ, "v0": vlock, "vlock": vlock,
         "k0": k0, "k1": k1, "k2": k2, "k3": k3,
         "kvco_mhz_per_v": k1 * RATIO / 1e6,
+        "kvco_local_mhz_per_v": {f"{point:.2f}": float(value) / 1e6 for point, value
+                                 in zip(vtune, measure.local_slope(vtune, vco_hz, vtune))},
         "cvt": vcobench.VTUNE_LOAD_F,
-        "table": {f"{point:.2f}": float(table[point]) for point in vtune},
+        "table": {f"{point:.2f}": float(points[point]) for point in vtune},
     }
 
 

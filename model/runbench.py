@@ -74,7 +74,7 @@ def main():
     hierarchy = "".join(f".include {ROOT / 'blocks' / name}.sp\n" for name in HIERARCHY
                         if re.search(rf"\b{name}\b", body) and f"{name}.sp" not in body)
     body = body.replace("$ROOT", str(ROOT))
-    deck = f"{title}\n.include header.spice\n.include cells.spice\n{hierarchy}{body}"
+    deck = f"{title}\n.include {folder.resolve() / 'header.spice'}\n.include {folder.resolve() / 'cells.spice'}\n{hierarchy}{body}"
     run = ngspice.run_deck("run", deck, folder)
     figures = [line for line in (run / "ngspice.log").read_text().splitlines() if FIGURE.match(line)]
     if not figures:

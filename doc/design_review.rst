@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and arithmetic against the specification. The table below keeps each finding with its failing case, its severity, the fix and the test or run that covers it. A second reading of the plan added the four cases in the second table. Runs named here are schematic runs unless marked otherwise, and the figures they gave are in the closing section of each block's note in doc/notes/.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - With C3 = 1.5 pF behind 4.4 kΩ the pump node sees poles at 3.9 and 94 MHz, and the margin falls to 45° (41.6° at loop gain ×1.5), with the bandwidth at ×1.5 reaching 4.5 MHz.
+     - The filter is solved as one network with the measured vtune load: R1 14 kΩ, C1 25 pF, C2 1.0 pF, R3 6 kΩ, C3 0.2 pF.
+     - model/loopfilter.py with its tests; @R1@
+   * - R2
+     - high
+     - The band search can keep a band whose range misses the target, and with the loop railed the count still reads W, so lock is declared and lol never rises.
+     - vtmon flags vtune outside 0.4 to 0.8 V, CLOSE steps the band once and raises cal_fail after two steps, lock needs the count and the vtune window, and the model sweeps the reference in steps under a quarter band step.
+     - Not yet covered. vtmon is built and measured by benches/vtmon.sp. The logic's bench and the model's reference sweep will cover the sequence.
+   * - R3
+     - high
+     - Supply jitter at ss exceeds 2 ps through the output path on the raw supply, vbv at the full Kvco, and an LDO with too little headroom.
+     - The output path runs from VDDO, a second LDO instance. vbm, vba and vbv leave the bias block through RC filters of at least 23 dB at 10 MHz. The LDO is sized for 100 mV of headroom at 15 mA.
+     - blocks/pll.sp holds both LDO instances (Xldol for VDDL, Xldoo for VDDO) and the bias filters. @R3@
+   * - R4
+     - high
+     - A plain TSPC ÷2 at ss, 125 C and VDDL 0.97 V may stop near 4.5 GHz or divide at a wrong ratio.
+     - The first design step of the divider is a bench of the first stage alone, driven as in the circuit, at ss with VDDL 0.98 V up to 6.3 GHz.
+     - benches/prediv_speed.sp. @R4@
+   * - R5
+     - high
+     - With the reference stopped, pll_ctrl freezes with locked high and the pump holds DN, so the ADC gets a slow clock that is flagged as locked.
+     - A watchdog in the fb_cnt domain clears locked, raises lol and turns the pump off within 1 µs. pd reaches the enables asynchronously.
+     - Not yet covered. The logic is not built; its self-checking bench will hold a reference-stop case.
+   * - R6
+     - high
+     - After standby at 125 C and a wake at 27 C with the kept trim code, the VCO runs below target amplitude and nothing flags it.
+     - TRIM keeps a 2-LSB margin, the kept code is checked on every wake, and a fall of amp_ok while locked raises lol.
+     - Not yet covered. pkdet is built (benches/pkdet.sp); the logic and the model's standby cases are not.
+   * - R7
+     - high
+     - One serial corner job of VCO fit, ISF and the transistor cycles takes 47 to 205 minutes.
+     - Parallel ngspice runs inside each command bench, a physical tank fit from a few runs, and the time per step measured on the first benches.
+     - @R7@
+   * - R8
+     - medium
+     - A ÷2 to ÷4 change retimed on the wrong edge gives the ADC a 50 ps pulse, and obuf idles at its trip point in standby.
+     - odiv changes its select only while both stages are low and stops low on en. obuf clamps its input while disabled.
+     - benches/odiv_mode.sp. @R8@
+   * - R9
+     - medium
+     - A single-ended TSPC ÷2 and an unbalanced taper leave 4 to 6 % of duty error at sf and fs before mismatch.
+     - odiv has complementary outputs merged by cross-coupled inverters, and obuf is balanced. No trim code is used.
+     - benches/duty.sp (signoff rows duty_low and duty_high, 12 mismatch samples at five corners). @R9@
+   * - R10
+     - medium
+     - A MOS varactor's slope falls at the ends of its range, so at the low end the bandwidth drops under 1.5 MHz.
+     - Kvco is taken as the local slope at five vtune points, and lock is held inside 0.4 to 0.8 V.
+     - model/corner.py fits the locked band at 0.3, 0.4, 0.6, 0.8 and 0.9 V and prints the local slopes; benches/vco.py gives the slope range over every band. @R10@
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - status
+   * - 1
+     - The vbm filter's 0.22 µs time constant leaves about 2.5 LSB of a trim step after the 0.4 µs that TRIM allows, so amp_ok is read too early and TRIM settles on too high a code.
+     - The bias block has a fast input that shorts the vbm filter resistor while the logic trims.
+     - @C1@
+   * - 2
+     - Overlap measured over 0.3 to 0.9 V hides holes in the 0.4 to 0.8 V window in which the logic accepts lock.
+     - The VCO bench measures the binding overlap over 0.4 to 0.8 V and prints the wide figure beside it.
+     - @C2@
+   * - 3
+     - A band chosen at one temperature has no reserve for the tank's drift after lock.
+     - vbv gets a temperature slope against the measured drift, and frozen-code runs from -40 to 125 C are added.
+     - @C3@
+   * - 4
+     - pd is a register bit clocked by the reference, so power-down cannot be written with the reference stopped.
+     - pd becomes a direct input that gates the enables asynchronously, combined with the register bit.
+     - Not built yet. The rule is in the logic's description in the pending list (logic), and the case is listed there.

@@ -25,7 +25,6 @@ RIPPLE_CYCLES = 24
 MEASURED_CYCLES = 8
 FIRST_SKEWS = (40e-12, 90e-12, 140e-12, 190e-12)
 SEARCH_ROUNDS = 3
-CHARGE_TOLERANCE = 0.2e-15
 SKEW_LIMIT = 150e-12
 STEP = 10e-12
 TUNE_POINTS = (0.4, 0.5, 0.7, 0.8)
@@ -262,9 +261,9 @@ def lock_skew(header, netlist, folder, vlock, jobs):
     runs = charge_at(header, netlist, folder / "search0", FIRST_SKEWS, vlock, jobs)
     for step in range(1, SEARCH_ROUNDS):
         estimate = max(-SKEW_LIMIT, min(SKEW_LIMIT, zero_crossing([run[:2] for run in runs])))
-        runs += charge_at(header, netlist, folder / f"search{step}", [estimate - 2e-12, estimate + 2e-12], vlock,
+        runs += charge_at(header, netlist, folder / f"search{step}", [estimate - 5e-12, estimate + 5e-12], vlock,
                           jobs)
-        if min(abs(run[1]) for run in runs) < CHARGE_TOLERANCE:
+        if runs[-2][1] * runs[-1][1] <= 0:
             break
     skew = zero_crossing([run[:2] for run in runs])
     near = sorted(runs, key=lambda run: abs(run[0] - skew))[:2]

@@ -1,11 +1,12 @@
 * behavioural stand-ins, port for port, used only while the loop is brought up and in the settling run
 
-* vco and the /24 divider as one phase integrator
+* vco and the /24 divider as one phase integrator, its frequency held at the ends of the fitted range
 * the nominal phase is analytic in time and only the deviation is integrated, so the node stays
 * within a few cycles and its tolerance does not limit the phase accuracy
-.subckt bfbdiv vdd vss vtune fb fnom=250e6 v0=0.6 k0=0 k1=7.5e6 k2=0 k3=0 phase0=0 cvt=0.3p sharp=50 rout=200
+.subckt bfbdiv vdd vss vtune fb fnom=250e6 v0=0.6 k0=0 k1=7.5e6 k2=0 k3=0 phase0=0 cvt=0.3p sharp=50 rout=200 vmin=0.3 vmax=0.9
 Cvt vtune vss {cvt}
-Bdeviation vss deviation I = k0 + k1*(v(vtune)-v0) + k2*(v(vtune)-v0)^2 + k3*(v(vtune)-v0)^3
+Btune tuned vss V = max(min(v(vtune), vmax), vmin)
+Bdeviation vss deviation I = k0 + k1*(v(tuned)-v0) + k2*(v(tuned)-v0)^2 + k3*(v(tuned)-v0)^3
 Cdeviation deviation vss 1
 Rdeviation deviation vss 1e12
 Bout drive vss V = v(vdd)*0.5*(1 + tanh(sharp*sin(2*pi*(fnom*time + v(deviation) + phase0))))

@@ -99,33 +99,51 @@ def filter_initial(instance, voltage):
 
 # settling run: behavioural vco and dividers, every other loop block as transistors
 
-def settling_deck(header, netlist, fit, behavioural, pwl, phase0, stop, enable=True, sample=None):
-    blocks = {
-        "refbuf": "Xrefbuf vdd 0 refin refck {}",
-        "pfd": "Xpfd vdd 0 refck fb up upb dn dnb {}",
-        "cp": "Xcp vdd 0 up upb dn dnb ibcp i0 i1 i2 en vcp {}",
-    }
+# settling run: the pll's own wiring of the loop blocks, with a behavioural vco and /24
+
+LOOP_INSTANCES = ("Xbias", "Xrefbuf", "Xpfd", "Xcp", "Xlf", "Xvtmon")
+STAND_INS = {"refbuf": "brefbuf", "pfd": "bpfd", "cp": "bcp"}
+
+
+def pll_instances():
+    lines = []
+    for raw in (ROOT / "blocks" / "pll.sp").read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    instances = {}
+    for line in lines:
+        fields = line.split()
+        if fields[0].upper().startswith("X"):
+            instances[fields[0]] = ["0" if field == "vss" else field for field in fields]
+    missing = [name for name in LOOP_INSTANCES if name not in instances]
+    if missing:
+        raise RuntimeError(f"blocks/pll.sp lacks {', '.join(missing)}")
+    return instances
+
+
+def settling_deck(header, netlist, fit, behavioural, pwl, phase0, stop, enable=True):
+    instances = pll_instances()
+    loop = []
+    for name in LOOP_INSTANCES:
+        fields = list(instances[name])
+        if fields[-1] in behavioural:
+            fields[-1] = STAND_INS[fields[-1]]
+        loop.append(" ".join(fields))
     lines = [
         "harcc6 settling run",
         header_lines(header, netlist, ROOT / "model" / "behavioural.sp"),
         ".option reltol=1e-4 method=trap",
         "Vdd vdd 0 {vdd}",
         reference_fixture(pwl),
-        code_sources({**codes(fit["band"], fit["trim"]), "en": LOGIC_HIGH if enable else 0.0, "ldo_en": LOGIC_HIGH,
-                      "pre": 0.0, "fast": 0.0}),
-        "Xbias vdd 0 ldo_en trim0 trim1 trim2 trim3 trim4 vref ibcp_bias ibpk vamp vbm vba vbv vmid vlo vhi"
-        " fast bias",
+        code_sources({**codes(fit["band"], fit["trim"]), "cp_en": LOGIC_HIGH if enable else 0.0,
+                      "ldo_en": LOGIC_HIGH, "pre": 0.0, "fast": 0.0}),
+        *loop,
+        "* the peak detector's input diode, as a resistor, since the tank is behavioural here",
         "Rpeak ibpk 0 20k",
-    ]
-    for block, line in blocks.items():
-        name = f"b{block}" if block in behavioural else block
-        lines.append(line.format(name))
-    lines += [
-        "Vibcp ibcp_bias ibcp 0" if "cp" not in behavioural else "Ribcp ibcp_bias 0 28k\nVibcp ibcp 0 0",
-        "Xlf vdd 0 vcp vtune vmid pre lf",
-        "Xvtmon vdd 0 vtune vlo vhi vt_lo vt_hi vtmon",
-        f"Xvco vdd 0 vtune fb bfbdiv fnom={fit['fnom']:.9e} v0={fit['v0']:.6f} k1={fit['k1']:.6e}"
-        f" k2={fit['k2']:.6e} k3={fit['k3']:.6e} phase0={phase0:.9f} cvt={fit['cvt']:.4e}",
+        f"Xvco vdd 0 vtune fb bfbdiv fnom={fit['fnom']:.9e} v0={fit['v0']:.6f} k0={fit['k0']:.6e}"
+        f" k1={fit['k1']:.6e} k2={fit['k2']:.6e} k3={fit['k3']:.6e} phase0={phase0:.9f} cvt={fit['cvt']:.4e}",
         f".ic v(vtune)={fit['vlock']:.6f} v(vcp)={fit['vlock']:.6f} v(xvco.deviation)=0",
         filter_initial("xlf", f"{fit['vlock']:.6f}"),
         ".control",

@@ -1,4 +1,4 @@
-bias trim bench: vbm step from code 31 to 16, with the filter in place and bypassed by fast
+bias bench: outputs, filter rejection, vbm trim step and start-up from en
 
 vsup vdd 0 dc {vdd} ac 1
 ven en 0 dc {vdd}
@@ -33,6 +33,22 @@ cgm2 vbm_fast 0 50f
 cga vba 0 50f
 cgv vbv 0 50f
 
+* start-up on its own supply: en rises at 100 ns, driven like a logic output, with both
+* regulators on vref at 5 mA
+vsup2 vdd2 0 dc {vdd}
+vens ensp 0 pulse(0 {vdd} 100n 100p 100p 20u 40u)
+rens ensp ens 200
+xstart vdd2 0 ens vdd2 vdd2 vdd2 vdd2 vdd2 vref4 icp4 ipk4 vamp4 vbm4 vba4 vbv4 vmid4 vlo4 vhi4 0 bias
+xcp4 icp4 icp4 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpk4 ipk4 ipk4 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl1 vdd2 0 ens vref4 vddl4 ldo
+rl1 vddl4 0 200
+xl2 vdd2 0 ens vref4 vddo4 ldo
+rl2 vddo4 0 200
+cgm4 vbm4 0 50f
+cga4 vba4 0 50f
+cgv4 vbv4 0 50f
+
 .control
 set num_threads=1
 op
@@ -48,10 +64,10 @@ echo "vbv = $&v(vbv)"
 echo "vamp = $&v(vamp)"
 echo "ibcp_ua = $&ibcp_ua"
 echo "ibpk_ua = $&ibpk_ua"
-echo "bias_idd_ua = $&idd_ua"
 echo "vbm_code31 = $&v(vbm_slow)"
 echo "vbm_code0 = $&v(vbm_zero)"
 set v31 = "$&v(vbm_slow)"
+echo "bias_idd_ua = $&idd_ua"
 
 ac lin 1 10meg 10meg
 let rej_vbm = db(v(vbm_slow)/v(xslow.dac))
@@ -80,5 +96,31 @@ echo "lsb_mv = $&lsb_mv"
 echo "residual_lsb_slow = $&res_slow"
 echo "residual_lsb_fast = $&res_fast"
 echo "residual_lsb_fast_100ns = $&res_fast_01"
+
+* start-up: last exit from a 2 % band around the value at 3.9 us, from en at 0.6 V
+meas tran t_en when v(ens)=0.6 rise=1
+meas tran fin_vref find v(vref4) at=3.9u
+meas tran fin_vba find v(vba4) at=3.9u
+meas tran fin_vbv find v(vbv4) at=3.9u
+meas tran fin_vbm find v(vbm4) at=3.9u
+let d_vref = abs(v(vref4)/fin_vref - 1)
+let d_vba = abs(v(vba4)/fin_vba - 1)
+let d_vbv = abs(v(vbv4)/fin_vbv - 1)
+let d_vbm = abs(v(vbm4)/fin_vbm - 1)
+meas tran x_vref when d_vref=0.02 cross=last from=0 to=3.9u
+meas tran x_vba when d_vba=0.02 cross=last from=0 to=3.9u
+meas tran x_vbv when d_vbv=0.02 cross=last from=0 to=3.9u
+meas tran x_vbm when d_vbm=0.02 cross=last from=0 to=3.9u
+meas tran vref_peak max v(vref4) from=0 to=3.9u
+let su_vref = (x_vref - t_en)*1e6
+let su_vba = (x_vba - t_en)*1e6
+let su_vbv = (x_vbv - t_en)*1e6
+let su_vbm = (x_vbm - t_en)*1e6
+let overshoot = (vref_peak/fin_vref - 1)*100
+echo "startup_vref_us = $&su_vref"
+echo "startup_vba_us = $&su_vba"
+echo "startup_vbv_us = $&su_vbv"
+echo "startup_vbm_us = $&su_vbm"
+echo "startup_vref_overshoot_pct = $&overshoot"
 .endc
 .end

@@ -20,15 +20,17 @@ KVCO_POINTS = [0.3, 0.4, 0.6, 0.8, 0.9]
 
 TRIM_BAND = 8
 TRIM_VTUNE = 0.6
-TRIM_CODES = [15, 19, 21, 23, 25, 27, 29, 31]
-TRIM_TARGET_V = 0.75
+TOP_CODE = 31
+AMP_OK_V = 0.70
+TRIM_MARGIN = 2
+TRIM_ROUNDS = 5
 PUSH_VDDL = (0.975, 1.025)
 
 # varactor load on vtune at 0.6 V, small signal at tt (0.28 pF at 0.3 V, 0.10 pF at 0.9 V)
 VTUNE_LOAD_F = 0.15e-12
 
-STOP = 24e-9
-SAVE_FROM = 11e-9
+STOP = 32e-9
+SAVE_FROM = 19e-9
 MAX_STEP = 3.3e-12
 MEASURE = 6e-9
 SETTLE_TOLERANCE = 0.02
@@ -48,6 +50,8 @@ def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from
     else:
         supply = f"vddl vddl 0 {vddl}"
     return f"""vco bench band {band} vtune {vtune} trim {trim}
+* The bias ladder leaves a singular matrix in the first gmin steps at 125 C without a shunt to ground.
+.option rshunt=1e12
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
 
@@ -79,8 +83,9 @@ cckl ckl 0 8f ; prediv clock input
 ccko cko 0 8f ; odiv clock input
 cok ampok 0 2f
 
-* start-up kick
-ikick outp outn pwl(0 0 100p 0 110p 0.5m 130p 0.5m 140p 0)
+* The kick sets the tank near its running amplitude. The logic starts the VCO at the top code and trims it while it
+* runs, so a slow or hard start from noise near the trim code is not the case to measure here.
+ikick outp outn pwl(0 0 100p 0 110p 2m 160p 2m 170p 0)
 {".save all " + extra_save if extra_save else ""}
 
 .control
@@ -168,21 +173,53 @@ def _measure(folder, required=True):
     last = t >= t[-1] - MEASURE
     current = np.mean(data[last, 5])
     supply = np.mean(data[last, 7])
-    return dict(hz=frequency, amp=amplitude, power_w=current * supply, vddl=supply,
+    peak = max(data[last, 1].max(), data[last, 3].max())
+    return dict(hz=frequency, amp=amplitude, power_w=current * supply, vddl=supply, peak_v=float(peak),
                 vbm=float(np.mean(data[last, 9])), vba=float(np.mean(data[last, 11])),
                 vbv=float(np.mean(data[last, 13])))
 
 
+def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS):
+    """Lowest passing code, for a pass that rises with the code, testing two codes a round.
+    passes(list of codes) returns {code: bool}. The top code is tested first and must pass."""
+    top = codes - 1
+    first = passes([top, top // 2])
+    if not first[top]:
+        raise VcoBenchError(f"the top code {top} does not reach the amplitude threshold")
+    low, high = (-1, top // 2) if first[top // 2] else (top // 2, top)
+    for _ in range(rounds):
+        if high - low <= 1:
+            return high
+        step = (high - low) / 3
+        trial = sorted({min(high - 1, max(low + 1, round(low + step))), min(high - 1, max(low + 1, round(low + 2 * step)))})
+        result = passes(trial)
+        for code in trial:
+            if result[code]:
+                high = min(high, code)
+        failing = [code for code in trial if not result[code] and code < high]
+        if failing:
+            low = max(low, max(failing))
+    if high - low > 1:
+        raise VcoBenchError(f"trim search left codes {low + 1}..{high} open after {rounds} rounds")
+    return high
+
+
 def find_trim(header, netlist, folder, jobs=None):
-    """Lowest trim code whose amplitude reaches the target in the reset band, as the logic's TRIM finds it."""
-    decks = {f"trim{code}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code) for code in TRIM_CODES}
-    folders = ngspice.run_decks(decks, folder, jobs)
-    results = {code: _measure(folders[f"trim{code}"], required=False) for code in TRIM_CODES}
-    passing = [code for code in TRIM_CODES if results[code]["amp"] >= TRIM_TARGET_V]
-    if not passing:
-        best = max(results[code]["amp"] for code in TRIM_CODES)
-        raise VcoBenchError(f"no trim code reaches {TRIM_TARGET_V} V (best {best:.3f} V)")
-    return min(passing), results
+    """Trim code as the logic's TRIM sets it in the reset band: the lowest code whose amplitude clears the
+    detector threshold, plus the margin. Returns the code and every run by code."""
+    results = {}
+
+    def passes(codes):
+        decks = {f"trim{code}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code)
+                 for code in codes if code not in results}
+        folders = ngspice.run_decks(decks, folder, jobs) if decks else {}
+        for code in codes:
+            if code not in results:
+                results[code] = _measure(folders[f"trim{code}"], required=False)
+        return {code: results[code]["amp"] >= AMP_OK_V for code in codes}
+
+    lowest = trim_search(passes)
+    return min(lowest + TRIM_MARGIN, TOP_CODE), results
 
 
 def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, details=None):
@@ -192,7 +229,10 @@ def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, de
     known = {}
     if trim is None:
         trim, trials = find_trim(header, netlist, folder, jobs)
-        known[(TRIM_BAND, TRIM_VTUNE)] = trials[trim]
+        if trim in trials and trials[trim]["hz"] is not None:
+            known[(TRIM_BAND, TRIM_VTUNE)] = trials[trim]
+        if details is not None:
+            details.update(trials=trials)
     decks = {}
     for band in bands:
         for vtune in vtunes:
@@ -205,7 +245,7 @@ def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, de
             if (band, vtune) not in results:
                 results[(band, vtune)] = _measure(folders[f"b{band}_v{vtune:.2f}"])
     if details is not None:
-        details.update(trim=trim, runs=results)
+        details.update(trim=trim, runs=results, simulated=len(decks))
     return {band: {vtune: results[(band, vtune)]["hz"] for vtune in vtunes} for band in bands}
 
 
@@ -220,6 +260,8 @@ def main():
     table = measure_vco(header, netlist, folder, BANDS, VTUNES, jobs, details=details)
     trim = details["trim"]
     runs = details["runs"]
+    trials = details["trials"]
+    start = trials[TOP_CODE]
 
     centre = runs[(TRIM_BAND, TRIM_VTUNE)]
 
@@ -240,6 +282,7 @@ def main():
     highest = max(BANDS, key=lambda band: table[band][0.6])
     rising = all(table[band][WIDE[1]] > table[band][WIDE[0]] for band in BANDS)
     amplitudes = [run["amp"] for run in runs.values()]
+    peaks = [run["peak_v"] for run in list(runs.values()) + list(trials.values())]
 
     record = {
         "unit": "Hz", "trim_code": trim, "bands": BANDS, "vtunes": VTUNES,
@@ -248,6 +291,7 @@ def main():
         "vddl_v": centre["vddl"], "vbm_v": centre["vbm"], "vba_v": centre["vba"], "vbv_v": centre["vbv"],
         "highest_band": highest, "frequency_rises_with_vtune": rising,
         "pushing_hz_per_v": pushing, "vtune_load_f": VTUNE_LOAD_F,
+        "trial_amp_diff_v": {str(code): run["amp"] for code, run in sorted(trials.items())},
     }
     (folder / "vco_table.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -262,9 +306,11 @@ def main():
     print(f"amp_diff_v = {centre['amp']:.3f}")
     print(f"amp_min_v = {min(amplitudes):.3f}")
     print(f"amp_max_v = {max(amplitudes):.3f}")
+    print(f"amp_top_code_v = {start['amp']:.3f}")
+    print(f"drain_peak_v = {max(peaks):.3f}")
     print(f"trim_code = {trim}")
     print(f"highest_band = {highest}")
-    print(f"runs = {len(runs) + len(PUSH_VDDL) + len(TRIM_CODES) - 1}")
+    print(f"runs = {len(trials) + details['simulated'] + len(PUSH_VDDL)}")
     print(f"wall_s = {time.time() - started:.0f}")
     return 0
 

@@ -6,71 +6,88 @@ XMP40 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMP41 pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bandgap core, 1:8 pnp pair, 0.5 uA per mirror unit
-XMP1 va pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=10
-XMP2 vb pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=10
+* every pg mirror uses the same 2u/4u unit, since unlike units shifted their ratio by up to 2 % across corners
+XMP1 va pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
+XMP2 vb pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
 XQ1 vss vss va pnpMPA m=2
 XQ2 vss vss ve pnpMPA m=16
-XR1 vb ve vss rppd w=1u l=110.3u b=0
-XR2A va vss vss rppd w=1u l=963u b=0
+* ptat share set for the flattest vref over corners and temperature
+XR1 vb ve vss rppd w=1u l=100u b=0
+* 4 % above XR2B so that with the pnps off va exceeds vb and the amplifier pulls pg down,
+* which removes the low-current state the start-up sense could not see
+XR2A va vss vss rppd w=1u l=1001u b=0
 XR2B vb vss vss rppd w=1u l=963u b=0
 
-* core amplifier, vb on the mirror side
-XMN1 dia vb tail vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMN2 pg va tail vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMP3 dia dia vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP4 pg dia vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN3 tail nt vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN4 nt nt vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP5 nt pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
-XCP pg vdd cap_cmim w=50u l=50u
+* core amplifier, vb on the mirror side, 24 uA at tt for a fast core loop
+* 40u/4u pair for 0.3 mV offset (sigma), load at the mirror units' current density at tt
+XMN1 dia vb tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMN2 pg va tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMP3 dia dia vdd vdd sg13_lv_pmos w=48u l=4u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+XMP4 pg dia vdd vdd sg13_lv_pmos w=48u l=4u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+* resistor tail: a tail mirrored from pg let the amplifier lock up with pg low and vb near vdd
+XRT tail vss vss rppd w=0.5u l=34.74u b=0
+* the mirror gates already tie pg to vdd at 10 MHz
+XCP pg vdd cap_cmim w=20u l=20u
 
 * start-up, pulls pg low until the ladder current is up
 * sensing va instead left a stable low-current state at -40 C
 XMP6 su vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMN5 su l10 vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMN6 su enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN7 pg su vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* weak, so pg does not undershoot far before the amplifier takes over
+XMN7 pg su vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output currents
-XMP10 ibcp pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=50
-XMP11 ibpk pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=10
+* 48 units for 25 uA (tt)
+XMP10 ibcp pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=48
+XMP11 ibpk pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
 
-* reference ladder, 16 steps of 50 mV at 10 uA
-XMP12 vhi pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=20
-XRL1 l1 vss vss rppd w=1u l=19.62u b=0
-XRL2 l2 l1 vss rppd w=1u l=19.62u b=0
-XRL3 l3 l2 vss rppd w=1u l=19.62u b=0
-XRL4 l4 l3 vss rppd w=1u l=19.62u b=0
-XRL5 l5 l4 vss rppd w=1u l=19.62u b=0
-XRL6 l6 l5 vss rppd w=1u l=19.62u b=0
-XRL7 l7 l6 vss rppd w=1u l=19.62u b=0
-XRL8 vlo l7 vss rppd w=1u l=19.62u b=0
-XRL9 l9 vlo vss rppd w=1u l=19.62u b=0
-XRL10 l10 l9 vss rppd w=1u l=19.62u b=0
-XRL11 l11 l10 vss rppd w=1u l=19.62u b=0
-XRL12 vmid l11 vss rppd w=1u l=19.62u b=0
-XRL13 l13 vmid vss rppd w=1u l=19.62u b=0
-XRL14 l14 l13 vss rppd w=1u l=19.62u b=0
-XRL15 l15 l14 vss rppd w=1u l=19.62u b=0
-XRL16 vhi l15 vss rppd w=1u l=19.62u b=0
+* regulator reference, own branch of 40 uA kept off the ladder, so filter charging and the
+* loop filter's load on vmid do not move it
+XMP13 vref pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=80
+XRREF vref vss vss rppd w=1u l=46.33u b=0
+* 17 pF with 12 kohm, a 0.8 MHz pole against supply ripple and regulator kickback
+XCFR1 vref vss cap_cmim w=75u l=75u
+XCFR2 vref vss cap_cmim w=75u l=75u
 
-* vref filter against supply ripple into the regulators
-XRFR l10 vref vss rppd w=1u l=78.5u b=0
-XCFR vref vss cap_cmim w=50u l=50u
+* ladder, 16 steps of 50 mV at 20 uA
+XMP12 vhi pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=40
+XRL1 l1 vss vss rppd w=1u l=9.14u b=0
+XRL2 l2 l1 vss rppd w=1u l=9.14u b=0
+XRL3 l3 l2 vss rppd w=1u l=9.14u b=0
+XRL4 l4 l3 vss rppd w=1u l=9.14u b=0
+XRL5 l5 l4 vss rppd w=1u l=9.14u b=0
+XRL6 l6 l5 vss rppd w=1u l=9.14u b=0
+XRL7 l7 l6 vss rppd w=1u l=9.14u b=0
+XRL8 vlo l7 vss rppd w=1u l=9.14u b=0
+XRL9 l9 vlo vss rppd w=1u l=9.14u b=0
+XRL10 l10 l9 vss rppd w=1u l=9.14u b=0
+XRL11 l11 l10 vss rppd w=1u l=9.14u b=0
+XRL12 vmid l11 vss rppd w=1u l=9.14u b=0
+XRL13 l13 vmid vss rppd w=1u l=9.14u b=0
+XRL14 l14 l13 vss rppd w=1u l=9.14u b=0
+XRL15 l15 l14 vss rppd w=1u l=9.14u b=0
+XRL16 vhi l15 vss rppd w=1u l=9.14u b=0
 
-* vba and vbv filters
-XRFA l11 vba vss rppd w=0.5u l=291u b=0
-XCFA vba vss cap_cmim w=40u l=40u
-XRFV vmid vbv vss rppd w=0.5u l=291u b=0
-XCFV vbv vss cap_cmim w=40u l=40u
+* vba (l11, 0.55 V) and vbv (vmid, 0.6 V) filters, two 80 ns sections: 26 dB at 10 MHz (ff),
+* settled 1.5 us after en, where a single section would need 225 ns
+* move XRFA1 or XRFV1 to another ladder tap to change vba or vbv in 50 mV steps
+XRFA1 l11 fa vss rppd w=0.5u l=155.36u b=0
+XCFA1 fa vss cap_cmim w=26u l=26u
+XRFA2 fa vba vss rppd w=0.5u l=311.00u b=0
+XCFA2 vba vss cap_cmim w=18u l=18u
+XRFV1 vmid fv vss rppd w=0.5u l=155.36u b=0
+XCFV1 fv vss cap_cmim w=26u l=26u
+XRFV2 fv vbv vss rppd w=0.5u l=311.00u b=0
+XCFV2 vbv vss cap_cmim w=18u l=18u
 
 * vbm dac, offset 23 units, 2 units per lsb, unused bit currents steered to vss
-XMP20 dac pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=23
-XMP21 d0 pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2
-XMP22 d1 pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
-XMP23 d2 pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=8
-XMP24 d3 pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=16
-XMP25 d4 pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=32
+XMP20 dac pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=23
+XMP21 d0 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+XMP22 d1 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+XMP23 d2 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
+XMP24 d3 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=16
+XMP25 d4 pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=32
 XMP32 dac tb0 d0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP33 dac tb1 d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP34 dac tb2 d2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -81,7 +98,8 @@ XMP61 vss trim1 d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMP62 vss trim2 d2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP63 vss trim3 d3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP64 vss trim4 d4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRDAC dac vss vss rppd w=1u l=50.56u b=0
+* 0.55 V at code 31
+XRDAC dac vss vss rppd w=1u l=48.16u b=0
 * trim inverters
 XMN50 tb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP50 tb0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -94,23 +112,30 @@ XMP53 tb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMN54 tb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP54 tb4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* vbm filter, bypassed while fast is high
-XRFM dac vbm vss rppd w=0.5u l=340u b=0
-XCFM vbm vss cap_cmim w=35u l=35u
+* vbm filter, two 80 ns sections, both bypassed while fast is high
+XRFM1 dac fm vss rppd w=0.5u l=155.36u b=0
+XCFM1 fm vss cap_cmim w=26u l=26u
+XRFM2 fm vbm vss rppd w=0.5u l=311.00u b=0
+XCFM2 vbm vss cap_cmim w=18u l=18u
 XMN30 fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP30 fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN31 dac fast vbm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP31 dac fastb vbm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN31 dac fast fm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP31 dac fastb fm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN38 fm fast vbm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP38 fm fastb vbm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * pkdet follower bias, kept apart from vref against the 6 GHz kickback
-XRFP l10 vamp vss rppd w=1u l=78.5u b=0
+XRFP l10 vamp vss rppd w=1u l=77.54u b=0
 XCFP vamp vss cap_cmim w=20u l=20u
 
 * wire
-Cwpg pg vss 10f
+* pg, 150 um along the mirror rows
+Cwpg pg vss 20f
+* va and vb, 20 um each
 Cwva va vss 3f
 Cwvb vb vss 3f
-Cwvref vref vss 20f
+* outputs, 60 um each to the block edge
+Cwvref vref vss 10f
 Cwvbm vbm vss 10f
 Cwvba vba vss 10f
 Cwvbv vbv vss 10f

@@ -7,44 +7,80 @@ XCS1 vddl vss cap_cmim w=30u l=30u ; 5.4 pF, 2.5 ohm at 12 GHz
 XCS2 vddl vss cap_cmim w=30u l=30u
 XCS3 vddl vss cap_cmim w=30u l=30u
 XCS4 vddl vss cap_cmim w=30u l=30u
-XCF outp outn cap_cmim w=8.8u l=8.8u ; centres band 7.5 at 6.0 GHz
+XCF outp outn cap_cmim w=9.5u l=9.5u ; centres band 7.5 at 6.0 GHz
 
 * main pair, class C below threshold
 XM1 outp gp tail vss sg13_lv_nmos w=192u l=0.13u ng=96 as=37.08p ad=36.48p ps=233.1u pd=228.5u ; 4 mA pulses at the peaks
 XM2 outn gn tail vss sg13_lv_nmos w=192u l=0.13u ng=96 as=37.08p ad=36.48p ps=233.1u pd=228.5u
-XC1 outn gp cap_cmim w=26u l=26u ; 1 pF, 0.8 of the swing reaches the gate
-XC2 outp gn cap_cmim w=26u l=26u
-XR1 gp vbm vss rppd w=0.5u l=38.65u b=0 ; 20k
-XR2 gn vbm vss rppd w=0.5u l=38.65u b=0
+XC1 outn gp cap_cmim w=40u l=40u ; 2.4 pF, 0.87 of the swing reaches the gate
+XC2 outp gn cap_cmim w=40u l=40u
+XR1 gp vbm vss rppd w=0.5u l=19.18u b=0 ; 10k, settles the gate bias in 25 ns
+XR2 gn vbm vss rppd w=0.5u l=19.18u b=0
 
-* tail capacitor and current limit
+* tail capacitor and sink, shared with the auxiliary pair
 XCT1 tail vss cap_cmim w=26u l=26u ; 2 pF holds the tail through the pulses
 XCT2 tail vss cap_cmim w=26u l=26u
-XMT tail tg vss vss sg13_lv_nmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u ; 320:1 mirror, 3.2 mA caps the amplitude
+XMT tail ref vss vss sg13_lv_nmos w=900u l=0.5u ng=180 as=172.5p ad=171p ps=979u pd=968.4u ; 90:1, 4.3 mA at tt, wide so it holds at a 0.15 V tail
+XMR ref ref vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same 5 um finger as MT
 
-* The tail reference is taken from vddl so that the limit rises with temperature like the coil loss.
-XRR vddl ref vss rppd w=0.5u l=106.8u b=0 ; 55k, 9 uA
-XMR ref ref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRG ref tg vss rppd w=0.5u l=9.458u b=0 ; 5k, low enough that Cgd pumping does not shift the gate
-XCG1 tg vss cap_cmim w=30u l=30u ; 2.7 pF against tail ripple
-XCG2 tg vss cap_cmim w=30u l=30u
+* ptat reference, so the tail current follows the coil loss with temperature
+XMN1 pa pa vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; weak inversion, 12 uA at tt
+XMN2 pb pa pr vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; 8x MN1
+XRP pr vss vss rppd w=1u l=26.81u b=0 ; n vt ln 8 across 7k
+XMP1 pb pb vddl vddl sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMP2 pa pb vddl vddl sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMP3 ref pb vddl vddl sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 4x, 48 uA into MR
+* start-up, pulls pb low while pa is off
+XMU1 su vss vddl vddl sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; tens of nA
+XMU2 su pa vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMU3 pb su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* auxiliary pair, starts the tank and is squeezed out by the main pair
-XM3 outp ap asrc vss sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u ; 1.3 mA at start-up, gm 2x the tank loss
+* amplitude limiter
+* The follower gates sit 0.42 V below vddl and take most of the swing, so det passes the replica near 0.85 V
+* differential peak. MA1 then takes current away from MR, which caps the amplitude at the top vbm codes where the
+* tail current would otherwise drive the drains past 1.5 V (fast and cold corner, high bands).
+XCD1 outp dp cap_cmim w=20u l=20u ; 0.6 pF
+XCD2 outn dn cap_cmim w=20u l=20u
+XRD1 dp vdiv vss rppd w=0.5u l=38.65u b=0 ; 20k
+XRD2 dn vdiv vss rppd w=0.5u l=38.65u b=0
+XRV1 vddl vdiv vss rppd w=0.5u l=81.47u b=0 ; vdiv = 0.58 vddl
+XRV2 vdiv vss vss rppd w=0.5u l=112.6u b=0
+XCV vdiv vss cap_cmim w=10u l=10u
+XMD1 vddl dp det vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; peak followers, 1 um fingers like MD3
+XMD2 vddl dn det vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMD3 vddl vddl rep vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; replica at the followers' peak current density
+XCH1 det vss cap_cmim w=12u l=12u ; 0.22 pF hold
+XCH2 rep vss cap_cmim w=12u l=12u
+XMK1 det pa vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 6 uA
+XMK2 rep pa vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMA1 ref det cs vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; weak inversion for the steepest steering
+XMA2 vddl rep cs vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XMK3 cs pa vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 24 uA, up to half of the MR current
+
+* auxiliary pair, starts the tank and is squeezed out by the main pair's pulses
+XM3 outp ap asrc vss sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u ; 1.3 mA at start-up
 XM4 outn an asrc vss sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
-XC3 outn ap cap_cmim w=20u l=20u
-XC4 outp an cap_cmim w=20u l=20u
+XC3 outn ap cap_cmim w=10u l=10u ; 0.15 pF, light coupling keeps the pair from rectifying
+XC4 outp an cap_cmim w=10u l=10u
 XR3 ap vba vss rppd w=0.5u l=38.65u b=0 ; 20k
 XR4 an vba vss rppd w=0.5u l=38.65u b=0
-XRS asrc tail vss rppd w=2u l=2.045u b=0 ; 300, sets the start-up current
+XRS asrc tail vss rppd w=10u l=5.503u b=0 ; 150, ties the pair to the tail
 
-* varactors, inversion mode, gates held at vbv
-XMV1 vtune vp vtune vss sg13_lv_nmos w=30u l=0.25u ng=30 as=6p ad=5.7p ps=44u pd=41.4u rfmode=1 ; short channel for Q
-XMV2 vtune vn vtune vss sg13_lv_nmos w=30u l=0.25u ng=30 as=6p ad=5.7p ps=44u pd=41.4u rfmode=1
-XC5 outp vp cap_cmim w=20u l=20u ; 0.6 pF, 6x the varactor at its largest
-XC6 outn vn cap_cmim w=20u l=20u
-XR5 vp vbv vss rppd w=0.5u l=38.65u b=0 ; 20k, bias pole near 11 MHz
-XR6 vn vbv vss rppd w=0.5u l=38.65u b=0
+* varactors, inversion mode
+* Two thirds of the varactor width takes its gate bias from vddl, which cancels the rise of the drain junction
+* capacitance with vddl. The other third sits at vbv.
+XMV1 vtune vp vtune vss sg13_lv_nmos w=20u l=0.25u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u rfmode=1 ; short channel for q
+XMV2 vtune vn vtune vss sg13_lv_nmos w=20u l=0.25u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u rfmode=1
+XMV3 vtune wp vtune vss sg13_lv_nmos w=10u l=0.25u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u rfmode=1
+XMV4 vtune wn vtune vss sg13_lv_nmos w=10u l=0.25u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u rfmode=1
+XC5 outp vp cap_cmim w=16.3u l=16.3u ; 0.4 pF, 6x the varactor at its largest
+XC6 outn vn cap_cmim w=16.3u l=16.3u
+XC7 outp wp cap_cmim w=11.5u l=11.5u ; 0.2 pF
+XC8 outn wn cap_cmim w=11.5u l=11.5u
+XR5 vp vddl vss rppd w=0.5u l=58.11u b=0 ; 30k, same bias pole as the 20k of one full varactor
+XR6 vn vddl vss rppd w=0.5u l=58.11u b=0
+XR7 wp vbv vss rppd w=0.5u l=116.5u b=0 ; 60k
+XR8 wn vbv vss rppd w=0.5u l=116.5u b=0
 
 * band bank, b high adds capacitance and lowers the frequency
 * Off-state bias comes from vbv through the inverters so that the junctions do not follow vddl.
@@ -99,5 +135,9 @@ Cwasrc asrc vss 2f ; 30 um
 Cwgp gp vss 2f ; 30 um
 Cwgn gn vss 2f ; 30 um
 Cwvtune vtune vss 3f ; 40 um
-Cwtg tg vss 2f ; 30 um
+Cwref ref vss 3f ; 40 um
+Cwdet det vss 1f ; 15 um
+Cwrep rep vss 1f ; 15 um
+Cwdp dp vss 1f ; 15 um
+Cwdn dn vss 1f ; 15 um
 .ends

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 # plan values at tt, varactor load as last measured
-NOMINAL = dict(icp=100e-6, kvco=180e6, n=24, r1=14e3, c1=25e-12, c2=1.0e-12, r3=6e3, c3=0.2e-12, cload=0.3e-12)
+NOMINAL = dict(icp=100e-6, kvco=180e6, n=24, r1=14e3, c1=25e-12, c2=1.0e-12, r3=6e3, c3=0.2e-12, cload=0.1e-12)
 
 
 class LoopError(ValueError):

@@ -106,9 +106,10 @@ def check_block(name, ports, body, own):
         elif element == "C":
             if name not in MODELS and not fields[0].upper().startswith("CW"):
                 faults.append(f"{name}: {fields[0]} is a plain capacitor that is not a wire load (Cw...)")
-        elif element in "RL":
+        elif element in "RLK":
             if name not in MODELS:
-                faults.append(f"{name}: {fields[0]} is a plain {'resistor' if element == 'R' else 'inductor'}")
+                kind = {"R": "resistor", "L": "inductor", "K": "coupling"}[element]
+                faults.append(f"{name}: {fields[0]} is a plain {kind}")
         elif element == "." and fields[0].lower() in (".include", ".lib", ".param", ".model"):
             faults.append(f"{name}: {fields[0]} inside a block")
         else:

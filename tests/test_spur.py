@@ -94,3 +94,75 @@ def test_garbled_sideband_input_raises(amplitudes, gain):
 def test_flat_charge_raises():
     with pytest.raises(SpurError):
         spur.zero_crossing([(0.0, 1e-15), (1e-12, 1e-15)])
+
+
+def square(edges_at, period=1 / F0, cycles=12, points=24001, high=0.5):
+    t = np.linspace(0, cycles * period, points)
+    phase = ((t - edges_at) % period) / period
+    edge = 20e-12 / period
+    v = np.clip(np.minimum(phase / edge, (high - phase) / edge + 1), 0, 1) * 1.2
+    return t, v
+
+
+def test_input_offset_sign_and_size():
+    t, ref = square(0.3e-9)
+    _, fb = square(0.3e-9 + 7e-12, high=0.3)
+    assert spur.input_offset(t, ref, fb, 8) == pytest.approx(7e-12, abs=0.2e-12)
+    assert spur.input_offset(t, fb, ref, 8) == pytest.approx(-7e-12, abs=0.2e-12)
+
+
+def test_input_offset_needs_edges():
+    t, ref = square(0.3e-9)
+    with pytest.raises(SpurError):
+        spur.input_offset(t, ref, np.zeros_like(t), 8)
+    with pytest.raises(SpurError):
+        spur.input_offset(t, ref, np.full_like(t, np.nan), 8)
+
+
+def bank(code, rising):
+    # 1/f^2 linear in the code, 6.5 GHz down to 5.5 GHz
+    top, bottom = 6.5e9 ** -2, 5.5e9 ** -2
+    share = code / 15 if not rising else 1 - code / 15
+    return (top + share * (bottom - top)) ** -0.5
+
+
+@pytest.mark.parametrize("rising", [False, True])
+def test_band_estimate_of_known_bank(rising):
+    ends = {0: bank(0, rising), 15: bank(15, rising)}
+    target = bank(6, rising)
+    assert spur.band_estimate(ends, target) == 6
+    assert spur.band_estimate(ends, bank(11.4, rising)) == 11
+    assert spur.band_estimate(ends, 7.0e9) == (15 if rising else 0)
+
+
+def test_band_estimate_needs_two_bands():
+    with pytest.raises(SpurError):
+        spur.band_estimate({3: 6e9}, 6e9)
+    with pytest.raises(SpurError):
+        spur.band_estimate({0: 6e9, 15: 6e9}, 6e9)
+
+
+def test_lock_point_uses_bracketing_pair():
+    row = {0.4: 5.90e9, 0.5: 5.95e9, 0.7: 6.05e9, 0.8: 6.08e9}
+    kvco, vlock = spur.lock_point(row, 6.0e9)
+    assert kvco == pytest.approx(500e6)
+    assert vlock == pytest.approx(0.6)
+    kvco, vlock = spur.lock_point(row, 6.065e9)
+    assert kvco == pytest.approx(300e6)
+    assert vlock == pytest.approx(0.75)
+
+
+def test_lock_point_of_falling_band_and_miss():
+    row = {0.4: 6.08e9, 0.5: 6.05e9, 0.7: 5.95e9, 0.8: 5.90e9}
+    kvco, vlock = spur.lock_point(row, 6.0e9)
+    assert kvco == pytest.approx(-500e6)
+    assert vlock == pytest.approx(0.6)
+    assert spur.lock_point(row, 6.2e9) is None
+    with pytest.raises(SpurError):
+        spur.lock_point({0.5: 6e9}, 6e9)
+
+
+def test_zero_crossing_prefers_bracketing_pair():
+    points = [(0.0, -0.3e-15), (10e-12, -0.2e-15), (20e-12, 5e-15)]
+    assert spur.zero_crossing(points) == pytest.approx(10e-12 + 10e-12 * 0.2 / 5.2)
+    assert spur.zero_crossing(list(reversed(points))) == pytest.approx(10e-12 + 10e-12 * 0.2 / 5.2)

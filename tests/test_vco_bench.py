@@ -78,3 +78,29 @@ def test_deck_sets_band_and_trim_bits():
     assert "vtsrc vtsrc 0 0.4" in text
     assert "xldol" in text
     assert "xldol" not in vco.vco_deck("h.sp", "n.sp", band=0, vtune=0.6, trim=0, vddl=1.05)
+
+
+def threshold_passes(lowest, log):
+    def passes(codes):
+        log.append(list(codes))
+        return {code: code >= lowest for code in codes}
+    return passes
+
+
+@pytest.mark.parametrize("lowest", [0, 1, 7, 15, 16, 22, 30, 31])
+def test_trim_search_finds_lowest_passing_code(lowest):
+    log = []
+    assert vco.trim_search(threshold_passes(lowest, log)) == lowest
+    assert log[0] == [31, 15]
+    assert len(log) <= 1 + vco.TRIM_ROUNDS
+    assert all(len(round_) <= 2 for round_ in log)
+
+
+def test_trim_search_needs_the_top_code():
+    with pytest.raises(VcoBenchError):
+        vco.trim_search(threshold_passes(32, []))
+
+
+def test_trim_search_reports_an_unfinished_search():
+    with pytest.raises(VcoBenchError):
+        vco.trim_search(threshold_passes(9, []), rounds=1)

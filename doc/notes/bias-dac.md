@@ -5,3 +5,9 @@ NMOS series switches gated by trim lost about 0.5 V of drain headroom at ss and 
 Switching a bit off then let its current source drain rise to VDD, and the Cgd step kicked the shared mirror gate pg. With fast high, vbm undershot by 0.84 LSB at 100 ns and was still 0.25 LSB low at 400 ns. Every bit current is now steered to vss when unused, so pg sees no step. The residual with fast high became 0.3 LSB at 100 ns and 0.03 LSB at 400 ns (tt).
 
 Run: benches/bias_trim.sp at tt and ss.
+
+## Two-section vbm filter
+
+The single 175 kohm, 1.8 pF filter settled 1.8 us after en at ss, past the start of the START state. It is now two 80 ns sections (80 kohm with 1 pF, 160 kohm with 0.5 pF), 27 to 35 dB at 10 MHz, and fast closes a transmission gate across each resistor. With only the first resistor bypassed, the middle capacitor recharged through the second and left 2 LSB at 100 ns. With both bypassed the residual with fast high is 0.10 to 0.57 LSB at 100 ns and below 0.003 LSB at 400 ns, and vbm settles 0.63 to 1.20 us after en. The DAC mirrors moved to the 2u/4u unit with the rest of pg, and XRDAC was scaled to keep 0.55 V at code 31 (0.546 to 0.554 V over the corners).
+
+Run: benches/bias_trim.sp at tt, ss, ff and the crossings.

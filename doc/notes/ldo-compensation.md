@@ -1,13 +1,13 @@
-# LDO compensation and supply rejection
+# LDO compensation and output capacitor
 
-With 118 pF of cap_cmim directly on the output, the five-transistor amplifier and the pass device gave two low poles at light load. The loop-gain run (scratch deck, loop broken at the divider tap with a 1 TH inductor and 1 TF injection) showed 24 degrees of phase margin at 0.1 mA and 33 degrees at no load. A Miller capacitor from the gate to the output fixed the margin but cost 6 dB of PSRR at 10 MHz.
+The first cut put 118 pF of cap_cmim behind a 50 ohm rppd, so that the resistor's zero held the phase margin at light load. That zero also set the load step: a 1 to 15 mA step in 1 ns drooped by about 250 mV, and with an amplifier gain of only 25 to 30 the loop could not be made stronger without losing the margin.
 
-Fix: a 50 ohm rppd in series with the output capacitor adds a zero near the crossover at light load, and the divider was lowered to 2 x 10 kohm so that at least 50 uA flows. Phase margin is now at least 48 degrees from 0 to 15 mA at tt and ss (pass 1500 um, amplifier tail about 180 uA).
+Cause: the output node is the dominant pole at light load and the gate node is the dominant pole at heavy load. With the five-transistor amplifier driving the gate directly, any amplifier gain high enough for regulation puts the gate pole inside the light-load crossover, and the light-load case becomes a two-integrator loop unless a large series resistor is added at the output.
 
-Note that the series resistor makes a 1 to 15 mA step in 1 ns droop by about 250 mV, because the capacitor cannot deliver the step through 50 ohm. The VCO and divider loads do not step like this.
+Fix: the amplifier output now sees 3.6 kohm in series with 34 pF (XRC, XCC) to vdd. Below 1.3 MHz the amplifier integrates and keeps its full gain. Above it the gain is flat at gm x 3.6 kohm, so at light load the output capacitor alone sets the slope at the crossover. The capacitor to vdd also holds the gate to the supply at 10 MHz. The output capacitor is 400 pF in three groups behind 7 ohm in total, whose zero supports the heavy-load crossover near 50 to 90 MHz, and a 3 pF feedforward capacitor across the upper divider resistor cancels the input pair's capacitance at fb.
 
-The regulator alone reached -17 dB at 10 MHz and 15 mA (tt), but with the bias block in the bench it fell to -9.3 dB once the vref capacitor was removed. Ripple on vref, doubled by the divider, dominated. vref now leaves the ladder through 20 kohm and 3.75 pF, which puts it 47 dB below the supply at 10 MHz.
+A gate network of 100 pF and 2 kohm was tried first. It gave more margin at light load but left a 0.5 us tail after a load step, because the integrating capacitor recovers through the resistor. 34 pF and 3.6 kohm keep at least 64 degrees at light load and recover within about 0.3 us.
 
-A 3.75 pF capacitor placed directly on the ladder tap had slowed vref to a 0.8 us time constant because the tap is fed by a current source. The separate RC and a ladder current raised to 10 uA brought the ladder back, but start-up is still above 1.5 us at tt and ss (see the open items in the report).
+Result (loop broken at fb with 1 TH and 1 TF, resistive and current-sink loads at 0, 0.3, 1, 2.5, 5, 10 and 15 mA): phase margin at least 50 degrees and gain margin at least 23 dB at tt, ss, ff, ss at 1.13 V, ss at -40 C and ff at 125 C. The worst case is ff with a 10 to 15 mA current-sink load (50 degrees, crossover 92 MHz). The 1 to 15 mA step in 1 ns now droops by 104 to 141 mV, settles within 5 mV in 185 to 410 ns, and the release overshoots by 75 to 91 mV.
 
-Runs: scratch loop-gain sweeps at tt and ss, benches/ldo.sp at tt, ss and ff.
+Runs: scratch loop-gain sweeps on the block at every corner above, benches/ldo.sp at tt, ss, ff, ss -40 C, ff 125 C at 1.14 V, tt -40 C and tt 125 C.

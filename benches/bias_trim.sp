@@ -59,8 +59,8 @@ echo "vref = $&v(vref)"
 echo "vmid = $&v(vmid)"
 echo "vlo = $&v(vlo)"
 echo "vhi = $&v(vhi)"
-echo "vba = $&v(vba)"
-echo "vbv = $&v(vbv)"
+echo "vba_v = $&v(vba)"
+echo "vbv_v = $&v(vbv)"
 echo "vamp = $&v(vamp)"
 echo "ibcp_ua = $&ibcp_ua"
 echo "ibpk_ua = $&ibpk_ua"
@@ -69,14 +69,21 @@ echo "vbm_code0 = $&v(vbm_zero)"
 set v31 = "$&v(vbm_slow)"
 echo "bias_idd_ua = $&idd_ua"
 
+* vba and vbv over the whole supply range, 1.13 to 1.26 V
+dc vsup 1.13 1.26 0.13
+let sens_vba = (v(vba)[1] - v(vba)[0])/0.13*0.1*1e3
+let sens_vbv = (v(vbv)[1] - v(vbv)[0])/0.13*0.1*1e3
+echo "vba_dc_mv_per_100mv = $&sens_vba"
+echo "vbv_dc_mv_per_100mv = $&sens_vbv"
+
 ac lin 1 10meg 10meg
 let rej_vbm = db(v(vbm_slow)/v(xslow.dac))
-let rej_vba = db(v(vba)/v(xslow.l11))
-let rej_vbv = db(v(vbv)/v(vmid))
+let rej_vba = db(v(vba))
+let rej_vbv = db(v(vbv))
 let psrr_vref = db(v(vref))
 echo "vbm_rejection_10mhz_db = $&rej_vbm"
-echo "vba_rejection_10mhz_db = $&rej_vba"
-echo "vbv_rejection_10mhz_db = $&rej_vbv"
+echo "vba_supply_10mhz_db = $&rej_vba"
+echo "vbv_supply_10mhz_db = $&rej_vbv"
 echo "vref_supply_10mhz_db = $&psrr_vref"
 
 tran 1n 4u 0 1n

@@ -15,8 +15,7 @@ REFERENCE_HZ = 250e6
 RATIO = 24
 OUTPUT_DIVIDE = 2
 HARMONICS = 5
-VTUNE_LOAD_F = 0.3e-12
-LOGIC_HIGH = 1.2
+VTUNE_LOAD_F = 0.1e-12
 EDGE_LEVEL = 0.6
 REFERENCE_EDGE = 150e-12 / 0.8
 FEEDBACK_EDGE = 60e-12
@@ -25,7 +24,7 @@ RIPPLE_CYCLES = 24
 MEASURED_CYCLES = 8
 FIRST_SKEWS = (40e-12, 90e-12, 140e-12, 190e-12)
 SEARCH_ROUNDS = 3
-SKEW_LIMIT = 150e-12
+SKEW_LIMIT = 300e-12
 STEP = 10e-12
 TUNE_POINTS = (0.4, 0.5, 0.7, 0.8)
 BANDS = 16
@@ -169,8 +168,7 @@ def vco_lock(header, netlist, folder, jobs):
     if found is None:
         raise SpurError(f"no band reaches {target / 1e9:.4f} GHz within {TUNE_POINTS[0]} to {TUNE_POINTS[-1]} V")
     kvco, vlock = found
-    load = getattr(vcobench, "VTUNE_LOAD_F", VTUNE_LOAD_F)
-    return dict(band=int(band), trim=int(trim), kvco=abs(kvco), vlock=vlock, load=load)
+    return dict(band=int(band), trim=int(trim), kvco=abs(kvco), vlock=vlock, load=vcobench.VTUNE_LOAD_F)
 
 
 # decks

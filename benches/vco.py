@@ -34,6 +34,7 @@ SAVE_FROM = 19e-9
 MAX_STEP = 3.3e-12
 MEASURE = 6e-9
 SETTLE_TOLERANCE = 0.02
+KICK_A = 2e-3
 
 
 class VcoBenchError(ValueError):
@@ -42,7 +43,7 @@ class VcoBenchError(ValueError):
 
 # decks
 
-def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from=SAVE_FROM, extra_save=""):
+def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from=SAVE_FROM, extra_save="", kick=KICK_A):
     bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
     trims = "\n".join(f"vt{k} t{k} 0 {{{'vdd' if (trim >> k) & 1 else 0}}}" for k in range(5))
     if vddl is None:
@@ -85,7 +86,7 @@ cok ampok 0 2f
 
 * The kick sets the tank near its running amplitude. The logic starts the VCO at the top code and trims it while it
 * runs, so a slow or hard start from noise near the trim code is not the case to measure here.
-ikick outp outn pwl(0 0 100p 0 110p 2m 160p 2m 170p 0)
+ikick outp outn pwl(0 0 100p 0 110p {kick:g} 160p {kick:g} 170p 0)
 {".save all " + extra_save if extra_save else ""}
 
 .control
@@ -164,17 +165,19 @@ def _measure(folder, required=True):
     if data.shape[1] < 14:
         raise VcoBenchError(f"{folder}: expected 7 saved vectors")
     t = data[:, 0]
+    last = t >= t[-1] - MEASURE
+    settled = True
     try:
         frequency, amplitude = settled_oscillation(t, data[:, 1], data[:, 3])
     except VcoBenchError:
         if required:
             raise
-        frequency, amplitude = None, 0.0
-    last = t >= t[-1] - MEASURE
+        diff = data[last, 1] - data[last, 3]
+        frequency, amplitude, settled = None, 0.5 * float(diff.max() - diff.min()), False
     current = np.mean(data[last, 5])
     supply = np.mean(data[last, 7])
     peak = max(data[last, 1].max(), data[last, 3].max())
-    return dict(hz=frequency, amp=amplitude, power_w=current * supply, vddl=supply, peak_v=float(peak),
+    return dict(hz=frequency, amp=amplitude, settled=settled, power_w=current * supply, vddl=supply, peak_v=float(peak),
                 vbm=float(np.mean(data[last, 9])), vba=float(np.mean(data[last, 11])),
                 vbv=float(np.mean(data[last, 13])))
 
@@ -216,7 +219,7 @@ def find_trim(header, netlist, folder, jobs=None):
         for code in codes:
             if code not in results:
                 results[code] = _measure(folders[f"trim{code}"], required=False)
-        return {code: results[code]["amp"] >= AMP_OK_V for code in codes}
+        return {code: results[code]["settled"] and results[code]["amp"] >= AMP_OK_V for code in codes}
 
     lowest = trim_search(passes)
     return min(lowest + TRIM_MARGIN, TOP_CODE), results
@@ -229,7 +232,7 @@ def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, de
     known = {}
     if trim is None:
         trim, trials = find_trim(header, netlist, folder, jobs)
-        if trim in trials and trials[trim]["hz"] is not None:
+        if trim in trials and trials[trim]["settled"]:
             known[(TRIM_BAND, TRIM_VTUNE)] = trials[trim]
         if details is not None:
             details.update(trials=trials)

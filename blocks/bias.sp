@@ -69,14 +69,57 @@ XRL14 l14 l13 vss rppd w=1u l=9.14u b=0
 XRL15 l15 l14 vss rppd w=1u l=9.14u b=0
 XRL16 vhi l15 vss rppd w=1u l=9.14u b=0
 
-* vba (l11, 0.55 V) and vbv (vmid, 0.6 V) filters, two 80 ns sections: 26 dB at 10 MHz (ff),
-* settled 1.5 us after en, where a single section would need 225 ns
-* move XRFA1 or XRFV1 to another ladder tap to change vba or vbv in 50 mV steps
-XRFA1 l11 fa vss rppd w=0.5u l=155.36u b=0
+* vba and vbv source, vtop regulated to 1.25 x vhi by a pmos pass device
+* the error amplifier compares at the 0.8 V tap, where an nmos pair has headroom at every corner
+* pass device off while en is low
+XMP42 gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* tail reference, 1 uA
+XMP14 nb pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+XMN11 nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 6 uA tail, so gp slews 0.5 V in 0.2 us at start-up
+XMN12 rtail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=6
+* pair in weak inversion
+XMN13 da s16 rtail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMN14 gp vhi rtail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* wide loads, so da stays above the pair's sources at ss and 125 C
+XMP15 da da vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP16 gp da vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* pass device at the loads' current density, still 10 uA in triode at 0.13 V
+XMP17 vtop gp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* dominant pole to vdd, so the pass current ignores supply ripple at 10 MHz
+XCC1 gz vdd cap_cmim w=40u l=40u
+* 20 MHz zero for phase margin at ff
+XRZ gp gz vss rppd w=1u l=12.25u b=0
+
+* 20 units of 5 kohm at 10 uA, taps every 50 mV from 0.85 to 1.0 V
+XRS1 s1 vss vss rppd w=1u l=18.87u b=0
+XRS2 s2 s1 vss rppd w=1u l=18.87u b=0
+XRS3 s3 s2 vss rppd w=1u l=18.87u b=0
+XRS4 s4 s3 vss rppd w=1u l=18.87u b=0
+XRS5 s5 s4 vss rppd w=1u l=18.87u b=0
+XRS6 s6 s5 vss rppd w=1u l=18.87u b=0
+XRS7 s7 s6 vss rppd w=1u l=18.87u b=0
+XRS8 s8 s7 vss rppd w=1u l=18.87u b=0
+XRS9 s9 s8 vss rppd w=1u l=18.87u b=0
+XRS10 s10 s9 vss rppd w=1u l=18.87u b=0
+XRS11 s11 s10 vss rppd w=1u l=18.87u b=0
+XRS12 s12 s11 vss rppd w=1u l=18.87u b=0
+XRS13 s13 s12 vss rppd w=1u l=18.87u b=0
+XRS14 s14 s13 vss rppd w=1u l=18.87u b=0
+XRS15 s15 s14 vss rppd w=1u l=18.87u b=0
+XRS16 s16 s15 vss rppd w=1u l=18.87u b=0
+XRS17 s17 s16 vss rppd w=1u l=18.87u b=0
+XRS18 s18 s17 vss rppd w=1u l=18.87u b=0
+XRS19 s19 s18 vss rppd w=1u l=18.87u b=0
+XRS20 vtop s19 vss rppd w=1u l=18.87u b=0
+
+* vba and vbv filters, two 80 ns sections each
+* move XRFA1 or XRFV1 to s17 (0.85 V), s18 (0.90 V), s19 (0.95 V) or vtop (1.0 V)
+XRFA1 vtop fa vss rppd w=0.5u l=155.36u b=0
 XCFA1 fa vss cap_cmim w=26u l=26u
 XRFA2 fa vba vss rppd w=0.5u l=311.00u b=0
 XCFA2 vba vss cap_cmim w=18u l=18u
-XRFV1 vmid fv vss rppd w=0.5u l=155.36u b=0
+XRFV1 vtop fv vss rppd w=0.5u l=155.36u b=0
 XCFV1 fv vss cap_cmim w=26u l=26u
 XRFV2 fv vbv vss rppd w=0.5u l=311.00u b=0
 XCFV2 vbv vss cap_cmim w=18u l=18u
@@ -139,6 +182,9 @@ Cwvref vref vss 10f
 Cwvbm vbm vss 10f
 Cwvba vba vss 10f
 Cwvbv vbv vss 10f
+* vtop and gp, 30 um each
+Cwvtop vtop vss 5f
+Cwgp gp vss 5f
 Cwvmid vmid vss 10f
 Cwibcp ibcp vss 10f
 .ends bias

@@ -45,6 +45,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--trim", type=int, default=20)
     parser.add_argument("--band", type=int, default=8)
+    parser.add_argument("--kick", type=float, default=0.2e-3, help="start-up kick in A, small so the growth shows")
+    parser.add_argument("--stop", type=float, default=40e-9)
     parser.add_argument("--netlist", type=Path, help="cell netlist, default the blocks in this tree")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "vco_conduction")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "vco_conduction.png")
@@ -58,7 +60,9 @@ def main():
     header = typical_header(args.folder)
     netlist = args.netlist or block_netlist(args.folder)
     probes = " ".join(f"@n.xvco.{device}.nsg13_lv_nmos[ids]" for device in DEVICES)
-    deck = vcobench.vco_deck(header, netlist, args.band, 0.6, args.trim, save_from=0, extra_save=probes)
+    # channel currents of the osdi devices are only recorded when they are named in .save
+    deck = vcobench.vco_deck(header, netlist, args.band, 0.6, args.trim, stop=args.stop, save_from=0,
+                             extra_save=probes, kick=args.kick)
     run = ngspice.run_decks({"conduction": deck}, args.folder, 1)["conduction"]
     data = ngspice.read_table(run / "out.txt")
 
@@ -97,9 +101,10 @@ def main():
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)
 
-    start = aux_mean[:3].mean()
+    start = aux_mean[1:4].mean()
     print(f"aux_start_ma = {start * 1e3:.3f}")
     print(f"aux_settled_ma = {aux_mean[-5:].mean() * 1e3:.3f}")
+    print(f"main_start_ma = {main_mean[1:4].mean() * 1e3:.3f}")
     print(f"main_settled_ma = {main_mean[-5:].mean() * 1e3:.3f}")
     print(f"amp_diff_v = {amplitude:.3f}")
     return 0

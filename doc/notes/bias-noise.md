@@ -9,3 +9,9 @@ If the varactor voltage is vbv less vtune, vbv noise reaches the VCO with the fu
 No fix is in place. A filter corner near 20 kHz on vbv (and vba) would remove most of it, but would need about 30 us to settle, so it needs a bypass during start-up: fast could close it as it does for vbm, if the logic also holds fast high through the LDO and START states. A quieter core (larger mirrors and pair, more current) would help every output.
 
 Run: scratch .noise decks at tt (bias with both regulators at 5 mA).
+
+## After the move to 1.0 V
+
+vba and vbv now come from vtop, which amplifies vhi by 1.25 and adds the error amplifier's own noise. vbv carries 470 nV/rtHz at 100 kHz and 300 nV/rtHz at 1 MHz (tt), against 280 and 265 nV/rtHz on vmid in the same run. The jitter estimate above grows by about the same factor, so the slow filter with a start-up bypass is now more pressing.
+
+Run: scratch .noise deck at tt (bias alone, sparse solver).

@@ -9,7 +9,8 @@ import numpy as np
 
 KIT = "ihp-sg13g2"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|timestep too small|no such (vector|file)"
-                        r"|is not a valid|unknown subckt|could not find|unable to find|undefined|cannot open|not found",
+                        r"|is not a valid|unknown (subckt|model|device)|could not find|unable to find|undefined"
+                        r"|cannot open|can't find|(model|subcircuit|file|vector) .*not found",
                         re.IGNORECASE)
 
 

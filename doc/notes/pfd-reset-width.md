@@ -6,6 +6,6 @@ The reset path is now the NAND, the rst driver and the rstb inverter, with no ad
 
 A faster version, with the rst NOR taken from the flip-flops' internal nodes and the original small pre-drivers, gave 158 ps at tt, but the up pair then never fully switched within the pulse. The up switch passed 10.5 fC a cycle against 14.8 fC for the down switch at zero skew, a 42 ps offset, so that version was dropped.
 
-With the present reset, the net charge follows the skew linearly through zero. At tt the slope is 0.12 to 0.13 fC/ps from -20 to +20 ps. The lock search measures the local slope over ±5 ps as 120 µA at tt, 102 µA at ss and 130 µA at ff, against a pump current of 100 to 107 µA, so there is no dead zone.
+With the present reset, the net charge follows the skew linearly through zero. At tt the slope is 0.12 to 0.13 fC/ps from -20 to +20 ps. The lock search measures the local slope over ±5 ps as 110 µA at tt, 102 µA at ss, 123 µA at ff, 117 µA at sf and 132 µA at fs, against a pump current of 100 to 107 µA, so there is no dead zone.
 
-Run: scratch decks at skews of -20 to +20 ps (tt, vcp held at 0.6 V, 2 ps steps), and the lock search of benches/spur.py at tt, ss and ff.
+Run: scratch decks at skews of -20 to +20 ps (tt, vcp held at 0.6 V, 2 ps steps), and the lock search of benches/spur.py at every corner.

@@ -35,6 +35,8 @@ The two delay inverters in the reset path were removed, and the FF output invert
 
 At tt with vcp at 0.4 V and 0.8 V the charge is -0.10 and +0.77 fC. At ss it is +0.63 and +0.09 fC, and at ff -0.68 and +0.78 fC.
 
+At the crossings of the corners the charge at zero skew is +0.77 fC for ss at -40 C and 1.14 V (280 ps pulses), and +0.79 fC for ff at 125 C and 1.14 V (204 ps pulses), about 7 ps of offset in each case.
+
 ## Runs
 
 Scratch decks with refbuf on both PFD inputs, the PFD loaded by div2 on each input, the pump at code 3 into vcp held at 0.6 V, 2 ps steps and the charge taken over the last 4 of 8 cycles. The lock search of benches/spur.py (fb through lvlsh, 10 ps steps) then gave the offsets at the PFD inputs, fb minus ref at 0.6 V.
@@ -43,6 +45,8 @@ Scratch decks with refbuf on both PFD inputs, the PFD loaded by div2 on each inp
 |---|---|---|
 | tt | +18.0 | -1.4 |
 | ss | | -5.7 |
-| ff | | +1.1 |
+| ff | | +1.6 |
+| sf | | -2.7 |
+| fs | | -1.2 |
 
 The tt search with 2 ps steps gave -2.2 ps, so the 10 ps step adds less than 1 ps of error.

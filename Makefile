@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/harcc6.toml
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlist test loop bringup bench signoff pending clean
+.PHONY: all netlist test loop bringup bench vco duty signoff pending clean
 
 all: netlist
 
@@ -26,6 +26,12 @@ bringup:
 
 bench:
 	$(PYTHON) model/runbench.py $(DECK) --corner $(CORNER)
+
+vco:
+	$(PYTHON) model/runbench.py --command "python3 benches/vco.py" --corner $(CORNER) --folder build/bench/vco/$(CORNER)
+
+duty:
+	$(PYTHON) model/runbench.py benches/duty.sp --corner $(CORNER)
 
 signoff:
 	signoff run $(CONFIG)

@@ -14,8 +14,8 @@ XM1 outp gp tail vss sg13_lv_nmos w=192u l=0.13u ng=96 as=37.08p ad=36.48p ps=23
 XM2 outn gn tail vss sg13_lv_nmos w=192u l=0.13u ng=96 as=37.08p ad=36.48p ps=233.1u pd=228.5u
 XC1 outn gp cap_cmim w=40u l=40u ; 2.4 pF, 0.87 of the swing reaches the gate
 XC2 outp gn cap_cmim w=40u l=40u
-XR1 gp vbm vss rppd w=0.5u l=19.18u b=0 ; 10k, settles the gate bias in 25 ns
-XR2 gn vbm vss rppd w=0.5u l=19.18u b=0
+XR1 gp vbm vss rppd w=0.5u l=7.478u b=0 ; 4k, so the gate bias settles in 11 ns and the limiter loop does not ring
+XR2 gn vbm vss rppd w=0.5u l=7.478u b=0
 
 * tail capacitor and sink, shared with the auxiliary pair
 XCT1 tail vss cap_cmim w=26u l=26u ; 2 pF holds the tail through the pulses
@@ -36,26 +36,26 @@ XMU2 su pa vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 XMU3 pb su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * amplitude limiter
-* The follower gates sit 0.42 V below vddl and take most of the swing, so det passes the replica near 0.85 V
+* The follower gates sit 0.36 V below vddl and take most of the swing, so det passes the replica near 0.9 V
 * differential peak. MA1 then takes current away from MR, which caps the amplitude at the top vbm codes where the
 * tail current would otherwise drive the drains past 1.5 V (fast and cold corner, high bands).
 XCD1 outp dp cap_cmim w=20u l=20u ; 0.6 pF
 XCD2 outn dn cap_cmim w=20u l=20u
 XRD1 dp vdiv vss rppd w=0.5u l=38.65u b=0 ; 20k
 XRD2 dn vdiv vss rppd w=0.5u l=38.65u b=0
-XRV1 vddl vdiv vss rppd w=0.5u l=81.47u b=0 ; vdiv = 0.58 vddl
-XRV2 vdiv vss vss rppd w=0.5u l=112.6u b=0
+XRV1 vddl vdiv vss rppd w=0.5u l=69.79u b=0 ; vdiv = 0.64 vddl
+XRV2 vdiv vss vss rppd w=0.5u l=124.3u b=0
 XCV vdiv vss cap_cmim w=10u l=10u
-XMD1 vddl dp det vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; peak followers, 1 um fingers like MD3
+XMD1 vddl dp det vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; peak followers
 XMD2 vddl dn det vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMD3 vddl vddl rep vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; replica at the followers' peak current density
+XMD3 vddl vddl rep vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; replica, same device and current
 XCH1 det vss cap_cmim w=12u l=12u ; 0.22 pF hold
 XCH2 rep vss cap_cmim w=12u l=12u
-XMK1 det pa vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 6 uA
-XMK2 rep pa vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMK1 det pa vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 24 uA, det falls 0.1 V/ns after an overshoot
+XMK2 rep pa vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMA1 ref det cs vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; weak inversion for the steepest steering
 XMA2 vddl rep cs vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-XMK3 cs pa vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 24 uA, up to half of the MR current
+XMK3 cs pa vss vss sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; 36 uA, up to three quarters of the MR current
 
 * auxiliary pair, starts the tank and is squeezed out by the main pair's pulses
 XM3 outp ap asrc vss sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u ; 1.3 mA at start-up

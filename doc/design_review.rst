@@ -19,7 +19,7 @@ Findings on the plan
      - high
      - With C3 = 1.5 pF behind 4.4 kΩ the pump node sees poles at 3.9 and 94 MHz, and the margin falls to 45° (41.6° at loop gain ×1.5), with the bandwidth at ×1.5 reaching 4.5 MHz.
      - The filter is solved as one network with the measured vtune load: R1 14 kΩ, C1 25 pF, C2 1.0 pF, R3 6 kΩ, C3 0.2 pF.
-     - model/loopfilter.py with its tests; @R1@
+     - model/loopfilter.py with its tests; the filter was solved again with the measured varactor load (0.10 to 0.28 pF, benches/vco.py small-signal): 2.42 MHz and 63° at the plan's 180 MHz/V; with the slope measured at lock in the tt fit (262 MHz/V, model/corner.py) it gives 3.53 MHz and 63°. The spread over Kvco ×0.85 to ×1.3 at that slope reaches past 4 MHz, so the pump code must come down at high-slope bands once the logic's icp table exists (bandwidth rows pending with the model).
    * - R2
      - high
      - The band search can keep a band whose range misses the target, and with the loop railed the count still reads W, so lock is declared and lol never rises.
@@ -29,12 +29,12 @@ Findings on the plan
      - high
      - Supply jitter at ss exceeds 2 ps through the output path on the raw supply, vbv at the full Kvco, and an LDO with too little headroom.
      - The output path runs from VDDO, a second LDO instance. vbm, vba and vbv leave the bias block through RC filters of at least 23 dB at 10 MHz. The LDO is sized for 100 mV of headroom at 15 mA.
-     - blocks/pll.sp holds both LDO instances (Xldol for VDDL, Xldoo for VDDO) and the bias filters. @R3@
+     - blocks/pll.sp holds both LDO instances (Xldol for VDDL, Xldoo for VDDO) and the bias filters. benches/bias_trim.sp gives 37 to 43 dB of rejection on vba and vbv and 27 to 31 dB on vbm at 10 MHz over tt, ss and ff; benches/ldo.sp gives -14.0 to -20.2 dB at 15 mA and holds 1.0 V within 0.6 % at ss on the 1.13 V trough. The supply bench itself comes with the model and is pending.
    * - R4
      - high
      - A plain TSPC ÷2 at ss, 125 C and VDDL 0.97 V may stop near 4.5 GHz or divide at a wrong ratio.
      - The first design step of the divider is a bench of the first stage alone, driven as in the circuit, at ss with VDDL 0.98 V up to 6.3 GHz.
-     - benches/prediv_speed.sp. @R4@
+     - benches/prediv_speed.sp. Run at ss with VDDL 0.98 V: the first cut reached 4.0 GHz (5.0 GHz at tt) after three recorded attempts (doc/notes/prediv-speed.md), so clocking the first stage from the tank was taken up; the divide-count rows stay pending until the ten transistor cycles show 24 at every corner.
    * - R5
      - high
      - With the reference stopped, pll_ctrl freezes with locked high and the pump holds DN, so the ADC gets a slow clock that is flagged as locked.
@@ -49,22 +49,22 @@ Findings on the plan
      - high
      - One serial corner job of VCO fit, ISF and the transistor cycles takes 47 to 205 minutes.
      - Parallel ngspice runs inside each command bench, a physical tank fit from a few runs, and the time per step measured on the first benches.
-     - @R7@
+     - Time per step measured: about 6 ms in a VCO bench run (45 to 55 s a run), 10 ms in the settling run (11 minutes for the tt corner on a loaded machine) and about 30 ms for the whole transistor PLL at the default tolerance. The loop bench therefore keeps the two-run method, with the VCO fit from 17 runs instead of 48.
    * - R8
      - medium
      - A ÷2 to ÷4 change retimed on the wrong edge gives the ADC a 50 ps pulse, and obuf idles at its trip point in standby.
      - odiv changes its select only while both stages are low and stops low on en. obuf clamps its input while disabled.
-     - benches/odiv_mode.sp. @R8@
+     - benches/odiv_mode.sp. Not yet covered: the output divider's first cut gave no output, and the mode-change run waits for a working odiv (rows duty_low and duty_high pending).
    * - R9
      - medium
      - A single-ended TSPC ÷2 and an unbalanced taper leave 4 to 6 % of duty error at sf and fs before mismatch.
      - odiv has complementary outputs merged by cross-coupled inverters, and obuf is balanced. No trim code is used.
-     - benches/duty.sp (signoff rows duty_low and duty_high, 12 mismatch samples at five corners). @R9@
+     - benches/duty.sp (signoff rows duty_low and duty_high, 12 mismatch samples at five corners). Not yet met, for the same reason.
    * - R10
      - medium
      - A MOS varactor's slope falls at the ends of its range, so at the low end the bandwidth drops under 1.5 MHz.
      - Kvco is taken as the local slope at five vtune points, and lock is held inside 0.4 to 0.8 V.
-     - model/corner.py fits the locked band at 0.3, 0.4, 0.6, 0.8 and 0.9 V and prints the local slopes; benches/vco.py gives the slope range over every band. @R10@
+     - model/corner.py fits the locked band at 0.3, 0.4, 0.6, 0.8 and 0.9 V and prints the local slopes; benches/vco.py gives the slope range over every band. At tt band 7 the local slope is 178, 204, 235, 138 and 100 MHz/V at 0.3, 0.4, 0.6, 0.8 and 0.9 V (settling run's fit at tt, schematic).
 
 Cases from the second reading
 -----------------------------
@@ -80,15 +80,15 @@ Cases from the second reading
    * - 1
      - The vbm filter's 0.22 µs time constant leaves about 2.5 LSB of a trim step after the 0.4 µs that TRIM allows, so amp_ok is read too early and TRIM settles on too high a code.
      - The bias block has a fast input that shorts the vbm filter resistor while the logic trims.
-     - @C1@
+     - Fixed. benches/bias_trim.sp shows the slow case (2.48 LSB left 0.4 µs after a step from code 31 to 16 at tt) and the bypass (0.25 LSB after 0.1 µs at tt, 0.55 at ss). The logic must hold fast high during START and TRIM; that rule is in the pending list with the logic.
    * - 2
      - Overlap measured over 0.3 to 0.9 V hides holes in the 0.4 to 0.8 V window in which the logic accepts lock.
      - The VCO bench measures the binding overlap over 0.4 to 0.8 V and prints the wide figure beside it.
-     - @C2@
+     - Handled in the bench: overlap_pct is taken over 0.4 to 0.8 V and overlap_wide_pct over 0.3 to 0.9 V (benches/vco.py).
    * - 3
      - A band chosen at one temperature has no reserve for the tank's drift after lock.
      - vbv gets a temperature slope against the measured drift, and frozen-code runs from -40 to 125 C are added.
-     - @C3@
+     - Still open and listed (temperature-drift). The first VCO measured +113 ppm/K below 27 C and -20 ppm/K above at fixed codes, so a frozen band can run out of the window; vbv is now a regulated 1.0 V without a temperature slope.
    * - 4
      - pd is a register bit clocked by the reference, so power-down cannot be written with the reference stopped.
      - pd becomes a direct input that gates the enables asynchronously, combined with the register bit.

@@ -15,14 +15,21 @@ sys.path.insert(0, str(ROOT))
 from model import measure, ngspice  # noqa: E402
 
 RATIO = 24
+
+
+class LoopMeasureError(RuntimeError):
+    pass
+
 REFERENCE_HZ = 250e6
+REFERENCE_RANGE = (245e6, 255e6)
 REFERENCE_EDGE = 187.5e-12
 PHASE_ERROR = 200e-12
 PHASE_STEP = 50e-12
 ICP_CODE = 3
 TRIM_CODE = 24
 LOGIC_HIGH = 1.2
-SETTLING_TIME = 1.6e-6
+LOGIC_ALLOCATION_MW = 1.0
+SETTLING_TIME = 1.2e-6
 FREQUENCY_CYCLES = 20
 PHASE_CYCLES = 10
 STEP_CYCLES = 10
@@ -166,7 +173,7 @@ def loop_edges(folder):
 
 def lock_figures(ref, fb, reference_hz):
     if fb.size < FREQUENCY_CYCLES + 1 or ref.size < FREQUENCY_CYCLES + 1:
-        raise RuntimeError(f"too few edges to judge lock ({ref.size} reference, {fb.size} feedback)")
+        raise LoopMeasureError(f"too few edges to judge lock ({ref.size} reference, {fb.size} feedback)")
     last = fb[-(FREQUENCY_CYCLES + 1):]
     fb_hz = FREQUENCY_CYCLES / (last[-1] - last[0])
     freq_err_ppm = abs(fb_hz / reference_hz - 1.0) * 1e6
@@ -265,9 +272,14 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None):
     probe_folder = ngspice.run_decks({"transistor_probe": probe}, folder, jobs)["transistor_probe"]
     time, signals, ref, fb = transistor_waveforms(probe_folder)
     settled = fb[fb > PROBE_SETTLE]
-    if settled.size < 4:
-        raise RuntimeError(f"only {settled.size} feedback edges after {PROBE_SETTLE * 1e9:.0f} ns of the probe run")
+    if settled.size < 3:
+        raise LoopMeasureError(f"only {settled.size} feedback edges after {PROBE_SETTLE * 1e9:.0f} ns of the probe run,"
+                               f" {fb.size} in all")
     fb_period = float(np.mean(np.diff(settled[-4:])))
+    if not REFERENCE_RANGE[0] <= 1.0 / fb_period <= REFERENCE_RANGE[1]:
+        raise LoopMeasureError(f"the probe's feedback runs at {1e-6 / fb_period:.1f} MHz, so no reference in"
+                               f" {REFERENCE_RANGE[0] / 1e6:.0f} to {REFERENCE_RANGE[1] / 1e6:.0f} MHz can lock it;"
+                               " the divider does not divide by 24")
     refbuf_delay = float(np.median(ref - source_edges[:ref.size]))
     fb_rise = edge_time(time, signals["xpll.fb"], fb[-1])
 
@@ -312,10 +324,10 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None):
 def pull_in_figure(ref, fb, step_time, cycles=STEP_CYCLES):
     after = np.asarray(fb)[np.asarray(fb) > step_time][:cycles + 1]
     if after.size < cycles + 1:
-        raise RuntimeError(f"only {after.size} feedback edges after the phase step, {cycles + 1} needed")
+        raise LoopMeasureError(f"only {after.size} feedback edges after the phase step, {cycles + 1} needed")
     offsets = measure.edge_offsets(ref, after)
     if offsets[0] == 0:
-        raise RuntimeError("the phase step left no offset to correct")
+        raise LoopMeasureError("the phase step left no offset to correct")
     return offsets, float((offsets[0] - offsets[-1]) * np.sign(offsets[0]))
 
 
@@ -397,7 +409,13 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
             print(f"start_offset_ps = {settled['start_offset_ps']:.1f}")
 
         if transistor is not None:
-            locked = transistor.result()
+            try:
+                locked = transistor.result()
+            except (LoopMeasureError, measure.MeasureError) as problem:
+                print(f"# transistor run simulated but could not be measured: {problem}")
+                print("# vco_per_ref, pull_in_ps and total_mw are not given")
+                locked = None
+        if transistor is not None and locked is not None:
             summary["transistor"] = locked
             print(f"# vco_per_ref, pull_in_ps, total_mw: transistor run of the whole pll, {locked['folder']}")
             if bench == "loop":
@@ -405,7 +423,10 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
                 print(f"vco_per_ref_max = {locked['vco_per_ref_max']}")
                 print(f"pull_in_ps = {locked['pull_in_ps']:.2f}")
                 print(f"step_offset_ps = {locked['step_offset_ps']:.2f}")
-            print(f"total_mw = {locked['total_mw']:.3f}")
+            print(f"transistor_mw = {locked['total_mw']:.3f}")
+            print(f"# total_mw adds the logic's allocation of {LOGIC_ALLOCATION_MW} mW from the power budget,"
+                  " because pll_ctrl is not built yet")
+            print(f"total_mw = {locked['total_mw'] + LOGIC_ALLOCATION_MW:.3f}")
 
     (folder / f"{bench}_summary.json").write_text(json.dumps(summary, indent=1))
     return 0

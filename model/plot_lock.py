@@ -21,7 +21,11 @@ def main():
     parser.add_argument("run", type=Path, help="the loop bench's run folder")
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args()
-    summary = json.loads((arguments.run / "loop_summary.json").read_text())
+    found = [path for path in (arguments.run / "loop_summary.json", arguments.run / "settling_summary.json")
+             if path.is_file()]
+    if not found:
+        raise SystemExit(f"{arguments.run} holds no summary of a loop or settling run")
+    summary = json.loads(found[0].read_text())
     settling = Path(summary["settling"]["folder"])
     time, signals, ref, fb = corner.loop_edges(settling)
     offsets = measure.edge_offsets(ref, fb)

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -51,15 +53,31 @@ def leaf_netlist():
     return "\n".join(path.read_text() for path in files)
 
 
+def run_command(command, corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(corner_header(corner))
+    (folder / "cells.spice").write_text(leaf_netlist())
+    settings = corners()[corner]
+    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=settings["process"],
+                       SIGNOFF_VDD=str(settings["vdd"]), SIGNOFF_TEMP=str(settings["temp"]))
+    raise SystemExit(subprocess.run(command, shell=True, cwd=ROOT, env=environment).returncode)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="run one block bench deck at one corner")
-    parser.add_argument("deck", type=Path)
+    parser = argparse.ArgumentParser(description="run one block bench deck, or a command bench, at one corner")
+    parser.add_argument("deck", type=Path, nargs="?")
+    parser.add_argument("--command", help="a command bench, run with the corner's header and cells")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--folder", type=Path)
     arguments = parser.parse_args()
-    if not arguments.deck.is_file():
+    if arguments.command:
+        run_command(arguments.command, arguments.corner,
+                    (arguments.folder or ROOT / "build" / "bench" / "command" / arguments.corner).resolve())
+    if arguments.deck is None or not arguments.deck.is_file():
         raise SystemExit(f"no bench deck {arguments.deck}")
     label = arguments.corner
     if arguments.temp is not None:

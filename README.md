@@ -14,7 +14,20 @@ refin ─► refbuf ─► refck ───────────────�
 
 ## Results
 
-@RESULTS@
+The loop locks at the typical corner on transistors with a behavioural oscillator and divider in the settling run, as the specification allows for a run longer than 30 minutes. The other rows are either pending (signoff/pending lists each with its reason) or met on block benches only. Every figure below is from a schematic simulation; none is from an extracted layout or from the real-number model, which is not built yet.
+
+| figure | limit | value | run |
+|---|---|---|---|
+| frequency error, last 20 reference cycles, tt | 20 ppm | 0.70 ppm | model/corner.py settling run at tt (schematic: bias, refbuf, pfd, cp, lf, vtmon as transistors, vco and /24 behavioural, fitted at tt) |
+| static phase error, last 10 cycles, tt | 25 ps | 4.9 ps | same run |
+| lock band and vtune at 250 MHz, tt | | band 7, 0.591 V | model/corner.py fit at tt (schematic VCO with bias, LDO and real loads) |
+| Kvco at lock, tt | | 262 MHz/V (local slope 100 to 235 MHz/V over 0.3 to 0.9 V) | same fit |
+| loop bandwidth and margin at that Kvco | 1.5 to 4 MHz, 50° | 3.53 MHz, 63° | model/loopfilter.py, the filter solved as one network with the measured varactor load |
+| zero-charge phase offset of pfd and cp | | -5.7 to +1.6 ps over tt, ss, ff, sf, fs | benches/spur.py lock search (schematic) |
+| LDO output, 0 to 15 mA | 1.0 V ± 2 % | 0.994 to 1.006 V over tt, ss, ff | benches/ldo.sp (schematic) |
+| first ÷2 of the feedback divider | 6.3 GHz at ss, VDDL 0.98 V | 4.0 GHz (first cut) | benches/prediv_speed.sp (schematic) |
+
+The lock transient of the settling run at tt is in doc/plots/lock_transient.png, and the VCO's conduction in doc/plots/vco_conduction.png. CI prints the whole sign-off table, and `signoff run` writes it to build/signoff/harcc6/spec/table.md.
 
 ## Use
 

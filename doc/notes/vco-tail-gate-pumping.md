@@ -8,6 +8,8 @@ The mirror's gate was filtered through 100 kohm. The tail node carries a second-
 
 A 5 kohm resistor from the diode with 2.7 pF on the gate. The gate now stays within a millivolt of the diode.
 
+The amplitude limiter added later steers current away from the diode and needs the tail to follow within a few ns, so the resistor and the extra capacitance were removed. The tail device is now 900 um (4.5 pF of gate) and its gate is tied straight to a 10 um diode carrying 48 uA, about 1 kohm. That pole, near 35 MHz, filters the ripple, and the diode's low impedance keeps the pumped charge small.
+
 ## Run
 
 Scratch transient at tt, band 8, vbm 0.47 V, comparing the mean of the gate with the diode voltage.

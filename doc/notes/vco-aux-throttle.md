@@ -16,7 +16,7 @@ Attempts, all at vba = 0.75 V with the shared tail:
 
 ## Fix
 
-The auxiliary gates are biased at vba = 0.75 V and take about a third of the swing through 0.15 pF, and the pair's sources return through 150 ohm to the main pair's tail, whose sink is shared. The light coupling keeps the pair's common source from following the peaks, so the tail's rise with the main pair's pulses throttles the auxiliary current. On its own the pair cannot sustain oscillation, so the trim always lands where the main pair carries the tank. The pair still starts the tank at the top vbm code, together with the main pair, which conducts at DC there.
+The auxiliary gates are biased at vba = 0.75 V and take about a third of the swing through 0.15 pF, and the pair's sources return through 150 ohm to the main pair's tail, whose sink is shared. The light coupling keeps the pair's common source from following the peaks, so the tail's rise with the main pair's pulses throttles the auxiliary current. On its own the pair cannot sustain oscillation, so the trim always lands where the main pair carries the tank. At tt and the trimmed code (16), the auxiliary cycle average falls from 1.35 mA at start-up to 0.99 mA while the main pair's rises from 0.71 to 2.39 mA, in pulses of 5.2 mA at the voltage peaks (doc/plots/vco_conduction.png). The pair still starts the tank at the top vbm code, together with the main pair, which conducts at DC there.
 
 ## Run
 

@@ -16,8 +16,9 @@ Biasing the gates from a resistive mix of vddl and vbv was tried first. The mix 
 |---|---|
 | all from vbv | +128 at 0.6 V |
 | all from vddl | -36 / -96 / -36 |
-| 20 um of 30 um from vddl | see the bench results |
 | 18 um of 30 um from vddl | +48 / 0 / +25 |
+
+With 20 um of 30 um from vddl, benches/vco.py reads -22.6 MHz/V at tt (band 8, vtune 0.6 V, trim code 16). Because vbv carries the remaining third, it must not follow vddl, or the pushing goes back to about -95 MHz/V.
 
 ## Run
 

@@ -18,16 +18,16 @@ The loop locks at the typical corner on transistors with a behavioural oscillato
 
 | figure | limit | value | run |
 |---|---|---|---|
-| frequency error, last 20 reference cycles, tt | 20 ppm | 0.70 ppm | model/corner.py settling run at tt (schematic: bias, refbuf, pfd, cp, lf, vtmon as transistors, vco and /24 behavioural, fitted at tt) |
-| static phase error, last 10 cycles, tt | 25 ps | 4.9 ps | same run |
-| lock band and vtune at 250 MHz, tt | | band 7, 0.591 V | model/corner.py fit at tt (schematic VCO with bias, LDO and real loads) |
-| Kvco at lock, tt | | 262 MHz/V (local slope 100 to 235 MHz/V over 0.3 to 0.9 V) | same fit |
+| frequency error, last 20 reference cycles, tt | 20 ppm | 2.85 ppm | loop bench at tt in `signoff run`, settling run of 1.2 us (schematic: bias, refbuf, pfd, cp, lf, vtmon as transistors, vco and /24 behavioural, fitted at tt) |
+| static phase error, last 10 cycles, tt | 25 ps | 4.4 ps | same run |
+| lock band and vtune at 250 MHz, tt | | band 7, 0.590 V | the same bench's VCO fit at tt (schematic VCO with bias, LDO and real loads) |
+| Kvco at lock, tt | | 263 MHz/V (local slope 100 to 235 MHz/V over 0.3 to 0.9 V in an earlier fit of the same band) | same fit |
 | loop bandwidth and margin at that Kvco | 1.5 to 4 MHz, 50° | 3.53 MHz, 63° | model/loopfilter.py, the filter solved as one network with the measured varactor load |
 | zero-charge phase offset of pfd and cp | | -5.7 to +1.6 ps over tt, ss, ff, sf, fs | benches/spur.py lock search (schematic) |
 | LDO output, 0 to 15 mA | 1.0 V ± 2 % | 0.994 to 1.006 V over tt, ss, ff | benches/ldo.sp (schematic) |
 | first ÷2 of the feedback divider | 6.3 GHz at ss, VDDL 0.98 V | 4.0 GHz (first cut) | benches/prediv_speed.sp (schematic) |
 
-The lock transient of the settling run at tt is in doc/plots/lock_transient.png, and the VCO's conduction in doc/plots/vco_conduction.png. CI prints the whole sign-off table, and `signoff run` writes it to build/signoff/harcc6/spec/table.md.
+The lock transient of a 1.6 us settling run at tt (model/corner.py settling, same blocks) is in doc/plots/lock_transient.png, and the VCO's conduction in doc/plots/vco_conduction.png. CI prints the whole sign-off table, and `signoff run` writes it to build/signoff/harcc6/spec/table.md.
 
 ## Use
 

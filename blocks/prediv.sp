@@ -1,38 +1,80 @@
-.subckt prediv vddl vss ck q
+.subckt prediv vddl vss ckp ckn q
 
-* first divide-by-2, clocked at the vco rate
-XM1 na1 d1 vddl vddl sg13_lv_pmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
-XM2 x1 ck na1 vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3 x1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, x1 must not fall before y1 has
-XM4 y1 ck vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5 y1 ck m1 vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u ; clock next to y1 for a fast start of evaluation
-XM6 m1 x1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM7 d1 y1 vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM8 d1 ck k1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XM9 k1 y1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM10 o1 d1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; light load on d1, the loop node
-XM11 o1 d1 vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* bias, about 65 uA
+XR1 vddl nb vss rppd w=0.5u l=10u b=0
+XM1 nb nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* second divide-by-2
-XM12 na2 d2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM13 x2 o1 na2 vddl sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XM14 x2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM15 y2 o1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM16 y2 o1 m2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XM17 m2 x2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM18 d2 y2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM19 d2 o1 k2 vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XM20 k2 y2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM21 q d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM22 q d2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* clock coupling, gates biased at the diode voltage
+XC1 ckp g1p cap_cmim w=7u l=7u
+XC2 ckn g1n cap_cmim w=7u l=7u
+XR2 g1p nb vss rppd w=0.5u l=40u b=0
+XR3 g1n nb vss rppd w=0.5u l=40u b=0
+XC3 bp g2p cap_cmim w=7u l=7u
+XC4 bn g2n cap_cmim w=7u l=7u
+XR4 g2p nb vss rppd w=0.5u l=40u b=0
+XR5 g2n nb vss rppd w=0.5u l=40u b=0
 
-Cw1 x1 vss 0.5f ; wire 6 um
-Cw2 y1 vss 0.5f ; wire 6 um
-Cw3 d1 vss 0.8f ; wire 10 um
-Cw4 ck vss 1.5f ; wire 20 um
-Cw5 o1 vss 1f ; wire 12 um
-Cw6 x2 vss 0.4f ; wire 5 um
-Cw7 y2 vss 0.4f ; wire 5 um
-Cw8 d2 vss 0.6f ; wire 8 um
-Cw9 q vss 1f ; wire 12 um
+* first stage master, tracks while ckp is high
+XR6 vddl ap vss rppd w=1u l=8.24u b=0 ; 3 % longer than its twin so the latch never rests at its balance point
+XR7 vddl an vss rppd w=1u l=8u b=0
+XM2 ap bp sa vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM3 an bn sa vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM4 ap an ha vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM5 an ap ha vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM6 sa g1p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; clocked tail, 3 times the diode
+XM7 ha g1n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+
+* first stage slave
+XR8 vddl bp vss rppd w=1u l=8u b=0
+XR9 vddl bn vss rppd w=1u l=8u b=0
+XM8 bp an sb vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM9 bn ap sb vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM10 bp bn hb vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM11 bn bp hb vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM12 sb g1n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XM13 hb g1p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+
+* second stage master
+XR10 vddl cp vss rppd w=1u l=19u b=0 ; seed as in the first stage
+XR11 vddl cn vss rppd w=1u l=18.4u b=0
+XM14 cp dp sc vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM15 cn dn sc vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM16 cp cn hc vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM17 cn cp hc vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM18 sc g2p vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 1.25 times the diode
+XM19 hc g2n vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* second stage slave
+XR12 vddl dp vss rppd w=1u l=18.4u b=0
+XR13 vddl dn vss rppd w=1u l=18.4u b=0
+XM20 dp cn sd vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM21 dn cp sd vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM22 dp dn hd vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM23 dn dp hd vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM24 sd g2n vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM25 hd g2p vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* conversion to cmos, q is the inverse of dp
+XM26 xm dp te vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM27 xo dn te vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM28 xm xm vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM29 xo xm vddl vddl sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; 1.5 times its diode, so q stays low for more than half a cycle as div2 needs
+XM30 te nb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM31 q xo vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM32 q xo vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+Cw1 ckp vss 1f ; wire 12 um
+Cw2 ckn vss 1f ; wire 12 um
+Cw3 ap vss 0.6f ; wire 8 um
+Cw4 an vss 0.6f ; wire 8 um
+Cw5 bp vss 1f ; wire 12 um
+Cw6 bn vss 1f ; wire 12 um
+Cw7 dp vss 0.6f ; wire 8 um
+Cw8 dn vss 0.6f ; wire 8 um
+Cw9 xo vss 0.5f ; wire 6 um
+Cw10 q vss 1f ; wire 12 um
+Cw11 g1p vss 0.8f ; wire 8 um and mim plate
+Cw12 g1n vss 0.8f ; wire 8 um and mim plate
+Cw13 g2p vss 0.8f ; wire 8 um and mim plate
+Cw14 g2n vss 0.8f ; wire 8 um and mim plate
 .ends

@@ -18,8 +18,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) model/plot_lock.py build/signoff/harcc6.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	$(PYTHON) model/runbench.py --command "$(PYTHON) model/corner.py loop" --corner $(CORNER) --folder build/loop/$(CORNER)
+	$(PYTHON) model/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png
 
 bringup:
 	$(PYTHON) model/bringup.py --corner $(CORNER)

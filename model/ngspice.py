@@ -1,8 +1,12 @@
 import concurrent.futures
+import contextlib
+import fcntl
 import os
 import re
 import shutil
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -48,8 +52,45 @@ def run_folder():
     return folder
 
 
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
 def jobs_default():
-    return max(1, int(os.environ.get("HARCC6_JOBS", "8")))
+    return max(1, int(os.environ.get("HARCC6_JOBS", cores())))
+
+
+# Every ngspice run of every bench takes one of the machine's cores from a shared set of lock files, so that
+# benches which signoff starts side by side never run more simulations at once than there are cores.
+SLOT_WAIT = 0.2
+
+
+def slot_folder():
+    folder = Path(os.environ.get("HARCC6_SLOTS") or f"/tmp/harcc6-cores-{os.getuid()}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+@contextlib.contextmanager
+def core_slot():
+    count = cores()
+    paths = [slot_folder() / f"core{index}" for index in range(count)]
+    start = os.getpid() % count
+    while True:
+        for index in range(count):
+            handle = open(paths[(start + index) % count], "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_WAIT)
 
 
 def _spiceinit(folder):
@@ -68,12 +109,16 @@ OPERATING_POINT_RETRIES = (".option rshunt=1e10", ".option rshunt=1e9", ".option
 def _run_once(text, folder, name):
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
+    with core_slot(), open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment)
     output = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in output.splitlines() if ERROR_LINE.search(line)]
     return result.returncode, bad, bool(OPERATING_POINT_FAILED.search(output))
+
+
+def progress(message):
+    print(f"# {time.strftime('%H:%M:%S')} {message}", file=sys.stderr, flush=True)
 
 
 def run_deck(name, text, folder, retries=OPERATING_POINT_RETRIES):
@@ -83,7 +128,10 @@ def run_deck(name, text, folder, retries=OPERATING_POINT_RETRIES):
     title, _, body = text.partition("\n")
     attempts = [text] + [f"{title}\n{option}\n{body}" for option in retries]
     for attempt, deck in enumerate(attempts):
+        started = time.monotonic()
+        progress(f"{folder.name}: started")
         code, bad, operating_point = _run_once(deck, folder, name)
+        progress(f"{folder.name}: ended after {time.monotonic() - started:.0f} s")
         if code == 0 and not bad:
             (folder / "retries").write_text(f"{attempt}\n")
             return folder

@@ -45,3 +45,30 @@ def test_corner_files_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(RuntimeError):
         ngspice.corner_header()
+
+
+def test_core_slots_bound_the_runs_at_once(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    monkeypatch.setenv("HARCC6_SLOTS", str(tmp_path))
+    monkeypatch.setattr(ngspice, "cores", lambda: 2)
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0}
+
+    def hold():
+        with ngspice.core_slot():
+            with lock:
+                state["now"] += 1
+                state["most"] = max(state["most"], state["now"])
+            time.sleep(0.3)
+            with lock:
+                state["now"] -= 1
+
+    threads = [threading.Thread(target=hold) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert state["most"] == 2
+    assert state["now"] == 0

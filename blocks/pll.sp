@@ -14,8 +14,8 @@ Xpkdet vdd vss tankp tankn vamp ibpk amp_ok pkdet
 Xvtmon vdd vss vtune vlo vhi vt_lo vt_hi vtmon
 
 * feedback path
-Xbufl vddl vss tankp tankn vcoclk vcobuf
-Xfbdiv vddl vdd vss vcoclk fb fbdiv
+Xbufl vddl vss tankp tankn fbckp fbckn vcobuf
+Xfbdiv vddl vdd vss fbckp fbckn fb fbdiv
 Xcount vdd vss fb fb_cnt div2
 
 * reference path and loop
@@ -26,7 +26,7 @@ Xcp vdd vss up upb dn dnb ibcp i0 i1 i2 cp_en vcp cp
 Xlf vdd vss vcp vtune vmid pre lf
 
 * output path
-Xbufo vddo vss tankp tankn outclk vcobuf
-Xodiv vddo vss outclk out_mode out_en odivout odiv
-Xobuf vddo vss odivout out_en out obuf
+Xbufo vddo vss tankp tankn outckp outckn vcobuf
+Xodiv vddo vss outckp outckn out_mode out_en odivout stopped odiv
+Xobuf vddo vss odivout stopped out obuf
 .ends pll

@@ -215,6 +215,7 @@ TRANSISTOR_NODES = ("xpll.refck", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.v
 PROBE_TIME = 32e-9
 PROBE_SETTLE = 10e-9
 CLOSE_CYCLES = 2
+POWER_CYCLES = 4
 
 
 def control_pwl(initial, final, when):
@@ -234,7 +235,7 @@ def transistor_deck(header, netlist, band, trim, pwl, stop, close=None):
         "harcc6 transistor loop",
         header_lines(header, netlist, ROOT / "blocks" / "fbdiv.sp", ROOT / "blocks" / "pll.sp"),
         "* edge times are taken relative to the probe run of the same deck, so the default tolerance serves",
-        ".option reltol=1e-3 method=trap",
+        ".option reltol=1e-3 method=trap klu",
         "Vdd vdd 0 {vdd}",
         reference_fixture(pwl),
         code_sources(levels),
@@ -242,9 +243,8 @@ def transistor_deck(header, netlist, band, trim, pwl, stop, close=None):
         "Xpll vdd 0 refin out ldo_en cp_en pre fast trim0 trim1 trim2 trim3 trim4 b0 b1 b2 b3 i0 i1 i2"
         " out_mode out_en clk fb_cnt amp_ok vt_lo vt_hi pll",
         "Cadc out 0 150f",
-        "* a small tank imbalance starts the vco, and the buffered clocks are held low during the operating"
-        " point because a toggle stage clocked at its trip point has no stable state",
-        ".ic v(xpll.tankp)=1.02 v(xpll.tankn)=0.98 v(xpll.vcoclk)=0 v(xpll.outclk)=0",
+        "* a small tank imbalance starts the vco",
+        ".ic v(xpll.tankp)=1.02 v(xpll.tankn)=0.98",
         ".control",
         f"save {saved}",
         f"tran 1p {stop:.6e} 0 4p",
@@ -265,7 +265,7 @@ def transistor_waveforms(folder):
     return time, signals, ref, fb
 
 
-def transistor_run(header, netlist, folder, band, trim, jobs=None):
+def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
     period = 1.0 / REFERENCE_HZ
     source_edges = 1e-9 + period * np.arange(int(PROBE_TIME / period) + 1)
     probe = transistor_deck(header, netlist, band, trim, reference_pwl(source_edges, period, PROBE_TIME), PROBE_TIME)
@@ -285,40 +285,48 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None):
 
     # the reference follows the probe's own feedback edges, then runs on at their period
     anchor = settled[0]
-    step_time = anchor + (CLOSE_CYCLES + 0.5) * fb_period
-    stop = step_time + (STEP_CYCLES + 1.2) * fb_period
     close = anchor + fb_period / 2
+    step_time = anchor + (CLOSE_CYCLES + 0.5) * fb_period
+    if step:
+        stop = step_time + (STEP_CYCLES + 1.2) * fb_period
+    else:
+        stop = close + (CLOSE_CYCLES + POWER_CYCLES + 0.2) * fb_period
     before = settled[0] - fb_period * np.arange(1, int(settled[0] / fb_period) + 1)[::-1]
     after = settled[-1] + fb_period * np.arange(1, int((stop - settled[-1]) / fb_period) + 2)
     edges = np.concatenate([before, settled, after]) - refbuf_delay
     edges = edges[edges > REFERENCE_EDGE]
-    edges = np.where(edges > step_time - refbuf_delay, edges - PHASE_STEP, edges)
+    if step:
+        edges = np.where(edges > step_time - refbuf_delay, edges - PHASE_STEP, edges)
     deck = transistor_deck(header, netlist, band, trim, reference_pwl(edges, fb_period, stop), stop, close=close)
-    run = ngspice.run_decks({"transistor": deck}, folder, jobs)["transistor"]
+    name = "transistor" if step else "transistor_power"
+    run = ngspice.run_decks({name: deck}, folder, jobs)[name]
     time, signals, ref, fb = transistor_waveforms(run)
-
-    offsets, pull_in = pull_in_figure(ref, fb, step_time)
 
     tank = signals["xpll.tankp"] - signals["xpll.tankn"]
     vco_edges = measure.crossings(time, tank, 0.0, "rise")
     counted = fb[fb > close - CLOSE_CYCLES * fb_period]
     per_ref = measure.count_between(vco_edges, counted)
 
-    window = (time >= fb[-6]) & (time <= fb[-1])
-    supply = -np.trapezoid(signals["supply"][window], time[window]) / (fb[-1] - fb[-6])
+    if fb.size < POWER_CYCLES + 1:
+        raise LoopMeasureError(f"only {fb.size} feedback edges in the closed run, {POWER_CYCLES + 1} needed for power")
+    first, last = fb[-(POWER_CYCLES + 1)], fb[-1]
+    window = (time >= first) & (time <= last)
+    supply = -np.trapezoid(signals["supply"][window], time[window]) / (last - first)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    return {
+    result = {
         "vco_per_ref_min": int(per_ref.min()),
         "vco_per_ref_max": int(per_ref.max()),
-        "pull_in_ps": float(pull_in * 1e12),
-        "step_offset_ps": float(offsets[0] * 1e12),
-        "offsets_ps": [float(value * 1e12) for value in offsets],
         "reference_hz": 1.0 / fb_period,
         "refbuf_delay_ps": refbuf_delay * 1e12,
         "fb_rise_ps": fb_rise * 1e12,
         "total_mw": supply * vdd * 1e3,
         "folder": str(run),
     }
+    if step:
+        offsets, pull_in = pull_in_figure(ref, fb, step_time)
+        result.update({"pull_in_ps": float(pull_in * 1e12), "step_offset_ps": float(offsets[0] * 1e12),
+                       "offsets_ps": [float(value * 1e12) for value in offsets]})
+    return result
 
 
 def pull_in_figure(ref, fb, step_time, cycles=STEP_CYCLES):
@@ -397,7 +405,8 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
         if bench in ("loop", "settling"):
             settling = pool.submit(settling_run, header, netlist, folder, fit, behavioural, jobs)
         if bench in ("loop", "power"):
-            transistor = pool.submit(transistor_run, header, netlist, folder, fit["band"], fit["trim"], jobs)
+            transistor = pool.submit(transistor_run, header, netlist, folder, fit["band"], fit["trim"], jobs,
+                                     step=bench == "loop")
 
         if settling is not None:
             settled = settling.result()

@@ -1,22 +1,24 @@
-duty cycle at the 3 GHz output, vcobuf to odiv to obuf into the adc switch
+duty cycle at the 3 GHz output, tank to vcobuf, odiv and obuf into the adc switch
 
-* vddo is a 1.0 V source until the ldo joins this bench
-* other tank loads (feedback vcobuf, pkdet) are taken as part of the tank capacitance
+* vddo follows the ldo tolerance, 0.98 V at ss and 1.02 V at ff
+* the tank carries the other loads in its capacitance
+.param vddo_v = {1.0 + (vdd - 1.2) / 3}
 .param fvco = 6.12e9
 .param amp = 0.4
 .param ltank = 1n
 .param ctank = {1 / ((2 * 3.14159265 * fvco) ** 2 * ltank)}
+.param edge = 50p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vddo vddo 0 1.0
+vsup vsup 0 {vddo_v}
 
-* supply ammeters per block
-vibuf vddo vddbuf 0
-vidiv vddo vdddiv 0
-viout vddo vddout 0
+* supply ammeters
+vibuf vsup vddbuf 0
+vidiv vsup vdddiv 0
+viout vsup vddout 0
 
-* vco tank, 200 ohm a side gives q of about 10 at 1 nH differential
+* tank, 200 ohm a side, centred on vddl
 vtp sp vss sin(1.0 {amp} {fvco})
 vtn sn vss sin(1.0 {-amp} {fvco})
 rtp sp tp 200
@@ -24,53 +26,81 @@ rtn sn tn 200
 lt tp tn {ltank}
 ct tp tn {ctank}
 
-xbuf vddbuf vss tp tn ck vcobuf
-xdiv vdddiv vss ck vss vdd o odiv
-xout vddout vss o vdd out obuf
+* logic drives through 1 kohm, divide by 2, enabled after 1.5 ns so the selects start from a known state
+vmode modes vss 0
+rmode modes mode 1k
+ven ens vss pwl(0 0 1.5n 0 {1.5n + edge} {vdd})
+ren ens en 1k
+
+xbuf vddbuf vss tp tn ckp ckn vcobuf
+xdiv vdddiv vss ckp ckn mode en o stopped odiv
+xout vddout vss o stopped out obuf
 cadc out vss 150f
 
+.option method=trap
 .control
 set num_threads = 1
-tran 0.8p 12n 0 0.8p
+let tsettle = 8n
+tran 1.6p 12.5n 0 1.6p
+meas tran vsupply avg v(vsup) from=1n to=2n
+let half = vsupply / 2
 
-* duty of 12 output cycles after 7 ns of settling
+* duty of 12 output cycles after settling, at vddo/2
 let duty_min_pct = 100
 let duty_max_pct = 0
+let failed = 0
 let k = 0
 while k < 12
   let k = k + 1
-  meas tran trise_k when v(out)=0.5 rise=$&k from=7n
-  meas tran tfall_k when v(out)=0.5 fall=1 from=$&trise_k
   let kn = k + 1
-  meas tran tnext_k when v(out)=0.5 rise=$&kn from=7n
-  let duty = 100 * (tfall_k - trise_k) / (tnext_k - trise_k)
-  if duty < duty_min_pct
-    let duty_min_pct = duty
+  let trise = -1
+  let tfall = -1
+  let tnext = -1
+  meas tran trise when v(out)=$&half rise=$&k from=$&tsettle
+  meas tran tnext when v(out)=$&half rise=$&kn from=$&tsettle
+  if trise > 0
+    meas tran tfall when v(out)=$&half fall=1 from=$&trise
   end
-  if duty > duty_max_pct
-    let duty_max_pct = duty
+  if tnext <= trise
+    let failed = 1
+  end
+  if tfall <= trise
+    let failed = 1
+  end
+  if failed = 0
+    let duty = 100 * (tfall - trise) / (tnext - trise)
+    if duty < duty_min_pct
+      let duty_min_pct = duty
+    end
+    if duty > duty_max_pct
+      let duty_max_pct = duty
+    end
   end
 end
 
-meas tran t10 when v(out)=0.1 rise=2 from=7n
-meas tran t90 when v(out)=0.9 rise=1 from=$&t10
+let lo = 0.1 * vsupply
+let hi = 0.9 * vsupply
+meas tran t10 when v(out)=$&lo rise=2 from=$&tsettle
+meas tran t90 when v(out)=$&hi rise=1 from=$&t10
 let out_rise_ps = (t90 - t10) * 1e12
 
-meas tran ibuf avg i(vibuf) from=7n to=12n
-meas tran idiv avg i(vidiv) from=7n to=12n
-meas tran iout avg i(viout) from=7n to=12n
-let power_vcobuf_mw = ibuf * 1e3
-let power_odiv_mw = idiv * 1e3
-let power_obuf_mw = iout * 1e3
-let power_mw = power_vcobuf_mw + power_odiv_mw + power_obuf_mw
+meas tran ibuf avg i(vibuf) from=$&tsettle to=12.5n
+meas tran idiv avg i(vidiv) from=$&tsettle to=12.5n
+meas tran iout avg i(viout) from=$&tsettle to=12.5n
+let power_vcobuf_mw = ibuf * vsupply * 1e3
+let power_odiv_mw = idiv * vsupply * 1e3
+let power_obuf_mw = iout * vsupply * 1e3
 
-echo "duty_min_pct = $&duty_min_pct"
-echo "duty_max_pct = $&duty_max_pct"
-echo "out_rise_ps = $&out_rise_ps"
-echo "power_mw = $&power_mw"
-echo "power_vcobuf_mw = $&power_vcobuf_mw"
-echo "power_odiv_mw = $&power_odiv_mw"
-echo "power_obuf_mw = $&power_obuf_mw"
+if failed = 1
+  echo "error: fewer than 13 output rising edges after settling, duty not measured"
+else
+  echo "duty_min_pct = $&duty_min_pct"
+  echo "duty_max_pct = $&duty_max_pct"
+  echo "out_rise_ps = $&out_rise_ps"
+  echo "power_vcobuf_mw = $&power_vcobuf_mw"
+  echo "power_odiv_mw = $&power_odiv_mw"
+  echo "power_obuf_mw = $&power_obuf_mw"
+end
 .endc
 
 .end

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import argparse
 import json
+import resource
 import sys
 import time
 from pathlib import Path
@@ -13,10 +15,11 @@ from model import ngspice  # noqa: E402
 from model.measure import crossings, local_slope  # noqa: E402
 
 BANDS = list(range(16))
-VTUNES = [0.3, 0.4, 0.6, 0.8, 0.9]
+ENDS = (0.3, 0.9)
 WINDOW = (0.4, 0.8)
-WIDE = (0.3, 0.9)
+VTUNES = [0.3, 0.4, 0.8, 0.9]
 KVCO_POINTS = [0.3, 0.4, 0.6, 0.8, 0.9]
+CENTRE_HZ = 6.0e9
 
 TRIM_BAND = 8
 TRIM_VTUNE = 0.6
@@ -29,12 +32,29 @@ PUSH_VDDL = (0.975, 1.025)
 # varactor load on vtune at 0.6 V, small signal at tt (0.28 pF at 0.3 V, 0.10 pF at 0.9 V)
 VTUNE_LOAD_F = 0.15e-12
 
+MAX_STEP = 3.3e-12
+KICK_A = 2e-3
+
+# trim runs, judged on amplitude against the detector threshold
 STOP = 32e-9
 SAVE_FROM = 19e-9
-MAX_STEP = 3.3e-12
 MEASURE = 6e-9
 SETTLE_TOLERANCE = 0.02
-KICK_A = 2e-3
+TOP_RERUN = 2
+
+# frequency runs, judged on frequency
+# Near the trim code the amplitude overshoots after the kick and rings with a 12 ns period, which moves the
+# frequency by up to 2 MHz in a 3 ns window until about 18 ns. Over 4 ns windows from 14 ns on it stays within
+# 0.3 MHz of its value at 60 ns (tt, bands 0 and 15). A run that fails here is repeated at the trim run's length.
+SHORT_STOP = 22e-9
+SHORT_SAVE_FROM = 13.5e-9
+SHORT_MEASURE = 4e-9
+FREQUENCY_TOLERANCE = 2e-4
+# The rows need each frequency to a few percent of the 66 MHz band step, and Kvco is not taken from these runs.
+ROWS_FREQUENCY_TOLERANCE = 5e-4
+AMPLITUDE_TOLERANCE = 0.05
+SHORT = dict(stop=SHORT_STOP, save_from=SHORT_SAVE_FROM, window=SHORT_MEASURE)
+LONG = dict(stop=STOP, save_from=SAVE_FROM, window=MEASURE)
 
 
 class VcoBenchError(ValueError):
@@ -77,11 +97,13 @@ rtune vtsrc vtune 6k
 ctune vtune 0 0.2p
 
 * real loads: feedback and output buffers, peak detector
-xbufl vddl 0 outp outn ckl vcobuf
-xbufo vddo 0 outp outn cko vcobuf
+xbufl vddl 0 outp outn cklp ckln vcobuf
+xbufo vddo 0 outp outn ckop ckon vcobuf
 xpk vdd 0 outp outn vamp ibpk ampok pkdet
-cckl ckl 0 8f ; prediv clock input
-ccko cko 0 8f ; odiv clock input
+ccklp cklp 0 20f ; prediv and odiv clock inputs, a coupling mim in series with the clocked tails
+cckln ckln 0 20f
+cckop ckop 0 20f
+cckon ckon 0 20f
 cok ampok 0 2f
 
 * The kick sets the tank near its running amplitude. The logic starts the VCO at the top code and trims it while it
@@ -100,33 +122,50 @@ wrdata out.txt v(outp) v(outn) i(vmeas) v(vcosup) v(vbm) v(vba) v(vbv) {extra_sa
 
 # measurements
 
-def settled_oscillation(t, outp, outn, window=MEASURE, tolerance=SETTLE_TOLERANCE):
-    """Frequency (Hz) and differential peak amplitude over the last window, after checking the
-    amplitude has settled against the window before it."""
+def oscillation_windows(t, outp, outn, window=MEASURE):
+    """Frequency (Hz) and differential peak amplitude over the last window and over the window before it,
+    as (f_last, amp_last, f_before, amp_before); a frequency is None where the window holds fewer than 10 cycles."""
     t = np.asarray(t, dtype=float)
     diff = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
     if t.ndim != 1 or t.shape != diff.shape or t.size < 4:
         raise VcoBenchError("waveform must be vectors of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(diff))):
+        raise VcoBenchError("waveform holds a value that is not finite")
     if t[-1] - t[0] < 2 * window:
         raise VcoBenchError(f"waveform spans {t[-1] - t[0]:.3e} s, less than two windows")
     last = t >= t[-1] - window
     before = (t >= t[-1] - 2 * window) & ~last
-    amplitude = 0.5 * (diff[last].max() - diff[last].min())
-    previous = 0.5 * (diff[before].max() - diff[before].min())
+    figures = []
+    for part in (last, before):
+        edges = crossings(t[part], diff[part], 0.0, "rise")
+        frequency = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 10 else None
+        figures += [frequency, 0.5 * float(diff[part].max() - diff[part].min())]
+    return tuple(figures)
+
+
+def settled_oscillation(t, outp, outn, window=MEASURE, tolerance=SETTLE_TOLERANCE, frequency_tolerance=None):
+    """Frequency (Hz) and differential peak amplitude over the last window, after checking the amplitude, and
+    the frequency when a tolerance is given, against the window before it."""
+    frequency, amplitude, previous_hz, previous = oscillation_windows(t, outp, outn, window)
     if amplitude < 0.05:
         raise VcoBenchError(f"no oscillation (differential amplitude {amplitude:.3f} V)")
     if abs(amplitude - previous) > tolerance * amplitude:
         raise VcoBenchError(f"amplitude still moving: {previous:.3f} then {amplitude:.3f} V")
-    edges = crossings(t[last], diff[last], 0.0, "rise")
-    if edges.size < 10:
-        raise VcoBenchError(f"only {edges.size} cycles in the window")
-    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    if frequency is None:
+        raise VcoBenchError("fewer than 10 cycles in the window")
+    if frequency_tolerance is not None:
+        if previous_hz is None:
+            raise VcoBenchError("fewer than 10 cycles in the window before")
+        if abs(frequency - previous_hz) > frequency_tolerance * frequency:
+            raise VcoBenchError(f"frequency still moving: {previous_hz / 1e9:.5f} then {frequency / 1e9:.5f} GHz")
     return frequency, amplitude
 
 
-def band_overlaps(table, low, high, middle=0.6):
-    """Overlap of each pair of adjacent bands over low..high volts, as % of their step at middle.
-    table[band][vtune] holds Hz; band order may run either way in frequency."""
+def band_overlaps(table, low, high, step_at=None):
+    """Overlap of each pair of adjacent bands over low..high volts, as % of their band step, taken as the mean
+    of the steps at the step_at points (default low and high). table[band][vtune] holds Hz; band order may run
+    either way in frequency."""
+    step_at = (low, high) if step_at is None else tuple(step_at)
     bands = sorted(table)
     if len(bands) < 2:
         raise VcoBenchError("need two bands for an overlap")
@@ -134,10 +173,10 @@ def band_overlaps(table, low, high, middle=0.6):
     for upper, lower in zip(bands[:-1], bands[1:]):
         a, b = table[upper], table[lower]
         for row in (a, b):
-            for point in (low, high, middle):
+            for point in (low, high) + step_at:
                 if point not in row:
                     raise VcoBenchError(f"band table lacks vtune {point}")
-        step = a[middle] - b[middle]
+        step = float(np.mean([a[point] - b[point] for point in step_at]))
         if step == 0:
             raise VcoBenchError(f"bands {upper} and {lower} have no step")
         if step > 0:
@@ -158,38 +197,90 @@ def kvco_table(table, points=KVCO_POINTS):
     return slopes
 
 
+def window_slopes(table, low=WINDOW[0], high=WINDOW[1]):
+    """Slope in Hz/V of every band between low and high volts."""
+    slopes = {}
+    for band, row in table.items():
+        if low not in row or high not in row:
+            raise VcoBenchError(f"band {band} lacks vtune {low} or {high}")
+        slopes[band] = (row[high] - row[low]) / (high - low)
+    return slopes
+
+
+def nearest_band(table, target, low=WINDOW[0], high=WINDOW[1]):
+    """Band whose frequency at the middle of low..high volts, interpolated from its ends, is nearest target."""
+    if not table:
+        raise VcoBenchError("empty band table")
+    middle = {}
+    for band, row in table.items():
+        if low not in row or high not in row:
+            raise VcoBenchError(f"band {band} lacks vtune {low} or {high}")
+        middle[band] = 0.5 * (row[low] + row[high])
+    return min(middle, key=lambda band: (abs(middle[band] - target), band))
+
+
 # runs
 
-def _measure(folder, required=True):
+def _measure(folder, window=MEASURE, tolerance=SETTLE_TOLERANCE, frequency_tolerance=None, required=True):
     data = ngspice.read_table(Path(folder) / "out.txt")
     if data.shape[1] < 14:
         raise VcoBenchError(f"{folder}: expected 7 saved vectors")
     t = data[:, 0]
-    last = t >= t[-1] - MEASURE
-    settled = True
+    last = t >= t[-1] - window
+    settled, problem = True, None
     try:
-        frequency, amplitude = settled_oscillation(t, data[:, 1], data[:, 3])
-    except VcoBenchError:
+        frequency, amplitude = settled_oscillation(t, data[:, 1], data[:, 3], window, tolerance, frequency_tolerance)
+    except VcoBenchError as error:
         if required:
-            raise
-        diff = data[last, 1] - data[last, 3]
-        frequency, amplitude, settled = None, 0.5 * float(diff.max() - diff.min()), False
+            raise VcoBenchError(f"{folder}: {error}") from None
+        amplitude = oscillation_windows(t, data[:, 1], data[:, 3], window)[1]
+        frequency, settled, problem = None, False, str(error)
+    previous = oscillation_windows(t, data[:, 1], data[:, 3], window)[3]
     current = np.mean(data[last, 5])
-    supply = np.mean(data[last, 7])
+    supply = float(np.mean(data[last, 7]))
     peak = max(data[last, 1].max(), data[last, 3].max())
-    return dict(hz=frequency, amp=amplitude, settled=settled, power_w=current * supply, vddl=supply, peak_v=float(peak),
+    return dict(hz=frequency, amp=amplitude, amp_before=previous, settled=settled, problem=problem,
+                power_w=current * supply, vddl=supply, peak_v=float(peak), folder=str(folder),
                 vbm=float(np.mean(data[last, 9])), vba=float(np.mean(data[last, 11])),
                 vbv=float(np.mean(data[last, 13])))
+
+
+def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENCY_TOLERANCE):
+    """Settled runs by name, for cases {name: dict(band, vtune, trim[, vddl])}: a short run each, and a run of the
+    trim run's length for each one whose frequency has not settled. Returns the runs and the count simulated."""
+    if not cases:
+        return {}, 0
+    decks = {name: vco_deck(header, netlist, stop=SHORT["stop"], save_from=SHORT["save_from"], **case)
+             for name, case in cases.items()}
+    folders = ngspice.run_decks(decks, folder, jobs)
+    runs, slow = {}, []
+    for name in cases:
+        run = _measure(folders[name], SHORT["window"], AMPLITUDE_TOLERANCE, tolerance, required=False)
+        if run["settled"]:
+            runs[name] = run
+        else:
+            slow.append(name)
+    if slow:
+        decks = {f"{name}_long": vco_deck(header, netlist, stop=LONG["stop"], save_from=LONG["save_from"],
+                                          **cases[name]) for name in slow}
+        folders = ngspice.run_decks(decks, folder, jobs)
+        for name in slow:
+            runs[name] = _measure(folders[f"{name}_long"], LONG["window"], AMPLITUDE_TOLERANCE, tolerance)
+            runs[name]["long"] = True
+    return runs, len(cases) + len(slow)
 
 
 def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS):
     """Lowest passing code, for a pass that rises with the code, testing two codes a round.
     passes(list of codes) returns {code: bool}. The top code is tested first and must pass."""
+    # the lowest passing code has been 26 or 27 at tt and ff, so the first round tests the quarter mark rather
+    # than the middle
     top = codes - 1
-    first = passes([top, top // 2])
+    quarter = (3 * codes) // 4 - 1
+    first = passes([top, quarter])
     if not first[top]:
         raise VcoBenchError(f"the top code {top} does not reach the amplitude threshold")
-    low, high = (-1, top // 2) if first[top // 2] else (top // 2, top)
+    low, high = (-1, quarter) if first[quarter] else (quarter, top)
     for _ in range(rounds):
         if high - low <= 1:
             return high
@@ -207,9 +298,10 @@ def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS):
     return high
 
 
-def find_trim(header, netlist, folder, jobs=None):
+def search_trim(header, netlist, folder, jobs=None):
     """Trim code as the logic's TRIM sets it in the reset band: the lowest code whose amplitude clears the
-    detector threshold, plus the margin. Returns the code and every run by code."""
+    detector threshold, plus the margin. Returns the code (None when the search fails), every run by code and
+    the reason for a failure."""
     results = {}
 
     def passes(codes):
@@ -219,103 +311,235 @@ def find_trim(header, netlist, folder, jobs=None):
         for code in codes:
             if code not in results:
                 results[code] = _measure(folders[f"trim{code}"], required=False)
+        top = results.get(TOP_CODE)
+        if TOP_CODE in codes and not top["settled"] and top["amp"] >= 0.05 and not top.get("long"):
+            results[TOP_CODE] = top_code_again(header, netlist, folder, jobs)
         return {code: results[code]["settled"] and results[code]["amp"] >= AMP_OK_V for code in codes}
 
-    lowest = trim_search(passes)
-    return min(lowest + TRIM_MARGIN, TOP_CODE), results
+    try:
+        lowest = trim_search(passes)
+    except VcoBenchError as error:
+        return None, results, top_code_failure(results.get(TOP_CODE)) or str(error)
+    open_codes = undecided_codes(results, lowest)
+    if open_codes:
+        amplitudes = [results[code]["amp"] for code in open_codes]
+        return None, results, (f"codes {', '.join(map(str, open_codes))} are still moving at the end of their runs "
+                               f"with {min(amplitudes):.3f} to {max(amplitudes):.3f} V in the last window, so the lowest "
+                               f"passing code is not known")
+    return min(lowest + TRIM_MARGIN, TOP_CODE), results, None
+
+
+def undecided_codes(results, lowest):
+    """Codes below the lowest passing one that failed only for want of settling, above the threshold."""
+    return sorted(code for code, run in results.items()
+                  if code < lowest and not run["settled"] and run["amp"] >= AMP_OK_V)
+
+
+def top_code_again(header, netlist, folder, jobs=None):
+    """The top code's run at twice the length, for an amplitude that was still moving."""
+    stop = TOP_RERUN * STOP
+    deck = vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, TOP_CODE, stop=stop, save_from=stop - (STOP - SAVE_FROM))
+    name = f"trim{TOP_CODE}_long"
+    run = _measure(ngspice.run_decks({name: deck}, folder, jobs)[name], required=False)
+    run["long"] = True
+    return run
+
+
+def top_code_failure(run):
+    """Why the top code fails the detector threshold, or None when it passes or was not run."""
+    if run is None:
+        return None
+    if not run["settled"]:
+        return f"the top code's amplitude is not settled ({run['problem']})"
+    if run["amp"] < AMP_OK_V:
+        return f"the top code reaches {run['amp']:.3f} V differential peak against the {AMP_OK_V:.2f} V threshold"
+    return None
+
+
+def find_trim(header, netlist, folder, jobs=None):
+    code, results, failure = search_trim(header, netlist, folder, jobs)
+    if code is None:
+        raise VcoBenchError(f"trim search failed: {failure}")
+    return code, results
+
+
+def _point(band, vtune):
+    return f"b{band}_v{vtune:.2f}"
+
+
+def band_runs(header, netlist, folder, points, trim, jobs=None, known=None, tolerance=FREQUENCY_TOLERANCE):
+    """Settled runs by (band, vtune) at one trim code, reusing the known ones. Returns the runs and the count
+    simulated."""
+    runs = dict(known or {})
+    cases = {_point(band, vtune): dict(band=band, vtune=vtune, trim=trim) for band, vtune in points
+             if (band, vtune) not in runs}
+    simulated, count = frequency_runs(header, netlist, folder, cases, jobs, tolerance)
+    for band, vtune in points:
+        if (band, vtune) not in runs:
+            runs[(band, vtune)] = simulated[_point(band, vtune)]
+    return runs, count
+
+
+def settled_trials(trials, code):
+    """The trim search's run at this code as a known point of the band table, when it settled."""
+    run = trials.get(code)
+    return {(TRIM_BAND, TRIM_VTUNE): run} if run is not None and run["settled"] else {}
 
 
 def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, details=None):
     """f(band, vtune) in Hz as table[band][vtune], with the trim code found first unless given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    known = {}
+    trials = {}
     if trim is None:
         trim, trials = find_trim(header, netlist, folder, jobs)
-        if trim in trials and trials[trim]["settled"]:
-            known[(TRIM_BAND, TRIM_VTUNE)] = trials[trim]
         if details is not None:
             details.update(trials=trials)
-    decks = {}
-    for band in bands:
-        for vtune in vtunes:
-            if (band, vtune) not in known:
-                decks[f"b{band}_v{vtune:.2f}"] = vco_deck(header, netlist, band, vtune, trim)
-    folders = ngspice.run_decks(decks, folder, jobs) if decks else {}
-    results = dict(known)
-    for band in bands:
-        for vtune in vtunes:
-            if (band, vtune) not in results:
-                results[(band, vtune)] = _measure(folders[f"b{band}_v{vtune:.2f}"])
+    points = [(band, vtune) for band in bands for vtune in vtunes]
+    runs, simulated = band_runs(header, netlist, folder, points, trim, jobs, settled_trials(trials, trim))
     if details is not None:
-        details.update(trim=trim, runs=results, simulated=len(decks))
-    return {band: {vtune: results[(band, vtune)]["hz"] for vtune in vtunes} for band in bands}
+        details.update(trim=trim, runs=runs, simulated=simulated)
+    return {band: {vtune: runs[(band, vtune)]["hz"] for vtune in vtunes} for band in bands}
 
 
-def main():
+def ngspice_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def end_bands(table, low=WINDOW[0], high=WINDOW[1]):
+    """The band lowest at the low end of the window and the band highest at its high end, from table[band][vtune]."""
+    if not table or any(low not in row or high not in row for row in table.values()):
+        raise VcoBenchError(f"every band needs both {low} and {high} V")
+    lowest = min(table, key=lambda band: table[band][low])
+    highest = max(table, key=lambda band: table[band][high])
+    return lowest, highest
+
+
+def rows_table(header, netlist, folder, code, jobs, known):
+    """The points that the sign-off rows need: every band at the edges of the lock window, then the ends of the
+    tuning range in the lowest and the highest band. Returns the runs, the count simulated and the two end bands."""
+    points = [(band, vtune) for band in BANDS for vtune in WINDOW]
+    runs, simulated = band_runs(header, netlist, folder, points, code, jobs, known, ROWS_FREQUENCY_TOLERANCE)
+    lowest, highest = end_bands({band: {vtune: runs[(band, vtune)]["hz"] for vtune in WINDOW} for band in BANDS})
+    more, count = band_runs(header, netlist, folder, [(lowest, ENDS[0]), (highest, ENDS[1])], code, jobs, runs,
+                            ROWS_FREQUENCY_TOLERANCE)
+    runs.update(more)
+    return runs, simulated + count, lowest, highest
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="VCO bench: band table, overlap, Kvco and pushing")
+    parser.add_argument("--rows", action="store_true",
+                        help="only the points that the sign-off rows need; the whole table runs without it")
+    options = parser.parse_args(arguments)
     header = ngspice.corner_header()
     netlist = ngspice.corner_netlist()
     folder = ngspice.run_folder()
     jobs = ngspice.jobs_default()
-
     started = time.time()
-    details = {}
-    table = measure_vco(header, netlist, folder, BANDS, VTUNES, jobs, details=details)
-    trim = details["trim"]
-    runs = details["runs"]
-    trials = details["trials"]
-    start = trials[TOP_CODE]
+    cpu_start = ngspice_cpu_seconds()
 
-    centre = runs[(TRIM_BAND, TRIM_VTUNE)]
+    # trim search, else the top code
+    trim, trials, failure = search_trim(header, netlist, folder, jobs)
+    code = TOP_CODE if trim is None else trim
+    top = trials[TOP_CODE]
+    known = settled_trials(trials, code)
 
-    # Both pushing runs use a plain supply, because the regulator's output network changes the tank's
-    # common-mode current and would add its own shift to a comparison with the regulated run.
-    decks = {f"push{index}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, trim, vddl=level)
-             for index, level in enumerate(PUSH_VDDL)}
-    pushed = ngspice.run_decks(decks, folder, jobs)
-    low, high = (_measure(pushed[f"push{index}"]) for index in range(2))
-    pushing = (high["hz"] - low["hz"]) / (high["vddl"] - low["vddl"])
+    if options.rows:
+        runs, simulated, lowest, highest = rows_table(header, netlist, folder, code, jobs, known)
+        vtunes = list(WINDOW)
+        table = {band: {vtune: runs[(band, vtune)]["hz"] for vtune in vtunes} for band in BANDS}
+        ends = [runs[(lowest, ENDS[0])]["hz"], runs[(highest, ENDS[1])]["hz"]]
+        point = runs[(TRIM_BAND, WINDOW[0])]
+        record = {"lowest_band": lowest, "highest_band": highest, "end_f_hz": ends}
+    else:
+        # band ends and window
+        points = [(band, vtune) for band in BANDS for vtune in VTUNES]
+        runs, simulated = band_runs(header, netlist, folder, points, code, jobs, known)
+        vtunes = VTUNES
+        table = {band: {vtune: runs[(band, vtune)]["hz"] for vtune in VTUNES} for band in BANDS}
 
-    lows = [table[band][WIDE[0]] for band in BANDS]
-    highs = [table[band][WIDE[1]] for band in BANDS]
+        # centre band at five points, and pushing on a plain supply
+        # The regulator's output network changes the tank's common-mode current and would add its own shift to a
+        # comparison with the regulated run, so both pushing runs use a plain supply.
+        centre = nearest_band(table, CENTRE_HZ)
+        more, count = band_runs(header, netlist, folder, [(centre, vtune) for vtune in KVCO_POINTS], code, jobs, runs)
+        runs.update(more)
+        simulated += count
+        pushes = {f"push{index}": dict(band=TRIM_BAND, vtune=TRIM_VTUNE, trim=code, vddl=level)
+                  for index, level in enumerate(PUSH_VDDL)}
+        pushed, count = frequency_runs(header, netlist, folder, pushes, jobs)
+        simulated += count
+        low, high = pushed["push0"], pushed["push1"]
+        pushing = (high["hz"] - low["hz"]) / (high["vddl"] - low["vddl"])
+
+        kvco = kvco_table({centre: {vtune: runs[(centre, vtune)]["hz"] for vtune in KVCO_POINTS}})[centre]
+        slopes = window_slopes(table)
+        ends = [table[band][vtune] for band in BANDS for vtune in ENDS]
+        overlap_wide = band_overlaps(table, *ENDS, step_at=WINDOW)
+        middle = {band: 0.5 * (table[band][WINDOW[0]] + table[band][WINDOW[1]]) for band in BANDS}
+        highest = max(BANDS, key=lambda band: middle[band])
+        rising = all(table[band][0.3] < table[band][0.4] < table[band][0.8] < table[band][0.9] for band in BANDS)
+        point = runs[(centre, TRIM_VTUNE)]
+        record = {
+            "centre_band": centre, "centre_vtunes": KVCO_POINTS,
+            "centre_f_hz": [runs[(centre, vtune)]["hz"] for vtune in KVCO_POINTS],
+            "centre_kvco_hz_per_v": [float(kvco[vtune]) for vtune in KVCO_POINTS],
+            "highest_band": highest, "frequency_rises_with_vtune": rising, "pushing_hz_per_v": pushing,
+        }
+
     overlap = band_overlaps(table, *WINDOW)
-    overlap_wide = band_overlaps(table, *WIDE)
-    slopes = kvco_table(table)
-    kvco = [value for row in slopes.values() for value in row.values()]
-    highest = max(BANDS, key=lambda band: table[band][0.6])
-    rising = all(table[band][WIDE[1]] > table[band][WIDE[0]] for band in BANDS)
     amplitudes = [run["amp"] for run in runs.values()]
-    peaks = [run["peak_v"] for run in list(runs.values()) + list(trials.values())]
+    peaks = [run["peak_v"] for run in runs.values()] + [run["peak_v"] for run in trials.values() if run["settled"]]
+    count = len(trials) + simulated + (1 if top.get("long") else 0)
+    cpu = ngspice_cpu_seconds() - cpu_start
 
-    record = {
-        "unit": "Hz", "trim_code": trim, "bands": BANDS, "vtunes": VTUNES,
-        "f_hz": [[table[band][vtune] for vtune in VTUNES] for band in BANDS],
-        "amp_diff_v": [[runs[(band, vtune)]["amp"] for vtune in VTUNES] for band in BANDS],
-        "vddl_v": centre["vddl"], "vbm_v": centre["vbm"], "vba_v": centre["vba"], "vbv_v": centre["vbv"],
-        "highest_band": highest, "frequency_rises_with_vtune": rising,
-        "pushing_hz_per_v": pushing, "vtune_load_f": VTUNE_LOAD_F,
-        "trial_amp_diff_v": {str(code): run["amp"] for code, run in sorted(trials.items())},
-    }
+    record.update({
+        "unit": "Hz", "trim_code": trim, "measured_at_code": code, "trim_failure": failure,
+        "bands": BANDS, "vtunes": vtunes,
+        "f_hz": [[table[band][vtune] for vtune in vtunes] for band in BANDS],
+        "amp_diff_v": [[runs[(band, vtune)]["amp"] for vtune in vtunes] for band in BANDS],
+        "vddl_v": point["vddl"], "vbm_v": point["vbm"], "vba_v": point["vba"], "vbv_v": point["vbv"],
+        "vtune_load_f": VTUNE_LOAD_F,
+        "trial_amp_diff_v": {str(trial): run["amp"] for trial, run in sorted(trials.items())},
+        "long_runs": sorted(f"b{band}_v{vtune:.2f}" for (band, vtune), run in runs.items() if run.get("long")),
+        "runs": count, "ngspice_cpu_s": cpu,
+    })
     (folder / "vco_table.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    print(f"f_low_ghz = {min(lows) / 1e9:.4f}")
-    print(f"f_high_ghz = {max(highs) / 1e9:.4f}")
+    if failure:
+        print(f"# trim search failed: {failure}; every frequency figure is at the top code {TOP_CODE}")
+    if options.rows:
+        print(f"# f_low_ghz and f_high_ghz from band {lowest} at {ENDS[0]} V and band {highest} at {ENDS[1]} V,"
+              f" the lowest and highest bands of the {WINDOW[0]} to {WINDOW[1]} V table")
+    print(f"f_low_ghz = {min(ends) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(ends) / 1e9:.4f}")
     print(f"overlap_pct = {min(overlap.values()):.1f}")
-    print(f"overlap_wide_pct = {min(overlap_wide.values()):.1f}")
-    print(f"kvco_min_mhz_per_v = {min(kvco) / 1e6:.1f}")
-    print(f"kvco_max_mhz_per_v = {max(kvco) / 1e6:.1f}")
-    print(f"pushing_mhz_per_v = {pushing / 1e6:.1f}")
-    print(f"vco_power_mw = {centre['power_w'] * 1e3:.3f}")
-    print(f"amp_diff_v = {centre['amp']:.3f}")
+    if not options.rows:
+        print(f"overlap_wide_pct = {min(overlap_wide.values()):.1f}")
+        print(f"centre_band = {centre}")
+        print(f"kvco_min_mhz_per_v = {min(kvco.values()) / 1e6:.1f}")
+        print(f"kvco_max_mhz_per_v = {max(kvco.values()) / 1e6:.1f}")
+        print(f"kvco_window_min_mhz_per_v = {min(slopes.values()) / 1e6:.1f}")
+        print(f"kvco_window_max_mhz_per_v = {max(slopes.values()) / 1e6:.1f}")
+        print(f"pushing_mhz_per_v = {pushing / 1e6:.1f}")
+    print(f"vco_power_mw = {point['power_w'] * 1e3:.3f}")
+    print(f"amp_diff_v = {point['amp']:.3f}")
     print(f"amp_min_v = {min(amplitudes):.3f}")
     print(f"amp_max_v = {max(amplitudes):.3f}")
-    print(f"amp_top_code_v = {start['amp']:.3f}")
+    if top["settled"]:
+        print(f"amp_top_v = {top['amp']:.3f}")
+    else:
+        print(f"# amp_top_v is not given: the top code's amplitude is not settled ({top['problem']})")
     print(f"drain_peak_v = {max(peaks):.3f}")
-    print(f"trim_code = {trim}")
+    if trim is not None:
+        print(f"trim_code = {trim}")
     print(f"highest_band = {highest}")
-    print(f"runs = {len(trials) + details['simulated'] + len(PUSH_VDDL)}")
+    print(f"runs = {count}")
+    print(f"ngspice_cpu_s = {cpu:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
-    return 0
+    return 0 if top["settled"] else 1
 
 
 if __name__ == "__main__":

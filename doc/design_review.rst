@@ -34,7 +34,7 @@ Findings on the plan
      - high
      - A plain TSPC ÷2 at ss, 125 C and VDDL 0.97 V may stop near 4.5 GHz or divide at a wrong ratio.
      - The first design step of the divider is a bench of the first stage alone, driven as in the circuit, at ss with VDDL 0.98 V up to 6.3 GHz.
-     - benches/prediv_speed.sp. Run at ss with VDDL 0.98 V: the first cut reached 4.0 GHz (5.0 GHz at tt) after three recorded attempts (doc/notes/prediv-speed.md), so clocking the first stage from the tank was taken up; the divide-count rows stay pending until the ten transistor cycles show 24 at every corner.
+     - benches/prediv_speed.sp. Run at ss with VDDL 0.98 V: the first TSPC cut reached 4.0 GHz (5.0 GHz at tt) after three recorded attempts (doc/notes/prediv-speed.md), which led to the current-mode front of the second review (R11, R14). The current-mode prediv, clocked by vcobuf from a tank-like source and loaded by div2, divides by exactly 4 from 5.5 GHz to 9.0 GHz at ss and to the top of the sweep (10.0 GHz) at tt and ff, and benches/fbdiv.sp gives 24.00 at 6.0 and 6.3 GHz at all three corners. The loop bench's transistor run at tt counts 24 VCO cycles in every reference cycle; ss and ff wait for the VCO's trim search (rows divide_count and divide_count_high pending).
    * - R5
      - high
      - With the reference stopped, pll_ctrl freezes with locked high and the pump holds DN, so the ADC gets a slow clock that is flagged as locked.
@@ -49,22 +49,22 @@ Findings on the plan
      - high
      - One serial corner job of VCO fit, ISF and the transistor cycles takes 47 to 205 minutes.
      - Parallel ngspice runs inside each command bench, a physical tank fit from a few runs, and the time per step measured on the first benches.
-     - Time per step measured: about 6 ms in a VCO bench run (45 to 55 s a run), 10 ms in the settling run (11 minutes for the tt corner on a loaded machine) and about 30 ms for the whole transistor PLL at the default tolerance. The loop bench therefore keeps the two-run method, with the VCO fit from 17 runs instead of 48.
+     - Time per step measured: about 6 ms in a VCO bench run, 5.6 ms in the settling run and 16 ms for the whole transistor PLL at tt with KLU (64 ns in 270 s), so a 1.2 µs settling run on transistors alone would take more than an hour and the loop bench keeps the two-run method. Every ngspice run of every bench takes one of the machine's cores from a shared set of lock files, so signoff's parallel benches never run more simulations than there are cores. The VCO bench's sign-off variant runs only the points its rows need (39 runs, 19 CPU-minutes at tt on a loaded machine).
    * - R8
      - medium
      - A ÷2 to ÷4 change retimed on the wrong edge gives the ADC a 50 ps pulse, and obuf idles at its trip point in standby.
      - odiv changes its select only while both stages are low and stops low on en. obuf clamps its input while disabled.
-     - benches/odiv_mode.sp. Not yet covered: the output divider's first cut gave no output, and the mode-change run waits for a working odiv (rows duty_low and duty_high pending).
+     - benches/odiv_mode.sp, run at tt, ss and ff on the current-mode odiv. Not yet covered: at tt the output stops 1.1 ns after the first ÷2 to ÷4 change, at ff the shortest pulse is 139.6 ps and six of ten disables leave the output high, and ss gives no output (doc/notes/odiv-current-mode.md). Listed in signoff/pending as odiv-mode-change.
    * - R9
      - medium
      - A single-ended TSPC ÷2 and an unbalanced taper leave 4 to 6 % of duty error at sf and fs before mismatch.
      - odiv has complementary outputs merged by cross-coupled inverters, and obuf is balanced. No trim code is used.
-     - benches/duty.sp (signoff rows duty_low and duty_high, 12 mismatch samples at five corners). Not yet met, for the same reason.
+     - benches/duty.sp (signoff rows duty_low and duty_high, 12 mismatch samples at five corners). Not yet met: without mismatch tt gives 48.4 to 52.2 % and ff 47.8 to 49.5 %, fs 42.1 to 46.2 %, and ss, sf and tt with mismatch give no output, because the CMOS stages after odiv's converters are too slow at 3 GHz on 1.0 V.
    * - R10
      - medium
      - A MOS varactor's slope falls at the ends of its range, so at the low end the bandwidth drops under 1.5 MHz.
      - Kvco is taken as the local slope at five vtune points, and lock is held inside 0.4 to 0.8 V.
-     - model/corner.py fits the locked band at 0.3, 0.4, 0.6, 0.8 and 0.9 V and prints the local slopes; benches/vco.py gives the slope range over every band. At tt band 7 the local slope is 178, 204, 235, 138 and 100 MHz/V at 0.3, 0.4, 0.6, 0.8 and 0.9 V (settling run's fit at tt, schematic).
+     - model/corner.py fits the locked band at 0.3, 0.4, 0.6, 0.8 and 0.9 V and prints the local slopes; benches/vco.py gives the slope range over every band. At tt band 6 the local slope is 180, 206, 235, 143 and 107 MHz/V at 0.3, 0.4, 0.6, 0.8 and 0.9 V, and 263 MHz/V from the cubic at the lock point of 0.549 V (loop bench's fit at tt in `make loop`, schematic).
 
 Cases from the second reading
 -----------------------------

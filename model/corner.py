@@ -225,7 +225,7 @@ def control_pwl(initial, final, when):
 def transistor_deck(header, netlist, band, trim, pwl, stop, close=None):
     levels = {**codes(band, trim), "ldo_en": LOGIC_HIGH, "fast": 0.0, "out_mode": 0.0, "out_en": LOGIC_HIGH}
     if close is None:
-        controls = ["Vcp_en cp_en_drive 0 0", "Vpre pre_drive 0 1.2"]
+        controls = ["Vcp_en cp_en_drive 0 0", f"Vpre pre_drive 0 {LOGIC_HIGH}"]
     else:
         controls = [f"Vcp_en cp_en_drive 0 {control_pwl(0, LOGIC_HIGH, close)}",
                     f"Vpre pre_drive 0 {control_pwl(LOGIC_HIGH, 0, close)}"]
@@ -283,7 +283,9 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
     refbuf_delay = float(np.median(ref - source_edges[:ref.size]))
     fb_rise = edge_time(time, signals["xpll.fb"], fb[-1])
 
-    # the reference follows the probe's own feedback edges, then runs on at their period
+    # The reference follows the probe's own feedback edges, then runs on at their period. Opening the precharge
+    # switches at the close moves vtune (by about 15 mV over the two cycles before the step at tt), and the loop
+    # is still pulling that in when the step comes, so the step run is compared with the same run held without it.
     anchor = settled[0]
     close = anchor + fb_period / 2
     step_time = anchor + (CLOSE_CYCLES + 0.5) * fb_period
@@ -295,18 +297,23 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
     after = settled[-1] + fb_period * np.arange(1, int((stop - settled[-1]) / fb_period) + 2)
     edges = np.concatenate([before, settled, after]) - refbuf_delay
     edges = edges[edges > REFERENCE_EDGE]
+    decks = {"transistor_held": transistor_deck(header, netlist, band, trim, reference_pwl(edges, fb_period, stop),
+                                                stop, close=close)}
     if step:
-        edges = np.where(edges > step_time - refbuf_delay, edges - PHASE_STEP, edges)
-    deck = transistor_deck(header, netlist, band, trim, reference_pwl(edges, fb_period, stop), stop, close=close)
-    name = "transistor" if step else "transistor_power"
-    run = ngspice.run_decks({name: deck}, folder, jobs)[name]
-    time, signals, ref, fb = transistor_waveforms(run)
+        stepped = np.where(edges > step_time - refbuf_delay, edges - PHASE_STEP, edges)
+        decks["transistor_step"] = transistor_deck(header, netlist, band, trim,
+                                                   reference_pwl(stepped, fb_period, stop), stop, close=close)
+    runs = ngspice.run_decks(decks, folder, jobs)
 
-    tank = signals["xpll.tankp"] - signals["xpll.tankn"]
-    vco_edges = measure.crossings(time, tank, 0.0, "rise")
-    counted = fb[fb > close - CLOSE_CYCLES * fb_period]
-    per_ref = measure.count_between(vco_edges, counted)
+    counts = []
+    for name in decks:
+        time, signals, ref, fb = transistor_waveforms(runs[name])
+        tank = signals["xpll.tankp"] - signals["xpll.tankn"]
+        vco_edges = measure.crossings(time, tank, 0.0, "rise")
+        counts.append(measure.count_between(vco_edges, fb[fb > close - CLOSE_CYCLES * fb_period]))
+    per_ref = np.concatenate(counts)
 
+    time, signals, ref, fb = transistor_waveforms(runs["transistor_held"])
     if fb.size < POWER_CYCLES + 1:
         raise LoopMeasureError(f"only {fb.size} feedback edges in the closed run, {POWER_CYCLES + 1} needed for power")
     first, last = fb[-(POWER_CYCLES + 1)], fb[-1]
@@ -320,20 +327,32 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
         "refbuf_delay_ps": refbuf_delay * 1e12,
         "fb_rise_ps": fb_rise * 1e12,
         "total_mw": supply * vdd * 1e3,
-        "folder": str(run),
+        "folder": str(runs["transistor_held"]),
     }
     if step:
-        offsets, pull_in = pull_in_figure(ref, fb, step_time)
+        _, _, ref_step, fb_step = transistor_waveforms(runs["transistor_step"])
+        offsets, pull_in = pull_in_figure(ref_step, fb_step, step_time, held=(ref, fb))
+        raw, raw_pull_in = pull_in_figure(ref_step, fb_step, step_time)
         result.update({"pull_in_ps": float(pull_in * 1e12), "step_offset_ps": float(offsets[0] * 1e12),
-                       "offsets_ps": [float(value * 1e12) for value in offsets]})
+                       "raw_pull_in_ps": float(raw_pull_in * 1e12),
+                       "offsets_ps": [float(value * 1e12) for value in offsets],
+                       "raw_offsets_ps": [float(value * 1e12) for value in raw],
+                       "folder": str(runs["transistor_step"])})
     return result
 
 
-def pull_in_figure(ref, fb, step_time, cycles=STEP_CYCLES):
-    after = np.asarray(fb)[np.asarray(fb) > step_time][:cycles + 1]
-    if after.size < cycles + 1:
-        raise LoopMeasureError(f"only {after.size} feedback edges after the phase step, {cycles + 1} needed")
-    offsets = measure.edge_offsets(ref, after)
+def pull_in_figure(ref, fb, step_time, cycles=STEP_CYCLES, held=None):
+    """Offsets of the feedback edges after the step, less those of a run held without it where one is given, and
+    their reduction over the cycles (positive when the loop corrects the step)."""
+    def offsets_after(ref, fb):
+        after = np.asarray(fb)[np.asarray(fb) > step_time][:cycles + 1]
+        if after.size < cycles + 1:
+            raise LoopMeasureError(f"only {after.size} feedback edges after the phase step, {cycles + 1} needed")
+        return measure.edge_offsets(ref, after)
+
+    offsets = offsets_after(ref, fb)
+    if held is not None:
+        offsets = offsets - offsets_after(*held)
     if offsets[0] == 0:
         raise LoopMeasureError("the phase step left no offset to correct")
     return offsets, float((offsets[0] - offsets[-1]) * np.sign(offsets[0]))
@@ -432,6 +451,9 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
                 print(f"vco_per_ref_max = {locked['vco_per_ref_max']}")
                 print(f"pull_in_ps = {locked['pull_in_ps']:.2f}")
                 print(f"step_offset_ps = {locked['step_offset_ps']:.2f}")
+                print("# pull_in_ps and step_offset_ps are the step run's offsets less those of the held run;"
+                      " raw_pull_in_ps is the step run's own")
+                print(f"raw_pull_in_ps = {locked['raw_pull_in_ps']:.2f}")
             print(f"transistor_mw = {locked['total_mw']:.3f}")
             print(f"# total_mw adds the logic's allocation of {LOGIC_ALLOCATION_MW} mW from the power budget,"
                   " because pll_ctrl is not built yet")

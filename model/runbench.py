@@ -65,10 +65,25 @@ def run_command(command, corner, folder):
     raise SystemExit(subprocess.run(command, shell=True, cwd=ROOT, env=environment).returncode)
 
 
+def run_deck_file(deck_path, header, netlist, folder):
+    title, _, body = deck_path.read_text().partition("\n")
+    hierarchy = "".join(f".include {ROOT / 'blocks' / name}.sp\n" for name in HIERARCHY
+                        if re.search(rf"\b{name}\b", body) and f"{name}.sp" not in body)
+    body = body.replace("$ROOT", str(ROOT))
+    deck = f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{hierarchy}{body}"
+    run = ngspice.run_deck("run", deck, folder)
+    figures = [line for line in (run / "ngspice.log").read_text().splitlines() if FIGURE.match(line)]
+    if not figures:
+        raise SystemExit(f"{deck_path} printed no figure; log in {run / 'ngspice.log'}")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="run one block bench deck, or a command bench, at one corner")
     parser.add_argument("deck", type=Path, nargs="?")
     parser.add_argument("--command", help="a command bench, run with the corner's header and cells")
+    parser.add_argument("--signoff", action="store_true",
+                        help="run the deck as a command bench of signoff, on its header, cells and folder")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
@@ -79,6 +94,10 @@ def main():
                     (arguments.folder or ROOT / "build" / "bench" / "command" / arguments.corner).resolve())
     if arguments.deck is None or not arguments.deck.is_file():
         raise SystemExit(f"no bench deck {arguments.deck}")
+    if arguments.signoff:
+        figures = run_deck_file(arguments.deck, ngspice.corner_header(), ngspice.corner_netlist(), ngspice.run_folder())
+        print("\n".join(figures))
+        return
     label = arguments.corner
     if arguments.temp is not None:
         label += f"_t{arguments.temp:g}"
@@ -88,15 +107,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corner_header(arguments.corner, arguments.temp, arguments.vdd))
     (folder / "cells.spice").write_text(leaf_netlist())
-    title, _, body = arguments.deck.read_text().partition("\n")
-    hierarchy = "".join(f".include {ROOT / 'blocks' / name}.sp\n" for name in HIERARCHY
-                        if re.search(rf"\b{name}\b", body) and f"{name}.sp" not in body)
-    body = body.replace("$ROOT", str(ROOT))
-    deck = f"{title}\n.include {folder.resolve() / 'header.spice'}\n.include {folder.resolve() / 'cells.spice'}\n{hierarchy}{body}"
-    run = ngspice.run_deck("run", deck, folder)
-    figures = [line for line in (run / "ngspice.log").read_text().splitlines() if FIGURE.match(line)]
-    if not figures:
-        raise SystemExit(f"{arguments.deck} printed no figure; log in {run / 'ngspice.log'}")
+    figures = run_deck_file(arguments.deck, folder / "header.spice", folder / "cells.spice", folder)
     print("\n".join(figures))
 
 

@@ -63,3 +63,26 @@ def test_codes_are_binary_lsb_first():
     assert [levels[f"b{bit}"] > 0 for bit in range(4)] == [True, False, False, True]
     assert [levels[f"trim{bit}"] > 0 for bit in range(5)] == [False, True, False, False, True]
     assert [levels[f"i{bit}"] > 0 for bit in range(3)] == [True, True, False]
+
+
+def test_pull_in_against_a_held_run_removes_a_common_drift():
+    ref = np.arange(30) * PERIOD
+    step = 5 * PERIOD + PERIOD / 2
+    drift = np.where(ref > 3 * PERIOD, 2e-12 * (ref - 3 * PERIOD) / PERIOD, 0.0)
+    correction = np.where(ref > step, 50e-12 * np.exp(-(ref - step) / (20 * PERIOD)), 0.0)
+    stepped = ref + drift + correction
+    held = ref + drift
+    _, raw = corner.pull_in_figure(ref, stepped, step)
+    assert raw < 0
+    offsets, pull_in = corner.pull_in_figure(ref, stepped, step, held=(ref, held))
+    assert offsets[0] == pytest.approx(50e-12 * np.exp(-0.5 / 20), rel=1e-6)
+    assert pull_in == pytest.approx(50e-12 * (np.exp(-0.5 / 20) - np.exp(-10.5 / 20)), rel=1e-6)
+    _, reversed_sign = corner.pull_in_figure(ref, held, step, held=(ref, stepped))
+    assert reversed_sign == pytest.approx(pull_in, rel=1e-6)
+
+
+def test_pull_in_needs_ten_cycles_in_the_held_run_too():
+    ref = np.arange(30) * PERIOD
+    step = 5 * PERIOD + PERIOD / 2
+    with pytest.raises(RuntimeError):
+        corner.pull_in_figure(ref, ref + 10e-12, step, held=(ref, ref[:10]))

@@ -17,6 +17,15 @@ def tone(frequency, amplitude, span=20e-9, points_per_cycle=60, growth=None):
     return t, 1.0 + diff / 2, 1.0 - diff / 2
 
 
+def two_part_tone(first, second, amplitudes=(0.8, 0.8), span=4.4e-9, split=2.4e-9, step=3e-12):
+    # frequency and amplitude change at split, with the phase kept continuous
+    t = np.arange(0, span, step)
+    frequency = np.where(t < split, first, second)
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(frequency[:-1] * np.diff(t))])
+    diff = np.where(t < split, amplitudes[0], amplitudes[1]) * np.sin(phase)
+    return t, 1.0 + diff / 2, 1.0 - diff / 2
+
+
 def linear_band(centre, slope, vtunes=(0.3, 0.4, 0.6, 0.8, 0.9)):
     return {v: centre + slope * (v - 0.6) for v in vtunes}
 
@@ -42,6 +51,110 @@ def test_settled_oscillation_rejects_growing_dead_and_short():
         vco.settled_oscillation([0, 1e-9], [1.0], [1.0, 1.0])
 
 
+def test_windows_give_last_and_previous_window_in_order():
+    t, p, n = two_part_tone(6.0e9, 6.3e9, amplitudes=(0.6, 0.9))
+    f_last, amp_last, f_before, amp_before = vco.oscillation_windows(t, p, n, window=2e-9)
+    assert f_last == pytest.approx(6.3e9, rel=2e-3)
+    assert f_before == pytest.approx(6.0e9, rel=2e-3)
+    assert amp_last == pytest.approx(0.9, rel=5e-3)
+    assert amp_before == pytest.approx(0.6, rel=5e-3)
+    t, p, n = two_part_tone(6.3e9, 6.0e9, amplitudes=(0.9, 0.6))
+    f_last, amp_last, f_before, amp_before = vco.oscillation_windows(t, p, n, window=2e-9)
+    assert f_last == pytest.approx(6.0e9, rel=2e-3)
+    assert f_before == pytest.approx(6.3e9, rel=2e-3)
+    assert amp_last == pytest.approx(0.6, rel=5e-3)
+
+
+def test_windows_reject_garbled_waveforms():
+    t, p, n = tone(6.0e9, 0.8, span=5e-9)
+    p = p.copy()
+    p[100] = np.nan
+    with pytest.raises(VcoBenchError):
+        vco.oscillation_windows(t, p, n, window=2e-9)
+    with pytest.raises(VcoBenchError):
+        vco.oscillation_windows(t[:-1], p, n, window=2e-9)
+    with pytest.raises(VcoBenchError):
+        vco.oscillation_windows(t, p, n, window=3e-9)
+
+
+def test_frequency_settling_catches_a_small_drift():
+    # 0.1 % between the windows: passes on amplitude alone, fails the 2e-4 frequency test
+    t, p, n = two_part_tone(6.000e9, 6.006e9)
+    frequency, amplitude = vco.settled_oscillation(t, p, n, window=2e-9, tolerance=0.05)
+    assert frequency == pytest.approx(6.006e9, rel=2e-4)
+    with pytest.raises(VcoBenchError, match="frequency still moving"):
+        vco.settled_oscillation(t, p, n, window=2e-9, tolerance=0.05, frequency_tolerance=2e-4)
+    t, p, n = two_part_tone(6.006e9, 6.000e9)
+    with pytest.raises(VcoBenchError, match="frequency still moving"):
+        vco.settled_oscillation(t, p, n, window=2e-9, tolerance=0.05, frequency_tolerance=2e-4)
+    t, p, n = two_part_tone(6.0e9, 6.0e9)
+    frequency, _ = vco.settled_oscillation(t, p, n, window=2e-9, tolerance=0.05, frequency_tolerance=2e-4)
+    assert frequency == pytest.approx(6.0e9, rel=5e-5)
+
+
+def test_amplitude_tolerance_is_relative_and_two_sided():
+    for amplitudes in ((0.76, 0.80), (0.80, 0.76)):
+        t, p, n = two_part_tone(6.0e9, 6.0e9, amplitudes=amplitudes)
+        vco.settled_oscillation(t, p, n, window=2e-9, tolerance=0.06)
+        with pytest.raises(VcoBenchError, match="amplitude still moving"):
+            vco.settled_oscillation(t, p, n, window=2e-9, tolerance=0.04)
+
+
+def write_run(folder, t, p, n, supply=1.0, current=3.5e-3):
+    folder.mkdir(parents=True, exist_ok=True)
+    columns = [p, n, np.full_like(t, current), np.full_like(t, supply), np.full_like(t, 0.5),
+               np.full_like(t, 1.0), np.full_like(t, 1.0)]
+    rows = [" ".join(f"{t[i]:.6e} {column[i]:.6e}" for column in columns) for i in range(t.size)]
+    (folder / "out.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_measure_reads_a_run_and_flags_an_unsettled_one(tmp_path):
+    t, p, n = two_part_tone(6.1e9, 6.1e9, amplitudes=(0.8, 0.8))
+    run = vco._measure(write_run(tmp_path / "steady", t, p, n), 2e-9, 0.05, 2e-4)
+    assert run["settled"] and run["hz"] == pytest.approx(6.1e9, rel=5e-5)
+    assert run["amp"] == pytest.approx(0.8, rel=5e-3)
+    assert run["power_w"] == pytest.approx(3.5e-3)
+    t, p, n = two_part_tone(6.1e9, 6.11e9)
+    folder = write_run(tmp_path / "drifting", t, p, n)
+    run = vco._measure(folder, 2e-9, 0.05, 2e-4, required=False)
+    assert not run["settled"] and "frequency" in run["problem"] and run["hz"] is None
+    with pytest.raises(VcoBenchError):
+        vco._measure(folder, 2e-9, 0.05, 2e-4)
+    (tmp_path / "garbled").mkdir()
+    (tmp_path / "garbled" / "out.txt").write_text("0 1 2\n1 nan 2\n")
+    with pytest.raises((VcoBenchError, RuntimeError)):
+        vco._measure(tmp_path / "garbled", 2e-9, 0.05, 2e-4, required=False)
+    with pytest.raises(RuntimeError):
+        vco._measure(tmp_path / "missing", 2e-9, 0.05, 2e-4, required=False)
+
+
+def test_unsettled_short_runs_are_repeated_long(monkeypatch, tmp_path):
+    made = []
+
+    def run_decks(decks, folder, jobs=None):
+        made.append(sorted(decks))
+        return {name: Path(folder) / name for name in decks}
+
+    def measure(folder, window, tolerance, frequency_tolerance=None, required=True):
+        name = Path(folder).name
+        settled = name not in ("slow", "bad", "bad_long")
+        if not settled and required:
+            raise VcoBenchError(f"{name} not settled")
+        return dict(hz=6.0e9 if name.endswith("_long") else 5.9e9, amp=0.8, settled=settled, window=window)
+
+    monkeypatch.setattr(vco.ngspice, "run_decks", run_decks)
+    monkeypatch.setattr(vco, "_measure", measure)
+    cases = {name: dict(band=8, vtune=0.6, trim=29) for name in ("fast", "slow")}
+    runs, count = vco.frequency_runs("h.sp", "n.sp", tmp_path, cases)
+    assert count == 3
+    assert made == [["fast", "slow"], ["slow_long"]]
+    assert runs["fast"]["hz"] == 5.9e9 and runs["fast"]["window"] == vco.SHORT_MEASURE
+    assert runs["slow"]["hz"] == 6.0e9 and runs["slow"]["window"] == vco.MEASURE and runs["slow"]["long"]
+    with pytest.raises(VcoBenchError):
+        vco.frequency_runs("h.sp", "n.sp", tmp_path, {"bad": dict(band=8, vtune=0.6, trim=29)})
+
+
 def test_overlap_known_answer_both_band_orders():
     # step 40 MHz, each band tunes 100 MHz/V, so 0.4..0.8 V spans 40 MHz: no overlap
     table = {0: linear_band(6.04e9, 100e6), 1: linear_band(6.00e9, 100e6)}
@@ -62,6 +175,18 @@ def test_overlap_picks_each_pair_and_flags_gaps():
         vco.band_overlaps({0: table[0]}, 0.4, 0.8)
     with pytest.raises(VcoBenchError):
         vco.band_overlaps({0: {0.4: 1.0, 0.8: 2.0}, 1: {0.4: 1.0, 0.8: 2.0}}, 0.4, 0.8)
+    with pytest.raises(VcoBenchError):
+        vco.band_overlaps({0: {0.4: 2.0, 0.8: 3.0}, 1: {0.4: 1.0}}, 0.4, 0.8)
+
+
+def test_overlap_step_is_the_mean_of_the_window_ends():
+    # steps of 30 MHz at 0.4 V and 50 MHz at 0.8 V, so 40 MHz; band 1 spans 0.4..0.8 V over 40 MHz
+    table = {0: {0.4: 6.030e9, 0.8: 6.090e9}, 1: {0.4: 6.000e9, 0.8: 6.040e9}}
+    assert vco.band_overlaps(table, 0.4, 0.8)[(0, 1)] == pytest.approx(25.0)
+    flipped = {0: table[1], 1: table[0]}
+    assert vco.band_overlaps(flipped, 0.4, 0.8)[(0, 1)] == pytest.approx(25.0)
+    wide = {band: {**row, 0.3: row[0.4] - 10e6, 0.9: row[0.8] + 10e6} for band, row in table.items()}
+    assert vco.band_overlaps(wide, 0.3, 0.9, step_at=(0.4, 0.8))[(0, 1)] == pytest.approx(75.0)
 
 
 def test_kvco_local_slope_and_sign():
@@ -71,6 +196,37 @@ def test_kvco_local_slope_and_sign():
     assert all(value == pytest.approx(-90e6) for value in slopes[1].values())
 
 
+def test_window_slopes_known_answer_and_sign():
+    table = {0: linear_band(6.0e9, 180e6), 1: linear_band(6.0e9, -90e6)}
+    slopes = vco.window_slopes(table)
+    assert slopes[0] == pytest.approx(180e6)
+    assert slopes[1] == pytest.approx(-90e6)
+    with pytest.raises(VcoBenchError):
+        vco.window_slopes({0: {0.4: 6.0e9}})
+
+
+def test_nearest_band_both_orders():
+    table = {0: linear_band(6.10e9, 150e6), 1: linear_band(6.03e9, 150e6), 2: linear_band(5.95e9, 150e6)}
+    assert vco.nearest_band(table, 6.0e9) == 1
+    reverse = {0: table[2], 1: table[1], 2: table[0]}
+    assert vco.nearest_band(reverse, 6.0e9) == 1
+    assert vco.nearest_band(table, 5.97e9) == 2
+    assert vco.nearest_band(reverse, 5.97e9) == 0
+    with pytest.raises(VcoBenchError):
+        vco.nearest_band({}, 6.0e9)
+    with pytest.raises(VcoBenchError):
+        vco.nearest_band({0: {0.4: 6.0e9}}, 6.0e9)
+
+
+def test_top_code_failure_reasons():
+    assert vco.top_code_failure(None) is None
+    assert vco.top_code_failure(dict(settled=True, amp=0.76, problem=None)) is None
+    low = vco.top_code_failure(dict(settled=True, amp=0.65, problem=None))
+    assert "0.650" in low and "0.70" in low
+    moving = vco.top_code_failure(dict(settled=False, amp=0.88, problem="amplitude still moving: 0.891 then 0.867 V"))
+    assert "not settled" in moving and "0.867" in moving
+
+
 def test_deck_sets_band_and_trim_bits():
     text = vco.vco_deck("h.sp", "n.sp", band=9, vtune=0.4, trim=5)
     assert "vb0 b0 0 {vdd}" in text and "vb1 b1 0 {0}" in text and "vb3 b3 0 {vdd}" in text
@@ -78,6 +234,9 @@ def test_deck_sets_band_and_trim_bits():
     assert "vtsrc vtsrc 0 0.4" in text
     assert "xldol" in text
     assert "xldol" not in vco.vco_deck("h.sp", "n.sp", band=0, vtune=0.6, trim=0, vddl=1.05)
+    assert "xbufl vddl 0 outp outn cklp ckln vcobuf" in text
+    assert "tran 3.3e-12 2.2e-08 1.35e-08" in vco.vco_deck("h.sp", "n.sp", 0, 0.6, 0, stop=vco.SHORT_STOP,
+                                                           save_from=vco.SHORT_SAVE_FROM)
 
 
 def threshold_passes(lowest, log):
@@ -91,7 +250,7 @@ def threshold_passes(lowest, log):
 def test_trim_search_finds_lowest_passing_code(lowest):
     log = []
     assert vco.trim_search(threshold_passes(lowest, log)) == lowest
-    assert log[0] == [31, 15]
+    assert log[0] == [31, 23]
     assert len(log) <= 1 + vco.TRIM_ROUNDS
     assert all(len(round_) <= 2 for round_ in log)
 
@@ -104,3 +263,84 @@ def test_trim_search_needs_the_top_code():
 def test_trim_search_reports_an_unfinished_search():
     with pytest.raises(VcoBenchError):
         vco.trim_search(threshold_passes(9, []), rounds=1)
+
+
+def fake_trim_runs(monkeypatch, amplitudes, moving=()):
+    made = []
+
+    def run_decks(decks, folder, jobs=None):
+        made.extend(sorted(decks))
+        return {name: Path(folder) / name for name in decks}
+
+    def measure(folder, window=vco.MEASURE, tolerance=vco.SETTLE_TOLERANCE, frequency_tolerance=None, required=True):
+        name = Path(folder).name
+        code = int(name[4:].split("_")[0])
+        settled = name not in moving
+        return dict(hz=6.0e9, amp=amplitudes(code), settled=settled, problem=None if settled else "amplitude still moving")
+
+    monkeypatch.setattr(vco.ngspice, "run_decks", run_decks)
+    monkeypatch.setattr(vco, "_measure", measure)
+    return made
+
+
+def test_search_trim_adds_the_margin(monkeypatch, tmp_path):
+    fake_trim_runs(monkeypatch, lambda code: 0.60 + 0.005 * code)
+    code, trials, failure = vco.search_trim("h.sp", "n.sp", tmp_path)
+    assert failure is None
+    assert min(trial for trial, run in trials.items() if run["amp"] >= vco.AMP_OK_V) == 20
+    assert code == 22
+
+
+def test_search_trim_reports_a_low_top_code(monkeypatch, tmp_path):
+    fake_trim_runs(monkeypatch, lambda code: 0.65 * code / 31)
+    code, trials, failure = vco.search_trim("h.sp", "n.sp", tmp_path)
+    assert code is None
+    assert "0.650" in failure
+    assert trials[31]["amp"] == pytest.approx(0.65)
+
+
+def test_search_trim_repeats_a_moving_top_code_once(monkeypatch, tmp_path):
+    made = fake_trim_runs(monkeypatch, lambda code: 0.9 if code == 31 else 0.0, moving=("trim31",))
+    code, trials, failure = vco.search_trim("h.sp", "n.sp", tmp_path)
+    assert made.count("trim31_long") == 1
+    assert trials[31]["long"] and trials[31]["settled"]
+    assert code == 31 and failure is None
+    made = fake_trim_runs(monkeypatch, lambda code: 0.9, moving=("trim31", "trim31_long"))
+    code, trials, failure = vco.search_trim("h.sp", "n.sp", tmp_path)
+    assert made.count("trim31_long") == 1
+    assert code is None and "not settled" in failure
+
+
+def test_search_trim_will_not_pass_over_moving_codes(monkeypatch, tmp_path):
+    # every code below 31 is still moving, some of them above the threshold, as at ff
+    fake_trim_runs(monkeypatch, lambda code: 0.80 if code >= 26 else 0.65,
+                   moving=tuple(f"trim{code}" for code in range(31)))
+    code, trials, failure = vco.search_trim("h.sp", "n.sp", tmp_path)
+    assert code is None
+    assert "not known" in failure and "26" in failure
+    # moving below the threshold only: the search stands
+    fake_trim_runs(monkeypatch, lambda code: 0.75 if code >= 26 else 0.65,
+                   moving=tuple(f"trim{code}" for code in range(26)))
+    code, trials, failure = vco.search_trim("h.sp", "n.sp", tmp_path)
+    assert failure is None and code == 28
+
+
+def test_undecided_codes_lists_only_moving_codes_above_threshold_below_the_result():
+    runs = {20: dict(settled=False, amp=0.80), 22: dict(settled=False, amp=0.60), 24: dict(settled=True, amp=0.69),
+            26: dict(settled=True, amp=0.71), 28: dict(settled=False, amp=0.90)}
+    assert vco.undecided_codes(runs, 26) == [20]
+    assert vco.undecided_codes(runs, 20) == []
+
+
+def test_end_bands_in_both_orders():
+    falling = {band: {0.4: 6.5e9 - band * 60e6, 0.8: 6.55e9 - band * 60e6} for band in range(16)}
+    rising = {band: {0.4: 5.6e9 + band * 60e6, 0.8: 5.65e9 + band * 60e6} for band in range(16)}
+    assert vco.end_bands(falling) == (15, 0)
+    assert vco.end_bands(rising) == (0, 15)
+
+
+def test_end_bands_refuses_a_missing_point():
+    with pytest.raises(vco.VcoBenchError):
+        vco.end_bands({0: {0.4: 6.0e9}})
+    with pytest.raises(vco.VcoBenchError):
+        vco.end_bands({})

@@ -14,20 +14,26 @@ refin ─► refbuf ─► refck ───────────────�
 
 ## Results
 
-The loop locks at the typical corner on transistors with a behavioural oscillator and divider in the settling run, as the specification allows for a run longer than 30 minutes. The other rows are either pending (signoff/pending lists each with its reason) or met on block benches only. Every figure below is from a schematic simulation; none is from an extracted layout or from the real-number model, which is not built yet.
+The loop locks at the typical corner in the settling run, with a behavioural oscillator and /24 fitted to their transistor benches at that corner, as the specification allows for a run longer than 30 minutes. Ten reference cycles of the whole PLL on transistors then count 24 VCO cycles in every reference cycle and correct a phase step. The slow and fast corners stop at the VCO's trim search, and the other rows are either pending (signoff/pending lists each with its reason) or met on block benches only. Every figure below is from a schematic simulation. None is from an extracted layout or from the real-number model, which is not built yet.
 
 | figure | limit | value | run |
 |---|---|---|---|
-| frequency error, last 20 reference cycles, tt | 20 ppm | 2.85 ppm | loop bench at tt in `signoff run`, settling run of 1.2 us (schematic: bias, refbuf, pfd, cp, lf, vtmon as transistors, vco and /24 behavioural, fitted at tt) |
-| static phase error, last 10 cycles, tt | 25 ps | 4.4 ps | same run |
-| lock band and vtune at 250 MHz, tt | | band 7, 0.590 V | the same bench's VCO fit at tt (schematic VCO with bias, LDO and real loads) |
-| Kvco at lock, tt | | 263 MHz/V (local slope 100 to 235 MHz/V over 0.3 to 0.9 V in an earlier fit of the same band) | same fit |
-| loop bandwidth and margin at that Kvco | 1.5 to 4 MHz, 50° | 3.53 MHz, 63° | model/loopfilter.py, the filter solved as one network with the measured varactor load |
-| zero-charge phase offset of pfd and cp | | -5.7 to +1.6 ps over tt, ss, ff, sf, fs | benches/spur.py lock search (schematic) |
-| LDO output, 0 to 15 mA | 1.0 V ± 2 % | 0.994 to 1.006 V over tt, ss, ff | benches/ldo.sp (schematic) |
-| first ÷2 of the feedback divider | 6.3 GHz at ss, VDDL 0.98 V | 4.0 GHz (first cut) | benches/prediv_speed.sp (schematic) |
+| frequency error, last 20 reference cycles, tt | 20 ppm | 3.2 ppm | `make loop` (model/corner.py loop at tt): settling run of 1.2 us, bias, refbuf, pfd, cp, lf and vtmon as transistors, VCO and /24 behavioural, fitted at tt |
+| static phase error, last 10 cycles, tt | 25 ps | 5.0 ps | same run |
+| VCO cycles in each reference cycle, tt | 24 | 24 in every cycle | same bench, transistor run of the whole PLL: a 32 ns probe, then 11 reference cycles started in lock |
+| correction of a 50 ps phase step over ten cycles, tt | at least 5 ps | 18.9 ps | model/corner.py transistor run at tt (hand run of the loop bench's code), the step run less the same run held without the step |
+| total power, 3 GHz mode, tt | 36 mW | 15.0 mW | same transistor run, 14.0 mW from the 1.2 V supply plus 1.0 mW allowed for the logic, which is not built |
+| lock band, vtune and Kvco at 250 MHz, tt | | band 6, 0.549 V, 263 MHz/V | the loop bench's VCO fit at tt (transistor VCO with bias, LDO and real loads) |
+| VCO range over the bands | 5.88 to 6.12 GHz | 5.59 to 6.36 GHz (tt), 5.46 to 6.26 GHz (ss), 5.73 to 6.46 GHz (ff) | benches/vco.py, tt and ff with `--rows`, ss as the whole table with 8 fF stand-ins for the divider clock inputs (20 fF now) |
+| smallest band overlap, 0.4 to 0.8 V | 30 % | 93 % (tt), 73 % (ss), 114 % (ff) | same runs |
+| loop bandwidth and margin at the measured Kvco | 1.5 to 4 MHz, 50° | 3.53 MHz, 63° | model/loopfilter.py, the filter solved as one network with the measured varactor load, at 262 MHz/V |
+| prediv, highest input frequency dividing by exactly 4 | 6.9 GHz | 10.0 GHz (tt, ff, top of the sweep), 9.0 GHz (ss, 125 C, VDDL 0.98 V) | benches/prediv_speed.sp, vcobuf from a tank-like source, loaded by div2 |
+| feedback divider ratio at 6.0 and 6.3 GHz | 24 | 24.00 at tt, ss and ff | benches/fbdiv.sp |
+| duty cycle at 3.06 GHz, no mismatch | 47 to 53 % | 48.4 to 52.2 % (tt), 47.8 to 49.5 % (ff); fs misses, ss and sf give no output | benches/duty.sp |
+| LDO output, 0 to 15 mA | 1.0 V ± 2 % | 0.994 to 1.006 V over tt, ss, ff | benches/ldo.sp |
+| zero-charge phase offset of pfd and cp | | -5.7 to +1.6 ps over tt, ss, ff, sf, fs | benches/spur.py lock search |
 
-The lock transient of a 1.6 us settling run at tt (model/corner.py settling, same blocks) is in doc/plots/lock_transient.png, and the VCO's conduction in doc/plots/vco_conduction.png. CI prints the whole sign-off table, and `signoff run` writes it to build/signoff/harcc6/spec/table.md.
+The bring-up closed the loop on a behavioural reference buffer, PFD and pump first and swapped each for its transistors in turn, keeping lock (doc/notes/loop-bringup.md). The lock transient of the settling run at tt is in doc/plots/lock_transient.png, and the VCO's conduction in doc/plots/vco_conduction.png. A step of the whole transistor PLL takes about 16 ms at tt (KLU), so a 1.2 us settling run on transistors would take well over an hour, and the two-run method stands. CI prints the whole sign-off table, and `signoff run` writes it to build/signoff/harcc6/spec/table.md.
 
 ## Use
 
@@ -44,6 +50,8 @@ A block bench at one corner, for example the LDO at ss:
     make bench DECK=benches/ldo.sp CORNER=ss
 
 `make bringup` repeats the loop's bring-up, closing it on behavioural blocks and swapping them to transistors one at a time.
+
+`make vco CORNER=tt` runs the VCO bench's whole table (every band at five tuning points, the local Kvco and the pushing), about an hour of CPU a corner. The sign-off runs only the points that its rows need (`benches/vco.py --rows`).
 
 ## Sign-off
 

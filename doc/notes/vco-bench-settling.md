@@ -10,7 +10,9 @@ With the new core, runs near the trimmed code failed the bench's check that the 
 
 ## Fix
 
-The runs are 32 ns long and measured from 19 ns. The kick is 2 mA for 50 ps, which starts the tank near its running amplitude, as in use where the trim steps down a running oscillator. The limiter and gate bias were made faster (vco-amplitude-control.md).
+The trim runs are 32 ns long and measured from 19 ns. The kick is 2 mA for 50 ps, which starts the tank near its running amplitude, as in use where the trim steps down a running oscillator. The limiter and gate bias were made faster (vco-amplitude-control.md).
+
+The frequency runs are shorter (22 ns) and are judged on frequency rather than amplitude, as described in vco-bench-runtime.md. A frequency run that does not settle is repeated at the trim runs' 32 ns. When the top code's amplitude is still moving at 32 ns, that run is repeated once at 64 ns before the trim search judges it.
 
 ## Run
 

@@ -50,9 +50,12 @@ SHORT_STOP = 22e-9
 SHORT_SAVE_FROM = 13.5e-9
 SHORT_MEASURE = 4e-9
 FREQUENCY_TOLERANCE = 2e-4
-# The rows need each frequency to a few percent of the 66 MHz band step, and Kvco is not taken from these runs.
-ROWS_FREQUENCY_TOLERANCE = 5e-4
 AMPLITUDE_TOLERANCE = 0.05
+# The rows need each frequency to a few percent of the 66 MHz band step, and Kvco is not taken from these runs, so
+# their runs are judged on frequency alone. At ff the amplitude loop was still moving by 5 to 10 % in 11 of the 34
+# short runs while their frequency held.
+ROWS_FREQUENCY_TOLERANCE = 5e-4
+ROWS_AMPLITUDE_TOLERANCE = None
 SHORT = dict(stop=SHORT_STOP, save_from=SHORT_SAVE_FROM, window=SHORT_MEASURE)
 LONG = dict(stop=STOP, save_from=SAVE_FROM, window=MEASURE)
 
@@ -144,12 +147,12 @@ def oscillation_windows(t, outp, outn, window=MEASURE):
 
 
 def settled_oscillation(t, outp, outn, window=MEASURE, tolerance=SETTLE_TOLERANCE, frequency_tolerance=None):
-    """Frequency (Hz) and differential peak amplitude over the last window, after checking the amplitude, and
-    the frequency when a tolerance is given, against the window before it."""
+    """Frequency (Hz) and differential peak amplitude over the last window, after checking the amplitude and the
+    frequency, each where its tolerance is given, against the window before it."""
     frequency, amplitude, previous_hz, previous = oscillation_windows(t, outp, outn, window)
     if amplitude < 0.05:
         raise VcoBenchError(f"no oscillation (differential amplitude {amplitude:.3f} V)")
-    if abs(amplitude - previous) > tolerance * amplitude:
+    if tolerance is not None and abs(amplitude - previous) > tolerance * amplitude:
         raise VcoBenchError(f"amplitude still moving: {previous:.3f} then {amplitude:.3f} V")
     if frequency is None:
         raise VcoBenchError("fewer than 10 cycles in the window")
@@ -245,7 +248,8 @@ def _measure(folder, window=MEASURE, tolerance=SETTLE_TOLERANCE, frequency_toler
                 vbv=float(np.mean(data[last, 13])))
 
 
-def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENCY_TOLERANCE):
+def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENCY_TOLERANCE,
+                   amplitude_tolerance=AMPLITUDE_TOLERANCE):
     """Settled runs by name, for cases {name: dict(band, vtune, trim[, vddl])}: a short run each, and a run of the
     trim run's length for each one whose frequency has not settled. Returns the runs and the count simulated."""
     if not cases:
@@ -255,7 +259,7 @@ def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENC
     folders = ngspice.run_decks(decks, folder, jobs)
     runs, slow = {}, []
     for name in cases:
-        run = _measure(folders[name], SHORT["window"], AMPLITUDE_TOLERANCE, tolerance, required=False)
+        run = _measure(folders[name], SHORT["window"], amplitude_tolerance, tolerance, required=False)
         if run["settled"]:
             runs[name] = run
         else:
@@ -265,7 +269,7 @@ def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENC
                                           **cases[name]) for name in slow}
         folders = ngspice.run_decks(decks, folder, jobs)
         for name in slow:
-            runs[name] = _measure(folders[f"{name}_long"], LONG["window"], AMPLITUDE_TOLERANCE, tolerance)
+            runs[name] = _measure(folders[f"{name}_long"], LONG["window"], amplitude_tolerance, tolerance)
             runs[name]["long"] = True
     return runs, len(cases) + len(slow)
 
@@ -367,13 +371,14 @@ def _point(band, vtune):
     return f"b{band}_v{vtune:.2f}"
 
 
-def band_runs(header, netlist, folder, points, trim, jobs=None, known=None, tolerance=FREQUENCY_TOLERANCE):
+def band_runs(header, netlist, folder, points, trim, jobs=None, known=None, tolerance=FREQUENCY_TOLERANCE,
+              amplitude_tolerance=AMPLITUDE_TOLERANCE):
     """Settled runs by (band, vtune) at one trim code, reusing the known ones. Returns the runs and the count
     simulated."""
     runs = dict(known or {})
     cases = {_point(band, vtune): dict(band=band, vtune=vtune, trim=trim) for band, vtune in points
              if (band, vtune) not in runs}
-    simulated, count = frequency_runs(header, netlist, folder, cases, jobs, tolerance)
+    simulated, count = frequency_runs(header, netlist, folder, cases, jobs, tolerance, amplitude_tolerance)
     for band, vtune in points:
         if (band, vtune) not in runs:
             runs[(band, vtune)] = simulated[_point(band, vtune)]
@@ -420,10 +425,11 @@ def rows_table(header, netlist, folder, code, jobs, known):
     """The points that the sign-off rows need: every band at the edges of the lock window, then the ends of the
     tuning range in the lowest and the highest band. Returns the runs, the count simulated and the two end bands."""
     points = [(band, vtune) for band in BANDS for vtune in WINDOW]
-    runs, simulated = band_runs(header, netlist, folder, points, code, jobs, known, ROWS_FREQUENCY_TOLERANCE)
+    runs, simulated = band_runs(header, netlist, folder, points, code, jobs, known, ROWS_FREQUENCY_TOLERANCE,
+                                ROWS_AMPLITUDE_TOLERANCE)
     lowest, highest = end_bands({band: {vtune: runs[(band, vtune)]["hz"] for vtune in WINDOW} for band in BANDS})
     more, count = band_runs(header, netlist, folder, [(lowest, ENDS[0]), (highest, ENDS[1])], code, jobs, runs,
-                            ROWS_FREQUENCY_TOLERANCE)
+                            ROWS_FREQUENCY_TOLERANCE, ROWS_AMPLITUDE_TOLERANCE)
     runs.update(more)
     return runs, simulated + count, lowest, highest
 

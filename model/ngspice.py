@@ -110,8 +110,11 @@ def _run_once(text, folder, name):
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     with core_slot(), open(folder / "ngspice.log", "w") as log:
+        started = time.monotonic()
+        progress(f"{folder.name}: started")
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment)
+        progress(f"{folder.name}: ended after {time.monotonic() - started:.0f} s")
     output = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in output.splitlines() if ERROR_LINE.search(line)]
     return result.returncode, bad, bool(OPERATING_POINT_FAILED.search(output))
@@ -128,10 +131,7 @@ def run_deck(name, text, folder, retries=OPERATING_POINT_RETRIES):
     title, _, body = text.partition("\n")
     attempts = [text] + [f"{title}\n{option}\n{body}" for option in retries]
     for attempt, deck in enumerate(attempts):
-        started = time.monotonic()
-        progress(f"{folder.name}: started")
         code, bad, operating_point = _run_once(deck, folder, name)
-        progress(f"{folder.name}: ended after {time.monotonic() - started:.0f} s")
         if code == 0 and not bad:
             (folder / "retries").write_text(f"{attempt}\n")
             return folder

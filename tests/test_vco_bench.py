@@ -344,3 +344,15 @@ def test_end_bands_refuses_a_missing_point():
         vco.end_bands({0: {0.4: 6.0e9}})
     with pytest.raises(vco.VcoBenchError):
         vco.end_bands({})
+
+
+def test_frequency_alone_passes_a_moving_amplitude_but_not_a_moving_frequency():
+    t, p, n = two_part_tone(6.0e9, 6.0e9, amplitudes=(0.6, 0.9))
+    with pytest.raises(VcoBenchError):
+        vco.settled_oscillation(t, p, n, window=2e-9, frequency_tolerance=5e-4)
+    frequency, amplitude = vco.settled_oscillation(t, p, n, window=2e-9, tolerance=None, frequency_tolerance=5e-4)
+    assert frequency == pytest.approx(6.0e9, rel=2e-3)
+    assert amplitude == pytest.approx(0.9, rel=5e-3)
+    t, p, n = two_part_tone(6.0e9, 6.03e9)
+    with pytest.raises(VcoBenchError):
+        vco.settled_oscillation(t, p, n, window=2e-9, tolerance=None, frequency_tolerance=5e-4)

@@ -51,3 +51,15 @@ The CPU time was measured on the shared machine while other benches ran, where a
 ## Run
 
 benches/vco.py through model/runbench.py with HARCC6_JOBS=2, folders build/vcobench/tt, ss and ff (schematic, blocks of the working tree with the differential vcobuf). The attempts are in build/vcobench/tt_12ns_stopped, tt_14ns_stopped and tt_18ns_stopped, the fits in build/vcobench/fit_old and fit_new, and the settled-state and 60 ns runs in build/vcobench/scratch.
+
+## Sign-off variant
+
+The whole table above still cost 33 CPU-minutes a corner at tt and ss and 74 at ff, over the 15 that CI allows, so the sign-off runs `benches/vco.py --rows`. It keeps the trim search and measures every band at 0.4 and 0.8 V for the overlap, then the lowest band at 0.3 V and the highest at 0.9 V for f_low and f_high. The frequency runs there are judged on frequency alone, to within 5e-4 between the last two 4 ns windows, because the rows need no amplitude and no Kvco. The whole table, with Kvco and pushing, stays `make vco`.
+
+| corner | runs | ngspice CPU | f_low | f_high | overlap |
+|---|---|---|---|---|---|
+| tt | 39 | 1061 s | 5.5915 GHz | 6.3648 GHz | 93.1 % |
+| ss | 36 | 1081 s | 5.4471 GHz | 6.2418 GHz | 74.0 % |
+| ff | 61 | 2059 s | 5.7275 GHz | 6.4629 GHz | 114.4 % |
+
+These are the vco bench's runs in one sign-off run of `.ci/run` on 8 cores, before the amplitude test was dropped from the rows' frequency runs. At ff 21 of the 34 short runs were then repeated at 32 ns, 11 of them for an amplitude still moving by 5 to 10 % while the frequency held.

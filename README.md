@@ -25,7 +25,7 @@ The loop locks at the typical corner in the settling run, with a behavioural osc
 | total power, 3 GHz mode, tt | 36 mW | 15.0 mW | power bench at tt in the same sign-off run, the held transistor run: 14.0 mW from the 1.2 V supply plus 1.0 mW allowed for the logic, which is not built |
 | lock band, vtune and Kvco at 250 MHz, tt | | band 6, 0.531 V, 264 MHz/V | the loop bench's VCO fit at tt (transistor VCO with bias, LDO and real loads) |
 | VCO range over the bands | 5.88 to 6.12 GHz | 5.59 to 6.36 GHz (tt), 5.45 to 6.24 GHz (ss), 5.73 to 6.46 GHz (ff) | vco bench (`benches/vco.py --rows`) at tt, ss and ff in the same sign-off run |
-| smallest band overlap, 0.4 to 0.8 V | 30 % | 93 % (tt), 74 % (ss), 114 % (ff) | same runs |
+| smallest band overlap, 0.4 to 0.8 V | 30 % | 93 % (tt), 74 % (ss), 115 % (ff) | same runs |
 | loop bandwidth and margin at the measured Kvco | 1.5 to 4 MHz, 50° | 3.53 MHz, 63° | model/loopfilter.py, the filter solved as one network with the measured varactor load, at 262 MHz/V |
 | prediv, highest input frequency dividing by exactly 4 | 6.9 GHz | 10.0 GHz (tt, ff, top of the sweep), 9.0 GHz (ss, 125 C, VDDL 0.98 V) | benches/prediv_speed.sp, vcobuf from a tank-like source, loaded by div2 |
 | feedback divider ratio at 6.0 and 6.3 GHz | 24 | 24.00 at tt, ss and ff | benches/fbdiv.sp |

@@ -63,3 +63,5 @@ The whole table above still cost 33 CPU-minutes a corner at tt and ss and 74 at 
 | ff | 61 | 2059 s | 5.7275 GHz | 6.4629 GHz | 114.4 % |
 
 These are the vco bench's runs in one sign-off run of `.ci/run` on 8 cores, before the amplitude test was dropped from the rows' frequency runs. At ff 21 of the 34 short runs were then repeated at 32 ns, 11 of them for an amplitude still moving by 5 to 10 % while the frequency held.
+
+With the rows' frequency runs judged on frequency alone, the next sign-off run gave the same figures at tt and ss and 5.7270 GHz, 6.4629 GHz and 115.0 % at ff, from 54 runs and 1832 s of ngspice CPU at ff (913 s at ss, 1063 s at tt).

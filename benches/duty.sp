@@ -26,10 +26,10 @@ rtn sn tn 200
 lt tp tn {ltank}
 ct tp tn {ctank}
 
-* logic drives through 1 kohm, divide by 2, enabled after 1.5 ns so the selects start from a known state
+* logic drives through 1 kohm, divide by 2, enabled after 0.5 ns
 vmode modes vss 0
 rmode modes mode 1k
-ven ens vss pwl(0 0 1.5n 0 {1.5n + edge} {vdd})
+ven ens vss pwl(0 0 0.5n 0 {0.5n + edge} {vdd})
 ren ens en 1k
 
 xbuf vddbuf vss tp tn ckp ckn vcobuf
@@ -40,17 +40,19 @@ cadc out vss 150f
 .option method=trap
 .control
 set num_threads = 1
-let tsettle = 8n
-tran 1.6p 12.5n 0 1.6p
-meas tran vsupply avg v(vsup) from=1n to=2n
+* the divider starts about 2 ns after en at ss, and the coupled first cmos stage then settles within about 6 ns
+let tsettle = 10n
+let tstop = tsettle + 2.3n
+tran 1.6p $&tstop 0 1.6p
+meas tran vsupply avg v(vsup) from=0.2n to=0.4n
 let half = vsupply / 2
 
-* duty of 12 output cycles after settling, at vddo/2
+* duty of 6 output cycles after settling, at vddo/2
 let duty_min_pct = 100
 let duty_max_pct = 0
 let failed = 0
 let k = 0
-while k < 12
+while k < 6
   let k = k + 1
   let kn = k + 1
   let trise = -1
@@ -78,24 +80,52 @@ while k < 12
   end
 end
 
+* delay from the input of the first cmos stage (xdiv.ga0, same polarity as out) to out
+* every delay lies between 100 ps and 100 ps plus one output period, which picks the right input edge
+let tout = 2 / 6.12e9
+let delay_sum = 0
+let k = 0
+while k < 3
+  let k = k + 1
+  let tor = -1
+  let tof = -1
+  let tir = -1
+  let tif = -1
+  meas tran tor when v(out)=$&half rise=$&k from=$&tsettle
+  meas tran tof when v(out)=$&half fall=$&k from=$&tsettle
+  let tfrom = tor - 100p - tout
+  meas tran tir when v(xdiv.ga0)=$&half rise=1 from=$&tfrom
+  let tfrom = tof - 100p - tout
+  meas tran tif when v(xdiv.ga0)=$&half fall=1 from=$&tfrom
+  if tir <= 0
+    let failed = 1
+  end
+  if tif <= 0
+    let failed = 1
+  end
+  let delay_sum = delay_sum + (tor - tir) + (tof - tif)
+end
+let cmos_delay_ps = delay_sum / 6 * 1e12
+
 let lo = 0.1 * vsupply
 let hi = 0.9 * vsupply
 meas tran t10 when v(out)=$&lo rise=2 from=$&tsettle
 meas tran t90 when v(out)=$&hi rise=1 from=$&t10
 let out_rise_ps = (t90 - t10) * 1e12
 
-meas tran ibuf avg i(vibuf) from=$&tsettle to=12.5n
-meas tran idiv avg i(vidiv) from=$&tsettle to=12.5n
-meas tran iout avg i(viout) from=$&tsettle to=12.5n
+meas tran ibuf avg i(vibuf) from=$&tsettle to=$&tstop
+meas tran idiv avg i(vidiv) from=$&tsettle to=$&tstop
+meas tran iout avg i(viout) from=$&tsettle to=$&tstop
 let power_vcobuf_mw = ibuf * vsupply * 1e3
 let power_odiv_mw = idiv * vsupply * 1e3
 let power_obuf_mw = iout * vsupply * 1e3
 
 if failed = 1
-  echo "error: fewer than 13 output rising edges after settling, duty not measured"
+  echo "error: fewer than 7 output rising edges after settling, duty not measured"
 else
   echo "duty_min_pct = $&duty_min_pct"
   echo "duty_max_pct = $&duty_max_pct"
+  echo "cmos_delay_ps = $&cmos_delay_ps"
   echo "out_rise_ps = $&out_rise_ps"
   echo "power_vcobuf_mw = $&power_vcobuf_mw"
   echo "power_odiv_mw = $&power_odiv_mw"

@@ -11,11 +11,13 @@ xcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 xpk ibpk ibpk 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VDDL and VDDO regulators; resistors stand in for the VCO and dividers (VDDL, swept 0 to 15 mA)
-* and for the output path (VDDO, 5 mA)
+* and for the output path (VDDO, 4.54 mA)
+* The whole pll at tt draws 5.90 mA from VDDL (vco 3.75, vcobuf 1.02, fbdiv 1.14) and 4.54 mA from VDDO
+* (vcobuf 1.03, odiv 2.83, obuf 0.68), averaged over 20 to 24 ns of a transistor run at band 6, trim 28.
 xvddl vdd 0 en vref vddl ldo
 rvddl vddl 0 200
 xvddo vdd 0 en vref vddo ldo
-rvddo vddo 0 200
+rvddo vddo 0 220
 
 * 1 to 15 mA step on VDDL through a kit switch, 1 ns edges
 rstep vddl sw 71.4
@@ -43,11 +45,18 @@ alter rvddl resistance = 200
 op
 let tmp = v(vddl)
 set vout_5ma = "$&tmp"
-let tmp = (-i(vsup) - v(vddl)/200 - v(vddo)/200)*1e6
+let tmp = (-i(vsup) - v(vddl)/200 - v(vddo)/220)*1e6
 set iq = "$&tmp"
 ac lin 1 10meg 10meg
 let tmp = vdb(vddl)
 set psrr_5ma = "$&tmp"
+alter rvddl resistance = 169.5
+op
+ac lin 1 10meg 10meg
+let tmp = vdb(vddl)
+set psrr_vddl = "$&tmp"
+let tmp = vdb(vddo)
+set psrr_vddo = "$&tmp"
 alter rvddl resistance = 66.67
 op
 let tmp = v(vddl)
@@ -68,9 +77,11 @@ echo "vout_15ma_trough = $vout_trough"
 echo "psrr_10mhz_db_0ma = $psrr_0ma"
 echo "psrr_10mhz_db_5ma = $psrr_5ma"
 echo "psrr_10mhz_db = $psrr_15ma"
+echo "psrr_10mhz_db_vddl = $psrr_vddl"
+echo "psrr_10mhz_db_vddo = $psrr_vddo"
 echo "ldo_bias_idd_ua = $iq"
 
-* start-up from en with 1 mA on VDDL and 5 mA on VDDO, then the step on VDDL
+* start-up from en with 1 mA on VDDL and 4.54 mA on VDDO, then the step on VDDL
 alter rvddl resistance = 1k
 alter @ven[pulse] = [ 0 $vddv 100n 100p 100p 20u 40u ]
 alter @vsw[pulse] = [ 0 $vddv 3u 1n 1n 1.5u 10u ]

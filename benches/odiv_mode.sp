@@ -27,8 +27,8 @@ rtn sn tn 200
 lt tp tn {ltank}
 ct tp tn {ctank}
 
-* logic drives through 1 kohm, en first raised at 1.5 ns so the selects start from a known state
-* the selects settle about 6 ns after that at tt, so the first case starts at 8 ns
+* logic drives through 1 kohm, en first raised at 1.5 ns
+* the divider and the coupled first cmos stage settle within about 6 ns at ss, so the first case starts at 8 ns
 vmode modes vss pwl(0 0
 + {t0+0*s} 0 {t0+0*s+edge} {vdd} {t0+0*s+tback} {vdd} {t0+0*s+tback+edge} 0
 + {t0+1*s} 0 {t0+1*s+edge} {vdd} {t0+1*s+tback} {vdd} {t0+1*s+tback+edge} 0

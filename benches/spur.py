@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, ngspice  # noqa: E402
+from sim import measure, ngspice  # noqa: E402
 
 REFERENCE_HZ = 250e6
 RATIO = 24

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import re
 import resource
 import sys
 import time
@@ -11,8 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import ngspice  # noqa: E402
-from model.measure import crossings, local_slope  # noqa: E402
+from sim import ngspice  # noqa: E402
+from sim.measure import crossings, local_slope  # noqa: E402
 
 BANDS = list(range(16))
 ENDS = (0.3, 0.9)
@@ -32,7 +33,8 @@ PUSH_VDDL = (0.975, 1.025)
 # varactor load on vtune at 0.6 V, small signal at tt (0.28 pF at 0.3 V, 0.10 pF at 0.9 V)
 VTUNE_LOAD_F = 0.15e-12
 
-MAX_STEP = 3.3e-12
+# 43 steps a cycle at 6.46 GHz, the highest frequency the rows visit
+MAX_STEP = 3.6e-12
 KICK_A = 2e-3
 
 # trim runs, judged on amplitude against the detector threshold
@@ -43,21 +45,36 @@ SETTLE_TOLERANCE = 0.02
 TOP_RERUN = 2
 
 # frequency runs, judged on frequency
-# Near the trim code the amplitude overshoots after the kick and rings with a 12 ns period, which moves the
-# frequency by up to 2 MHz in a 3 ns window until about 18 ns. Over 4 ns windows from 14 ns on it stays within
-# 0.3 MHz of its value at 60 ns (tt, bands 0 and 15). A run that fails here is repeated at the trim run's length.
+# After the kick the amplitude overshoots and the regulator's output dips by about 25 mV, and both recover over
+# about 15 ns. A run that fails the frequency test over its last two windows is repeated at the trim run's length.
 SHORT_STOP = 22e-9
 SHORT_SAVE_FROM = 13.5e-9
 SHORT_MEASURE = 4e-9
 FREQUENCY_TOLERANCE = 2e-4
 AMPLITUDE_TOLERANCE = 0.05
 # The rows need each frequency to a few percent of the 66 MHz band step, and Kvco is not taken from these runs, so
-# their runs are judged on frequency alone. At ff the amplitude loop was still moving by 5 to 10 % in 11 of the 34
-# short runs while their frequency held.
+# their runs are judged on frequency alone.
 ROWS_FREQUENCY_TOLERANCE = 5e-4
 ROWS_AMPLITUDE_TOLERANCE = None
 SHORT = dict(stop=SHORT_STOP, save_from=SHORT_SAVE_FROM, window=SHORT_MEASURE)
 LONG = dict(stop=STOP, save_from=SAVE_FROM, window=MEASURE)
+# The rows' runs are shorter. At 16 ns the frequency is within 6e-4 of its value at 30 ns and moves by less than
+# 3e-4 between 3 ns windows (ss, band 0 at 0.9 V). At ff the high bands at the kept code still fall by up to 2e-3
+# between those windows while the amplitude builds, and move by less than 2e-4 between 19-22 and 22-25 ns, so the
+# rows repeat them at 25 ns.
+ROWS_SHORT = dict(stop=16e-9, save_from=9.5e-9, window=3e-9)
+ROWS_REPEAT = dict(stop=25e-9, save_from=18.5e-9, window=3e-9)
+
+# start with no kick: 7 fC across the tank (the pulse is 60 ps long), 10 mV on its 0.7 pF differential capacitance
+START_KICK_A = 0.117e-3
+START_STOP = 60e-9
+START_WINDOW = 1e-9
+START_SETTLED = 0.9
+START_CODES = (0, TOP_CODE)
+
+# drain currents of the auxiliary and the main pair, saved by every run
+PAIR_CURRENTS = ("@n.xvco.xm3.nsg13_lv_nmos[ids]", "@n.xvco.xm4.nsg13_lv_nmos[ids]",
+                 "@n.xvco.xm1.nsg13_lv_nmos[ids]", "@n.xvco.xm2.nsg13_lv_nmos[ids]")
 
 
 class VcoBenchError(ValueError):
@@ -73,6 +90,11 @@ def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from
         supply = "xldol vdd 0 en vref vddl ldo"
     else:
         supply = f"vddl vddl 0 {vddl}"
+    # the pair currents come last, so that extra_save keeps its columns after the first seven vectors
+    saved = " ".join(["v(outp) v(outn) i(vmeas) v(vcosup) v(vbm) v(vba) v(vbv)", extra_save, *PAIR_CURRENTS]).replace("  ", " ")
+    operating_point = "\n".join([f"let op_aux_a = {PAIR_CURRENTS[0]} + {PAIR_CURRENTS[1]}",
+                                  f"let op_main_a = {PAIR_CURRENTS[2]} + {PAIR_CURRENTS[3]}",
+                                  'echo "op_aux_a = $&op_aux_a"', 'echo "op_main_a = $&op_main_a"'])
     return f"""vco bench band {band} vtune {vtune} trim {trim}
 * The bias ladder leaves a singular matrix in the first gmin steps at 125 C without a shunt to ground.
 .option rshunt=1e12
@@ -112,12 +134,14 @@ cok ampok 0 2f
 * The kick sets the tank near its running amplitude. The logic starts the VCO at the top code and trims it while it
 * runs, so a slow or hard start from noise near the trim code is not the case to measure here.
 ikick outp outn pwl(0 0 100p 0 110p {kick:g} 160p {kick:g} 170p 0)
-{".save all " + extra_save if extra_save else ""}
+.save {saved}
 
 .control
 set num_threads=1
+op
+{operating_point}
 tran {MAX_STEP} {stop} {save_from} {MAX_STEP}
-wrdata out.txt v(outp) v(outn) i(vmeas) v(vcosup) v(vbm) v(vba) v(vbv) {extra_save}
+wrdata out.txt {saved}
 .endc
 .end
 """
@@ -162,6 +186,25 @@ def settled_oscillation(t, outp, outn, window=MEASURE, tolerance=SETTLE_TOLERANC
         if abs(frequency - previous_hz) > frequency_tolerance * frequency:
             raise VcoBenchError(f"frequency still moving: {previous_hz / 1e9:.5f} then {frequency / 1e9:.5f} GHz")
     return frequency, amplitude
+
+
+def start_figures(t, outp, outn, window=START_WINDOW, settled=START_SETTLED, last=MEASURE,
+                  tolerance=SETTLE_TOLERANCE):
+    """A start from a small imbalance, as (started, start time in s, final differential peak amplitude in V). The
+    tank has started when the amplitude over the last `last` seconds is above 0.05 V and within tolerance of the
+    stretch before it; the start time is the end of the first `window` whose amplitude reaches `settled` of the
+    final one."""
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
+    final, _, before = oscillation_windows(t, outp, outn, last)[1:]
+    if final < 0.05 or abs(final - before) > tolerance * final:
+        return False, None, final
+    edges = np.arange(t[0] + window, t[-1] + 0.5 * window, window)
+    for end in edges:
+        part = (t > end - window) & (t <= end)
+        if part.sum() >= 2 and 0.5 * (diff[part].max() - diff[part].min()) >= settled * final:
+            return True, float(end - t[0]), final
+    raise VcoBenchError("the amplitude never reaches its own final value")
 
 
 def band_overlaps(table, low, high, step_at=None):
@@ -242,54 +285,90 @@ def _measure(folder, window=MEASURE, tolerance=SETTLE_TOLERANCE, frequency_toler
     current = np.mean(data[last, 5])
     supply = float(np.mean(data[last, 7]))
     peak = max(data[last, 1].max(), data[last, 3].max())
-    return dict(hz=frequency, amp=amplitude, amp_before=previous, settled=settled, problem=problem,
-                power_w=current * supply, vddl=supply, peak_v=float(peak), folder=str(folder),
-                vbm=float(np.mean(data[last, 9])), vba=float(np.mean(data[last, 11])),
-                vbv=float(np.mean(data[last, 13])))
+    run = dict(hz=frequency, amp=amplitude, amp_before=previous, settled=settled, problem=problem,
+               power_w=current * supply, vddl=supply, vco_a=float(current), peak_v=float(peak), folder=str(folder),
+               vbm=float(np.mean(data[last, 9])), vba=float(np.mean(data[last, 11])),
+               vbv=float(np.mean(data[last, 13])))
+    run.update(pair_currents(folder, data, window))
+    return run
+
+
+def pair_currents(folder, data, window):
+    """Auxiliary and main pair currents in A: at the operating point the run started from (echoed by the deck) and
+    averaged over the last window (the last four saved vectors). Empty for a run that saved neither."""
+    log = Path(folder) / "ngspice.log"
+    found = dict(re.findall(r"^(op_aux_a|op_main_a) = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M)
+                 if log.is_file() else [])
+    if data.shape[1] < 14 + 8 or len(found) < 2:
+        return {}
+    t = data[:, 0]
+    last = t >= t[-1] - window
+    columns = data[last][:, -7::2]
+    steady = [float(np.trapezoid(column, t[last]) / (t[last][-1] - t[last][0])) for column in columns.T]
+    return dict(aux_start_a=float(found["op_aux_a"]), main_start_a=float(found["op_main_a"]),
+                aux_a=steady[0] + steady[1], main_a=steady[2] + steady[3])
+
+
+def aux_figures(run):
+    """The auxiliary pair's steady current as a share of the VCO current, and as a fraction of its current at the
+    operating point the run started from."""
+    if "aux_a" not in run:
+        raise VcoBenchError(f"{run.get('folder')}: the run saved no pair currents")
+    if run["vco_a"] <= 0 or run["aux_start_a"] <= 0:
+        raise VcoBenchError(f"{run.get('folder')}: no VCO or auxiliary current to compare with")
+    return 100.0 * run["aux_a"] / run["vco_a"], run["aux_a"] / run["aux_start_a"]
 
 
 def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENCY_TOLERANCE,
-                   amplitude_tolerance=AMPLITUDE_TOLERANCE):
+                   amplitude_tolerance=AMPLITUDE_TOLERANCE, repeat=LONG, short=SHORT):
     """Settled runs by name, for cases {name: dict(band, vtune, trim[, vddl])}: a short run each, and a run of the
-    trim run's length for each one whose frequency has not settled. Returns the runs and the count simulated."""
+    repeat's length (the trim run's by default) for each one whose frequency has not settled. Returns the runs and
+    the count simulated."""
     if not cases:
         return {}, 0
-    decks = {name: vco_deck(header, netlist, stop=SHORT["stop"], save_from=SHORT["save_from"], **case)
+    decks = {name: vco_deck(header, netlist, stop=short["stop"], save_from=short["save_from"], **case)
              for name, case in cases.items()}
     folders = ngspice.run_decks(decks, folder, jobs)
     runs, slow = {}, []
     for name in cases:
-        run = _measure(folders[name], SHORT["window"], amplitude_tolerance, tolerance, required=False)
+        run = _measure(folders[name], short["window"], amplitude_tolerance, tolerance, required=False)
         if run["settled"]:
             runs[name] = run
         else:
             slow.append(name)
     if slow:
-        decks = {f"{name}_long": vco_deck(header, netlist, stop=LONG["stop"], save_from=LONG["save_from"],
+        decks = {f"{name}_long": vco_deck(header, netlist, stop=repeat["stop"], save_from=repeat["save_from"],
                                           **cases[name]) for name in slow}
         folders = ngspice.run_decks(decks, folder, jobs)
         for name in slow:
-            runs[name] = _measure(folders[f"{name}_long"], LONG["window"], amplitude_tolerance, tolerance)
+            runs[name] = _measure(folders[f"{name}_long"], repeat["window"], amplitude_tolerance, tolerance)
             runs[name]["long"] = True
     return runs, len(cases) + len(slow)
 
 
-def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS):
+def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS, estimate=None):
     """Lowest passing code, for a pass that rises with the code, testing two codes a round.
-    passes(list of codes) returns {code: bool}. The top code is tested first and must pass."""
-    # the lowest passing code has been 26 or 27 at tt and ff, so the first round tests the quarter mark rather
-    # than the middle
+    passes(list of codes) returns {code: bool}. The top code is tested first and must pass. estimate(low, high),
+    where given, names the likeliest lowest passing code above the failing code low and at or below the passing
+    code high; each round then tests it and the code below it."""
     top = codes - 1
-    quarter = (3 * codes) // 4 - 1
-    first = passes([top, quarter])
+    middle = codes // 2 - 1
+    first = passes([top, middle])
     if not first[top]:
         raise VcoBenchError(f"the top code {top} does not reach the amplitude threshold")
-    low, high = (-1, quarter) if first[quarter] else (quarter, top)
+    low, high = (-1, middle) if first[middle] else (middle, top)
+    trusted = estimate is not None
     for _ in range(rounds):
         if high - low <= 1:
             return high
-        step = (high - low) / 3
-        trial = sorted({min(high - 1, max(low + 1, round(low + step))), min(high - 1, max(low + 1, round(low + 2 * step)))})
+        width = high - low
+        if trusted:
+            guess = estimate(low, high)
+            trial = {guess - 1, guess}
+        else:
+            step = (high - low) / 3
+            trial = {round(low + step), round(low + 2 * step)}
+        trial = sorted({min(high - 1, max(low + 1, code)) for code in trial})
         result = passes(trial)
         for code in trial:
             if result[code]:
@@ -297,6 +376,8 @@ def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS):
         failing = [code for code in trial if not result[code] and code < high]
         if failing:
             low = max(low, max(failing))
+        # an estimate that did not halve the bracket is not used again
+        trusted = trusted and 2 * (high - low) <= width
     if high - low > 1:
         raise VcoBenchError(f"trim search left codes {low + 1}..{high} open after {rounds} rounds")
     return high
@@ -320,8 +401,22 @@ def search_trim(header, netlist, folder, jobs=None):
             results[TOP_CODE] = top_code_again(header, netlist, folder, jobs)
         return {code: results[code]["settled"] and results[code]["amp"] >= AMP_OK_V for code in codes}
 
+    def estimate(low, high):
+        # straight line through the settled amplitudes at the bracket's ends, or through the passing end and the
+        # top code while nothing has failed yet, else the middle
+        middle = (low + high + 1) // 2
+        first, second = (results.get(low), results.get(high)) if low >= 0 else (results.get(high), results.get(TOP_CODE))
+        spans = (low, high) if low >= 0 else (high, TOP_CODE)
+        if first is None or second is None or not (first["settled"] and second["settled"]) or spans[0] == spans[1]:
+            return middle
+        slope = (second["amp"] - first["amp"]) / (spans[1] - spans[0])
+        if slope <= 0:
+            return middle
+        code = spans[0] + (AMP_OK_V - first["amp"]) / slope
+        return int(np.ceil(code)) if np.isfinite(code) and low < code <= high else middle
+
     try:
-        lowest = trim_search(passes)
+        lowest = trim_search(passes, estimate=estimate)
     except VcoBenchError as error:
         return None, results, top_code_failure(results.get(TOP_CODE)) or str(error)
     open_codes = undecided_codes(results, lowest)
@@ -372,13 +467,14 @@ def _point(band, vtune):
 
 
 def band_runs(header, netlist, folder, points, trim, jobs=None, known=None, tolerance=FREQUENCY_TOLERANCE,
-              amplitude_tolerance=AMPLITUDE_TOLERANCE):
+              amplitude_tolerance=AMPLITUDE_TOLERANCE, repeat=LONG, short=SHORT):
     """Settled runs by (band, vtune) at one trim code, reusing the known ones. Returns the runs and the count
     simulated."""
     runs = dict(known or {})
     cases = {_point(band, vtune): dict(band=band, vtune=vtune, trim=trim) for band, vtune in points
              if (band, vtune) not in runs}
-    simulated, count = frequency_runs(header, netlist, folder, cases, jobs, tolerance, amplitude_tolerance)
+    simulated, count = frequency_runs(header, netlist, folder, cases, jobs, tolerance, amplitude_tolerance, repeat,
+                                      short)
     for band, vtune in points:
         if (band, vtune) not in runs:
             runs[(band, vtune)] = simulated[_point(band, vtune)]
@@ -391,8 +487,12 @@ def settled_trials(trials, code):
     return {(TRIM_BAND, TRIM_VTUNE): run} if run is not None and run["settled"] else {}
 
 
-def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, details=None):
-    """f(band, vtune) in Hz as table[band][vtune], with the trim code found first unless given."""
+def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, details=None,
+                tolerance=ROWS_FREQUENCY_TOLERANCE):
+    """f(band, vtune) in Hz as table[band][vtune], with the trim code found first unless given. A run counts as
+    settled once its frequency moves by less than tolerance (relative) between its last two windows. The default
+    is the rows' criterion, because with the aux pair's limiter the 32 ns runs still creep by about 2e-4, which
+    moves a local Kvco over 0.1 V by a few percent."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     trials = {}
@@ -401,10 +501,47 @@ def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, de
         if details is not None:
             details.update(trials=trials)
     points = [(band, vtune) for band in bands for vtune in vtunes]
-    runs, simulated = band_runs(header, netlist, folder, points, trim, jobs, settled_trials(trials, trim))
+    runs, simulated = band_runs(header, netlist, folder, points, trim, jobs, settled_trials(trials, trim),
+                                tolerance=tolerance)
     if details is not None:
         details.update(trim=trim, runs=runs, simulated=simulated)
     return {band: {vtune: runs[(band, vtune)]["hz"] for vtune in vtunes} for band in bands}
+
+
+def start_runs(header, netlist, folder, jobs=None, codes=START_CODES):
+    """Starts with no kick, only 10 mV across the tank, at band 8 and 0.6 V: {code: (started, seconds, volts)}."""
+    decks = {f"start{code}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code, stop=START_STOP, save_from=0,
+                                      kick=START_KICK_A) for code in codes}
+    folders = ngspice.run_decks(decks, folder, jobs)
+    result = {}
+    for code in codes:
+        data = ngspice.read_table(folders[f"start{code}"] / "out.txt")
+        try:
+            result[code] = start_figures(data[:, 0], data[:, 1], data[:, 3])
+        except VcoBenchError as error:
+            raise VcoBenchError(f"start run at code {code}: {error}") from None
+    return result
+
+
+def print_starts(starts):
+    for code, (ok, seconds, amplitude) in sorted(starts.items()):
+        print(f"start_ok_code{code} = {int(ok)}")
+        if ok:
+            print(f"start_ns_code{code} = {seconds * 1e9:.1f}")
+        else:
+            print(f"# code {code} has not started and settled by {START_STOP * 1e9:.0f} ns ({amplitude:.3f} V)")
+        print(f"start_amp_code{code}_v = {amplitude:.3f}")
+
+
+def print_aux(run, code):
+    share, throttle = aux_figures(run)
+    print(f"# auxiliary pair at code {code}, band {TRIM_BAND}, {TRIM_VTUNE} V: trim run, operating point and last"
+          f" {MEASURE * 1e9:.0f} ns")
+    print(f"aux_start_ma = {run['aux_start_a'] * 1e3:.3f}")
+    print(f"aux_steady_ma = {run['aux_a'] * 1e3:.3f}")
+    print(f"vco_current_ma = {run['vco_a'] * 1e3:.3f}")
+    print(f"aux_share_pct = {share:.1f}")
+    print(f"aux_throttle = {throttle:.3f}")
 
 
 def ngspice_cpu_seconds():
@@ -426,10 +563,10 @@ def rows_table(header, netlist, folder, code, jobs, known):
     tuning range in the lowest and the highest band. Returns the runs, the count simulated and the two end bands."""
     points = [(band, vtune) for band in BANDS for vtune in WINDOW]
     runs, simulated = band_runs(header, netlist, folder, points, code, jobs, known, ROWS_FREQUENCY_TOLERANCE,
-                                ROWS_AMPLITUDE_TOLERANCE)
+                                ROWS_AMPLITUDE_TOLERANCE, ROWS_REPEAT, ROWS_SHORT)
     lowest, highest = end_bands({band: {vtune: runs[(band, vtune)]["hz"] for vtune in WINDOW} for band in BANDS})
     more, count = band_runs(header, netlist, folder, [(lowest, ENDS[0]), (highest, ENDS[1])], code, jobs, runs,
-                            ROWS_FREQUENCY_TOLERANCE, ROWS_AMPLITUDE_TOLERANCE)
+                            ROWS_FREQUENCY_TOLERANCE, ROWS_AMPLITUDE_TOLERANCE, ROWS_REPEAT, ROWS_SHORT)
     runs.update(more)
     return runs, simulated + count, lowest, highest
 
@@ -438,6 +575,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="VCO bench: band table, overlap, Kvco and pushing")
     parser.add_argument("--rows", action="store_true",
                         help="only the points that the sign-off rows need; the whole table runs without it")
+    parser.add_argument("--start", action="store_true",
+                        help="only the starts with no kick at the lowest and the top code, part of the whole table")
     options = parser.parse_args(arguments)
     header = ngspice.corner_header()
     netlist = ngspice.corner_netlist()
@@ -446,10 +585,23 @@ def main(arguments=None):
     started = time.time()
     cpu_start = ngspice_cpu_seconds()
 
+    if options.start:
+        starts = start_runs(header, netlist, folder, jobs)
+        print_starts(starts)
+        print(f"runs = {len(starts)}")
+        print(f"ngspice_cpu_s = {ngspice_cpu_seconds() - cpu_start:.0f}")
+        print(f"wall_s = {time.time() - started:.0f}")
+        return 0
+
     # trim search, else the top code
     trim, trials, failure = search_trim(header, netlist, folder, jobs)
     code = TOP_CODE if trim is None else trim
     top = trials[TOP_CODE]
+    if code not in trials:
+        # the kept code's own run, for its amplitude and the auxiliary pair's figures
+        name = f"trim{code}"
+        deck = vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code)
+        trials[code] = _measure(ngspice.run_decks({name: deck}, folder, jobs)[name], required=False)
     known = settled_trials(trials, code)
 
     if options.rows:
@@ -495,10 +647,16 @@ def main(arguments=None):
             "highest_band": highest, "frequency_rises_with_vtune": rising, "pushing_hz_per_v": pushing,
         }
 
+    starts = {}
+    if not options.rows:
+        starts = start_runs(header, netlist, folder, jobs)
+        simulated += len(starts)
+
     overlap = band_overlaps(table, *WINDOW)
     amplitudes = [run["amp"] for run in runs.values()]
     peaks = [run["peak_v"] for run in runs.values()] + [run["peak_v"] for run in trials.values() if run["settled"]]
     count = len(trials) + simulated + (1 if top.get("long") else 0)
+    kept = trials.get(code)
     cpu = ngspice_cpu_seconds() - cpu_start
 
     record.update({
@@ -511,6 +669,7 @@ def main(arguments=None):
         "trial_amp_diff_v": {str(trial): run["amp"] for trial, run in sorted(trials.items())},
         "long_runs": sorted(f"b{band}_v{vtune:.2f}" for (band, vtune), run in runs.items() if run.get("long")),
         "runs": count, "ngspice_cpu_s": cpu,
+        "starts": {str(code): list(start) for code, start in starts.items()},
     })
     (folder / "vco_table.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -541,6 +700,13 @@ def main(arguments=None):
     print(f"drain_peak_v = {max(peaks):.3f}")
     if trim is not None:
         print(f"trim_code = {trim}")
+    if kept is not None and kept["settled"]:
+        print(f"amp_kept_v = {kept['amp']:.3f}")
+        print_aux(kept, code)
+    else:
+        print(f"# amp_kept_v and the auxiliary pair's figures are not given: the run at code {code} did not settle")
+    if starts:
+        print_starts(starts)
     print(f"highest_band = {highest}")
     print(f"runs = {count}")
     print(f"ngspice_cpu_s = {cpu:.0f}")

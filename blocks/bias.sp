@@ -29,10 +29,15 @@ XRT tail vss vss rppd w=0.5u l=34.74u b=0
 * the mirror gates already tie pg to vdd at 10 MHz
 XCP pg vdd cap_cmim w=20u l=20u
 
-* start-up, pulls pg low until the ladder current is up
+* start-up, pulls pg low until the mirror current is up
 * sensing va instead left a stable low-current state at -40 C
+* The sense has its own 2 uA branch at the ladder's 0.5 V, because a load on the ladder
+* (the loop filter's precharge pulling vmid) made the start-up fire again.
+XMP7 sense pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+XRSN sense vss vss rppd w=0.5u l=482u b=0 ; 250k, ten times l10's 25k at a tenth of the current
+Cwsense sense vss 2f ; wire, 25 um
 XMP6 su vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMN5 su l10 vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN5 su sense vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMN6 su enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * weak, so pg does not undershoot far before the amplifier takes over
 XMN7 pg su vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -77,17 +77,40 @@ XM67 rapa rapa vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XM68 pgate rapa vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM69 rapt vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* dummy-branch amplifier, unity gain
-XM70 dana vcp dant vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM71 dummy dummy dant vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM72 dana dana vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM73 dummy dana vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM74 dant ibcp vss vss sg13_lv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
-XM75 dapa vcp dapt vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM76 dummy dummy dapt vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM77 dapa dapa vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM78 dummy dapa vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM79 dapt vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Dummy-branch amplifier, unity gain. While only one side steers into vcp, the other side's
+* 25 to 200 uA flows in the dummy branch alone, so both tails take a boost current for exactly
+* that time, and the amplifier holds dummy at vcp instead of letting it rail.
+XM70 dana vcp dant vss sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; short, 15 fF on vcp
+XM71 dummy dummy dant vss sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XM72 dana dana vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 100 uA in saturation
+XM73 dummy dana vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM74 dant ibcp vss vss sg13_lv_nmos w=3.84u l=1u ng=1 as=1.3056p ad=1.3056p ps=8.36u pd=8.36u ; 12 uA, brings dummy back between pulses
+XM75 dapa vcp dapt vdd sg13_lv_pmos w=12u l=0.25u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+XM76 dummy dummy dapt vdd sg13_lv_pmos w=12u l=0.25u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+XM77 dapa dapa vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM78 dummy dapa vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM79 dapt vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 12 uA
+
+* The boost sources take their gates through 100k and a local 1 pF, because their gate charge,
+* switched with the boost, kicked ibcp and vbp and so moved the pump current after each one-sided pulse.
+XRB1 ibcp gbn vss rppd w=0.5u l=190u b=0
+XCB1 gbn vss cap_cmim w=26u l=26u
+XRB2 vbp gbp vss rppd w=0.5u l=190u b=0
+XCB2 gbp vdd cap_cmim w=26u l=26u
+
+* nmos tail boost, 4 units, on for up alone or dn alone
+XM80 dant gbn bn vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+XM81 bn up bn1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM82 bn1 dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM83 bn upb bn2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM84 bn2 dn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* pmos tail boost, 25 units of the 4 uA vbp diode
+XM85 dapt gbp bp vdd sg13_lv_pmos w=50u l=1u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+XM86 bp upb bp1 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XM87 bp1 dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XM88 bp up bp2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XM89 bp2 dnb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * wire
 Cw1 vcp vss 5f ; wire, 60 um

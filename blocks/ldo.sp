@@ -29,6 +29,9 @@ XRD1 vout fb vss rppd w=2u l=31.94u b=0
 XRD2 fb vss vss rppd w=2u l=30.84u b=0
 * feedforward across XRD1 cancels the input pair's capacitance at fb
 XCF vout fb cap_cmim w=45u l=45u
+* 0.6 pF from the supply into fb: the amplifier reads supply ripple as an output error and moves the
+* gate by more than the supply, which the pass device's output conductance needs near triode (ss)
+XCP vdd fb cap_cmim w=20u l=20u
 * the gate voltage fed into fb cancels most of the load regulation left by the amplifier gain
 XRX gate xs vss rppd w=1u l=213.72u b=0
 * opens the path while disabled, else 20 uA flows from the pulled-up gate
@@ -87,6 +90,10 @@ XCO45 cz3 vss cap_cmim w=75u l=75u
 XCO46 cz3 vss cap_cmim w=75u l=75u
 XCO47 cz3 vss cap_cmim w=75u l=75u
 XCO48 cz3 vss cap_cmim w=75u l=75u
+* 17 pF straight on vout for the loads' GHz current pulses, which through the 7 ohm alone rang VDDO by
+* +/- 10 mV at tt and upset odiv's select; it costs about 2 degrees of margin at ff and 15 mA
+XCD1 vout vss cap_cmim w=75u l=75u
+XCD2 vout vss cap_cmim w=75u l=75u
 
 * wire
 * gate, 150 um across the pass device

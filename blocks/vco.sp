@@ -7,7 +7,7 @@ XCS1 vddl vss cap_cmim w=30u l=30u ; 5.4 pF, 2.5 ohm at 12 GHz
 XCS2 vddl vss cap_cmim w=30u l=30u
 XCS3 vddl vss cap_cmim w=30u l=30u
 XCS4 vddl vss cap_cmim w=30u l=30u
-XCF outp outn cap_cmim w=9.5u l=9.5u ; centres band 7.5 at 6.0 GHz
+XCF outp outn cap_cmim w=8.3u l=8.3u ; centres band 6 at 6.0 GHz at tt
 
 * main pair, class C below threshold
 XM1 outp gp tail vss sg13_lv_nmos w=192u l=0.13u ng=96 as=37.08p ad=36.48p ps=233.1u pd=228.5u ; 4 mA pulses at the peaks
@@ -20,8 +20,11 @@ XR2 gn vbm vss rppd w=0.5u l=7.478u b=0
 * tail capacitor and sink, shared with the auxiliary pair
 XCT1 tail vss cap_cmim w=26u l=26u ; 2 pF holds the tail through the pulses
 XCT2 tail vss cap_cmim w=26u l=26u
-XMT tail ref vss vss sg13_lv_nmos w=900u l=0.5u ng=180 as=172.5p ad=171p ps=979u pd=968.4u ; 90:1, 4.3 mA at tt, wide so it holds at a 0.15 V tail
+XMT tail ref vss vss sg13_lv_nmos w=1240u l=0.5u ng=248 as=237.1p ad=235.6p ps=1345u pd=1334u ; 124:1, wide so it holds at a 0.15 V tail
 XMR ref ref vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same 5 um finger as MT
+* The resistor takes Vgs/R from the 48 uA, a fifth at tt, a third at -40 C and an eighth at 125 C. With the
+* ptat core this gives 1.6 times the tail current at ss, 125 C that it gives at ff, -40 C.
+XRST ref vss vss rppd w=0.5u l=87.37u b=0 ; 45k
 
 * ptat reference, so the tail current follows the coil loss with temperature
 XMN1 pa pa vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; weak inversion, 12 uA at tt
@@ -57,14 +60,20 @@ XMA1 ref det cs vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u p
 XMA2 vddl rep cs vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 XMK3 cs pa vss vss sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; 36 uA, up to three quarters of the MR current
 
-* auxiliary pair, starts the tank and is squeezed out by the main pair's pulses
-XM3 outp ap asrc vss sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u ; 1.3 mA at start-up
+* auxiliary pair, starts the tank and gives way as the main pair's pulses lift the tail
+XM3 outp ap asrc vss sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
 XM4 outn an asrc vss sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
-XC3 outn ap cap_cmim w=10u l=10u ; 0.15 pF, light coupling keeps the pair from rectifying
-XC4 outp an cap_cmim w=10u l=10u
+XC3 outn ap cap_cmim w=20u l=20u ; 0.6 pF, about 0.7 of the swing for start-up at ss, 125 C
+XC4 outp an cap_cmim w=20u l=20u
 XR3 ap vba vss rppd w=0.5u l=38.65u b=0 ; 20k
 XR4 an vba vss rppd w=0.5u l=38.65u b=0
-XRS asrc tail vss rppd w=10u l=5.503u b=0 ; 150, ties the pair to the tail
+XRS asrc ar vss rppd w=10u l=0.885u b=0 ; 30
+* MAS copies the ptat current in MAR 48 times and limits the pair to about 2.7 mA at ss, 125 C and 2.3 mA at
+* ff, -40 C, so that the pair alone starts the tank hot but stays below the amp_ok threshold cold. Its source sits
+* on the tail, so the limit falls as the main pair's pulses lift the tail.
+XMAS ar ga tail vss sg13_lv_nmos w=96u l=0.13u ng=48 as=18.84p ad=18.24p ps=118.8u pd=114.2u
+XMAR ga ga vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XMPR ga pb vddl vddl sg13_lv_pmos w=13u l=1u ng=6 as=3.12p ad=2.47p ps=20.21u pd=15.28u ; 39 uA at tt
 
 * varactors, inversion mode
 * Two thirds of the varactor width takes its gate bias from vddl, which cancels the rise of the drain junction
@@ -132,6 +141,8 @@ Cwoutp outp vss 10f ; 150 um of tank bus
 Cwoutn outn vss 10f ; 150 um of tank bus
 Cwtail tail vss 4f ; 60 um
 Cwasrc asrc vss 2f ; 30 um
+Cwar ar vss 2f ; 30 um
+Cwga ga vss 2f ; 30 um
 Cwgp gp vss 2f ; 30 um
 Cwgn gn vss 2f ; 30 um
 Cwvtune vtune vss 3f ; 40 um

@@ -24,7 +24,7 @@ Findings on the plan
      - high
      - The band search can keep a band whose range misses the target, and with the loop railed the count still reads W, so lock is declared and lol never rises.
      - vtmon flags vtune outside 0.4 to 0.8 V, CLOSE steps the band once and raises cal_fail after two steps, lock needs the count and the vtune window, and the model sweeps the reference in steps under a quarter band step.
-     - Not yet covered. vtmon is built and measured by benches/vtmon.sp. The logic's bench and the model's reference sweep will cover the sequence.
+     - pll_ctrl's self-checking bench (tests/logic/logic_bench.py, around the real-number model with the tt parameter file) locks a reference at each band boundary inside the reference range, and ends in cal_fail with the pump off for a reference below and above the range. The model bench sweeps 245 to 255 MHz at 18 points 0.59 MHz apart (0.24 %, under a quarter band step) in both output modes. vtmon is measured by benches/vtmon.sp.
    * - R3
      - high
      - Supply jitter at ss exceeds 2 ps through the output path on the raw supply, vbv at the full Kvco, and an LDO with too little headroom.
@@ -39,17 +39,17 @@ Findings on the plan
      - high
      - With the reference stopped, pll_ctrl freezes with locked high and the pump holds DN, so the ADC gets a slow clock that is flagged as locked.
      - A watchdog in the fb_cnt domain clears locked, raises lol and turns the pump off within 1 µs. pd reaches the enables asynchronously.
-     - Not yet covered. The logic is not built; its self-checking bench will hold a reference-stop case.
+     - The logic bench's case reference_lost: locked clears and lol rises 0.82 µs after the reference stops, the pump turns off and vtune then holds, and lock returns when the reference does. Its case pd_reference_stopped powers the PLL down with the reference stopped. In the model the pump holds DN for those 0.82 µs, so vtune falls from 0.53 V to about 0.05 V before it is held (doc/notes/model-real-number.md), and the VCO is left about 1.5 % low.
    * - R6
      - high
      - After standby at 125 C and a wake at 27 C with the kept trim code, the VCO runs below target amplitude and nothing flags it.
      - TRIM keeps a 2-LSB margin, the kept code is checked on every wake, and a fall of amp_ok while locked raises lol.
-     - Not yet covered. pkdet is built (benches/pkdet.sp); the logic and the model's standby cases are not.
+     - The logic bench's standby cases: a wake with the kept codes, a wake after a drift that the 2-LSB margin absorbs, a wake where amp_ok is low at the kept code (TRIM runs again), and amp_ok lost while locked (lol). The frozen-code temperature runs are `make drift` (doc/notes/temperature-drift.md).
    * - R7
      - high
      - One serial corner job of VCO fit, ISF and the transistor cycles takes 47 to 205 minutes.
      - Parallel ngspice runs inside each command bench, a physical tank fit from a few runs, and the time per step measured on the first benches.
-     - Time per step measured: about 6 ms in a VCO bench run, 5.6 ms in the settling run and 16 ms for the whole transistor PLL at tt with KLU (64 ns in 270 s), so a 1.2 µs settling run on transistors alone would take more than an hour and the loop bench keeps the two-run method. Every ngspice run of every bench takes one of the machine's cores from a shared set of lock files, so signoff's parallel benches never run more simulations than there are cores. The VCO bench's sign-off variant runs only the points its rows need (39 runs, 19 CPU-minutes at tt on a loaded machine).
+     - Time per step measured: about 6 ms in a VCO bench run, 5.6 ms in the settling run and 16 ms for the whole transistor PLL at tt with KLU (64 ns in 270 s), so the loop bench keeps the two-run method. Every ngspice run of every bench takes one of the machine's cores from a shared set of lock files (sim/ngspice.py). Measured by hand, one bench at one corner: the VCO bench's sign-off variant takes 14, 16 and 30 CPU-minutes at tt, ss and ff, the loop bench 23, 23 and 28, and the model bench 22, 24 and 32 (fit, model runs, ISF and .noise budget, supply bench). The sign-off stays above the 200 CPU-minutes that a 2-core machine allows (ci-cpu-time in signoff/pending); `.ci/run` prints its CPU time.
    * - R8
      - medium
      - A ÷2 to ÷4 change retimed on the wrong edge gives the ADC a 50 ps pulse, and obuf idles at its trip point in standby.
@@ -65,6 +65,51 @@ Findings on the plan
      - A MOS varactor's slope falls at the ends of its range, so at the low end the bandwidth drops under 1.5 MHz.
      - Kvco is taken as the local slope at five vtune points, and lock is held inside 0.4 to 0.8 V.
      - model/corner.py fits the locked band at 0.3, 0.4, 0.6, 0.8 and 0.9 V and prints the local slopes; benches/vco.py gives the slope range over every band. At tt band 6 the local slope is 180, 206, 235, 143 and 107 MHz/V at 0.3, 0.4, 0.6, 0.8 and 0.9 V, and 263 MHz/V from the cubic at the lock point of 0.549 V (loop bench's fit at tt in `make loop`, schematic).
+
+Findings on the current-mode front
+----------------------------------
+
+The first transistor loop showed that no CMOS gate divides at the VCO rate on VDDL, and the plan moved every node at that rate to current mode. These findings came from a reading of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R11
+     - high
+     - No TSPC or CMOS gate divides at 6.12 GHz on VDDL at ss, so the loop counts no 24 and odiv gives no output.
+     - vcobuf, both stages of prediv and odiv's first divide-by-2 are current-mode latches, and the TSPC chain starts at 1.5 GHz.
+     - benches/prediv_speed.sp (10.0 GHz at tt and ff, 9.0 GHz at ss) and benches/fbdiv.sp (24.00 at 6.0 and 6.3 GHz at tt, ss and ff, also with the keepers of R16). The loop bench's transistor run counts 24 in every reference cycle at the corners where the VCO's trim search passes (signoff/pending names the others). odiv's conversion is R12.
+   * - R12
+     - high
+     - A latch swinging 0.35 V a side into self-biased inverters never reaches full swing at 3.06 GHz on 1.0 V.
+     - A biased differential stage with PMOS loads between the current-mode stages and the merge.
+     - Open. doc/notes/odiv-select-current-mode.md and odiv-converter.md record the converters tried at ss (PMOS current-source loads gave 0.17 to 0.90 V, still a near-sine that the CMOS stages pass with a gain near one), so duty_low and duty_high stay pending at ss and sf.
+   * - R13
+     - high
+     - Nine CMOS stages in the output path and 0.45 ns in the feedback path add 3.4 ps of supply jitter at ss.
+     - Each path is budgeted from its schematic delay at ss, and the LDO rejects 18 dB at 10 MHz on VDDL and 20 dB on VDDO.
+     - benches/ldo.sp: -23.3 dB (VDDL) and -23.4 dB (VDDO) at ss, each at its instance's load. benches/supply.py prints each path's share through the loop: at ss VCO 1.18, feedback 0.34, bias 0.21 and output 1.33 ps, 3.06 ps in the worst phase of every path, so supply_jitter stays pending (doc/notes/supply-jitter.md). The VCO's VDDL sensitivity at 10 MHz (about 200 MHz/V against -23 MHz/V at DC) is the largest share.
+   * - R14
+     - high
+     - The current-mode divide-by-2 at ss reaches about 5.9 GHz with rppd at its worst case, against the 6.62 GHz needed.
+     - vcobuf gives at least 0.3 V a side at ss, and the latches are sized for 6.9 GHz at ss, 125 C, VDDL 0.98 V, rppd worst case.
+     - benches/prediv_speed.sp, clocked by vcobuf from a tank-like source and loaded by div2: 9.0 GHz at ss, 10.0 GHz at tt and ff. vcobuf swings 0.61 V peak to peak a side at ss and 6.9 GHz (doc/notes/vcobuf-gain.md).
+   * - R15
+     - medium
+     - out_en falls 60 ps into a high half period, obuf clamps at once and the ADC gets a 60 ps pulse.
+     - odiv gives a retimed stopped output once its stop has taken effect, and obuf clamps from that.
+     - benches/odiv_mode.sp (ten disable phases, no pulse under 150 ps). Open: the bench fails (odiv-mode-change in signoff/pending). The real-number model's disable cases pass with the retimed stop (tests/logic/logic_bench.py).
+   * - R16
+     - medium
+     - With the reference stopped for 18 µs at 125 C, the TSPC divide-by-2 of the logic clock floats and toggles by itself.
+     - div2 gets weak keepers on its dynamic nodes.
+     - benches/div2_hold.sp stops the clock for 20 µs, low and high: the state is kept with no spurious edge at tt, ss (125 C) and ff (-40 and 125 C), and internal nodes drift 30 to 49 mV against 343 to 465 mV without the keepers. The keepers lower div2's top speed at ss from 3.5 to 2.75 GHz, 1.8 times the 1.53 GHz it needs (doc/notes/div2-keepers.md).
 
 Cases from the second reading
 -----------------------------

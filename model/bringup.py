@@ -7,7 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import corner, runbench  # noqa: E402
+from model import corner  # noqa: E402
+
+from sim import runbench  # noqa: E402
 
 # the vco and /24 stay behavioural here, with the plan's gain, so that each swap is judged on its own
 PLAN_FIT = {"band": 8, "trim": corner.TRIM_CODE, "fnom": corner.REFERENCE_HZ, "v0": 0.6, "vlock": 0.6, "k0": 0.0,

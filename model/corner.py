@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, ngspice  # noqa: E402
+from sim import measure, ngspice  # noqa: E402
 
 RATIO = 24
 
@@ -25,7 +25,6 @@ REFERENCE_RANGE = (245e6, 255e6)
 REFERENCE_EDGE = 187.5e-12
 PHASE_ERROR = 200e-12
 PHASE_STEP = 50e-12
-ICP_CODE = 3
 TRIM_CODE = 24
 LOGIC_HIGH = 1.2
 LOGIC_ALLOCATION_MW = 1.0
@@ -35,9 +34,12 @@ PHASE_CYCLES = 10
 STEP_CYCLES = 10
 LOOP_NODES = ("refck", "fb", "vtune")
 VCO_TUNE_POINTS = (0.3, 0.4, 0.6, 0.8, 0.9)
+STEP_TEMPLATE = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 
-def codes(band, trim=TRIM_CODE, icp=ICP_CODE):
+def codes(band, trim=TRIM_CODE, icp=None):
+    if icp is None:
+        icp = rtl_icp_table()[band]
     levels = {}
     for bit in range(4):
         levels[f"b{bit}"] = LOGIC_HIGH * ((band >> bit) & 1)
@@ -391,6 +393,8 @@ def fit_vco(header, netlist, folder, jobs=None):
         table.update(vcobench.measure_vco(header, netlist, folder / "vco_refit", [band], VCO_TUNE_POINTS, jobs,
                                           trim=trim))
     points = table[band]
+    every = sorted({(int(code), float(point), float(hz)) for source in (ends, table) for code, row in source.items()
+                    for point, hz in row.items()})
     vtune = np.array(sorted(points))
     vco_hz = np.array([points[point] for point in vtune])
     if not (vco_hz.min() < target < vco_hz.max()):
@@ -409,7 +413,76 @@ def fit_vco(header, netlist, folder, jobs=None):
                                  in zip(vtune, measure.local_slope(vtune, vco_hz, vtune))},
         "cvt": vcobench.VTUNE_LOAD_F,
         "table": {f"{point:.2f}": float(points[point]) for point in vtune},
+        "points": every,
     }
+
+
+def rtl_icp_table(path=ROOT / "rtl" / "pll_ctrl.sv"):
+    """The pump code of each band as pll_ctrl's ICP_TABLE default gives it, band 0 first."""
+    match = re.search(r"ICP_TABLE\s*=\s*\{([^}]*)\}", path.read_text())
+    if match is None:
+        raise RuntimeError(f"no ICP_TABLE default in {path}")
+    fields = [field.strip() for field in match.group(1).split(",")]
+    repeat = re.fullmatch(r"(\d+)\s*\{\s*3'd(\d)\s*", fields[0]) if len(fields) == 1 else None
+    if repeat:
+        return [int(repeat.group(2))] * int(repeat.group(1))
+    codes = [int(re.fullmatch(r"3'd(\d)", field).group(1)) for field in fields]
+    if len(codes) != 16:
+        raise RuntimeError(f"ICP_TABLE in {path} has {len(codes)} entries")
+    return codes[::-1]
+
+
+def step_params(header, netlist, folder, fit, jobs=None):
+    """Model parameters for the phase-step comparison: the tank from the loop's own VCO fit, pump, filter and PFD
+    from their block runs at this corner, and the pump code of the transistor run in every band. Start-up
+    figures come from the tt file, because the step is applied in lock."""
+    from benches import vco as vcobench
+    from model import fit as fitting
+
+    vdd = fitting.header_vdd(Path(header))
+    decks = {"step_cp": fitting.cp_deck(header, netlist, vdd),
+             "step_lf": fitting.lf_deck(header, netlist, vcobench.VTUNE_LOAD_F),
+             "step_pfd": fitting.pfd_deck(header, netlist, vdd)}
+    runs = ngspice.run_decks(decks, folder, jobs)
+    names = [f"{side}{code}" for code in range(fitting.CP_CODES) for side in ("up", "dn")]
+    values = fitting.log_figures((runs["step_cp"] / "ngspice.log").read_text(errors="replace"), names)
+    pump = fitting.pump_figures({code: (values[f"up{code}"], values[f"dn{code}"]) for code in range(fitting.CP_CODES)})
+    f, z_vcp, v_tune = fitting.ac_columns(ngspice.read_table(runs["step_lf"] / "lf.txt"), 2)
+    lf = fitting.fit_filter(f, z_vcp, v_tune / z_vcp)
+    reset = fitting.pfd_overlap(ngspice.read_table(runs["step_pfd"] / "pfd.txt"), vdd,
+                                after=1e-9 + 0.5 / REFERENCE_HZ)
+    tank = fitting.fit_tank({(band, vtune): hz for band, vtune, hz in fit["points"]})
+    params = json.loads(STEP_TEMPLATE.read_text())
+    params.update(corner=os.environ.get("SIGNOFF_CORNER", "unknown"), icp_table=rtl_icp_table(),
+                  cp={"icp_unit_a": pump["icp_unit_a"], "mismatch": pump["mismatch"]},
+                  lf={name: lf[name] for name in ("r1", "c1", "c2", "r3", "c3")}, pfd={"reset_s": reset})
+    params["vco"].update({name: tank[name] for name in ("l_h", "c_fixed_f", "c_lsb_f", "c_var_f")})
+    return params
+
+
+def model_step_run(header, netlist, folder, fit, jobs=None):
+    from model import model as realmodel
+
+    params = step_params(header, netlist, folder, fit, jobs)
+    (folder / "step_params.json").write_text(json.dumps(params, indent=1))
+    offsets = realmodel.step_response(params, folder / "model_step", step_s=PHASE_STEP, cycles=STEP_CYCLES + 1)
+    return [value * 1e12 for value in offsets]
+
+
+def step_error(transistor_ps, model_ps):
+    """Largest difference between the two corrections of the phase step over the cycles, in per cent of the
+    model's whole correction. Each correction is the offset's fall from the first cycle after the step."""
+    transistor = np.asarray(transistor_ps, dtype=float)
+    model = np.asarray(model_ps, dtype=float)
+    count = min(transistor.size, model.size)
+    if count < 3:
+        raise LoopMeasureError(f"the step comparison needs three cycles, got {transistor.size} and {model.size}")
+    transistor, model = transistor[:count], model[:count]
+    correction_transistor = (transistor[0] - transistor) * np.sign(transistor[0])
+    correction_model = (model[0] - model) * np.sign(model[0])
+    if correction_model[-1] <= 0:
+        raise LoopMeasureError("the model does not correct the phase step")
+    return float(100 * np.max(np.abs(correction_transistor - correction_model)) / correction_model[-1])
 
 
 def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
@@ -427,6 +500,7 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
         if bench in ("loop", "power"):
             transistor = pool.submit(transistor_run, header, netlist, folder, fit["band"], fit["trim"], jobs,
                                      step=bench == "loop")
+        model_step = pool.submit(model_step_run, header, netlist, folder, fit, jobs) if bench == "loop" else None
 
         if settling is not None:
             settled = settling.result()
@@ -455,24 +529,74 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
                 print("# pull_in_ps and step_offset_ps are the step run's offsets less those of the held run;"
                       " raw_pull_in_ps is the step run's own")
                 print(f"raw_pull_in_ps = {locked['raw_pull_in_ps']:.2f}")
+                model_ps = model_step.result()
+                summary["model_step_ps"] = model_ps
+                print("# step_err_pct: the transistor run's correction of the step against the real-number model's,"
+                      " largest difference over the cycles in per cent of the model's correction")
+                print("# model offsets, ps: " + " ".join(f"{value:.2f}" for value in model_ps))
+                print(f"step_err_pct = {step_error(locked['offsets_ps'], model_ps):.2f}")
             print(f"transistor_mw = {locked['total_mw']:.3f}")
             print(f"# total_mw adds the logic's allocation of {LOGIC_ALLOCATION_MW} mW from the power budget,"
-                  " because pll_ctrl is not built yet")
+                  " because the transistor deck holds no logic and pll_ctrl's own power is not simulated")
             print(f"total_mw = {locked['total_mw'] + LOGIC_ALLOCATION_MW:.3f}")
 
     (folder / f"{bench}_summary.json").write_text(json.dumps(summary, indent=1))
     return 0
 
 
+def model_bench(header, netlist, folder, jobs=None):
+    from benches import supply as supplybench
+    from model import budget as noise, fit as fitting, model as realmodel
+
+    params = fitting.fit(header, netlist, folder / "fit", jobs)
+    print("# pump codes that centre each band's bandwidth at this corner: "
+          + " ".join(str(code) for code in params["icp_table"]))
+    params["icp_table"] = rtl_icp_table()
+    print("# the model runs pll_ctrl's own table: " + " ".join(str(code) for code in params["icp_table"]))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    plot = ROOT / "doc" / "plots" / "phase_noise.png" if corner == "tt" and os.environ.get("HARCC6_PLOTS") else None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        model_run = pool.submit(realmodel.run_model, params, folder / "model")
+        noise_run = pool.submit(noise.budget, header, netlist, folder / "budget", params, jobs, plot=plot)
+        supply_run = pool.submit(supplybench.supply_jitter, header, netlist, folder / "supply", params, jobs)
+        model_figures, noise_figures, supply_figures = model_run.result(), noise_run.result(), supply_run.result()
+
+    print("# bw_mhz and pm_deg: the linear loop with the gains fitted at this corner, at the lock point of each"
+          " reference in the model's sweep; bw_mhz is printed at both ends of the sweep")
+    print(f"bw_mhz = {model_figures['bw_mhz_low']:.3f}")
+    print(f"bw_mhz = {model_figures['bw_mhz_high']:.3f}")
+    print(f"pm_deg = {model_figures['pm_deg']:.2f}")
+    print("# lock_us and assert_failures: real-number model from reset over the reference sweep, both output modes")
+    print(f"lock_us = {model_figures['lock_us']:.3f}")
+    print(f"assert_failures = {int(model_figures['assert_failures'])}")
+    print(f"model_cases = {int(model_figures['cases'])}")
+    print("# jitter_ps and vco_fom_db: an estimate from ISF and .noise sensitivities, not a noise simulation")
+    for name, value in sorted(noise_figures["sources"].items()):
+        print(f"jitter_{name}_ps = {value:.4f}")
+    print(f"jitter_ps = {noise_figures['jitter_ps']:.4f}")
+    print(f"vco_pn_dbc_1mhz = {noise_figures['vco_pn_dbc_1mhz']:.2f}")
+    print(f"vco_fom_db = {noise_figures['vco_fom_db']:.2f}")
+    print("# supply_dj_ps: transistor supply bench, each path's sensitivity through the fitted loop")
+    for name in ("vco", "feedback", "output", "bias"):
+        print(f"dj_{name}_ps = {supply_figures[f'dj_{name}_ps']:.4f}")
+    print(f"supply_dj_ps = {supply_figures['supply_dj_ps']:.4f}")
+    summary = {"corner": corner, "params": params, "model": model_figures, "budget": noise_figures,
+               "supply": supply_figures}
+    (folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=str))
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="harcc6 corner bench")
-    parser.add_argument("bench", choices=["loop", "power", "settling"])
+    parser.add_argument("bench", choices=["loop", "power", "settling", "model"])
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
     arguments = parser.parse_args()
     header = ngspice.corner_header()
     netlist = ngspice.corner_netlist()
     folder = ngspice.run_folder()
     behavioural = [name for name in arguments.behavioural.split(",") if name]
+    if arguments.bench == "model":
+        raise SystemExit(model_bench(header, netlist, folder))
     raise SystemExit(run_bench(arguments.bench, header, netlist, folder, behavioural))
 
 

@@ -51,7 +51,7 @@ def test_reference_pwl_edges_cross_mid_rail_at_the_given_times():
     edges = np.array([1e-9, 5e-9, 9e-9])
     text = corner.reference_pwl(edges, PERIOD, 12e-9)
     values = np.array(text.split(), dtype=float).reshape(-1, 2)
-    from model import measure
+    from sim import measure
     rises = measure.crossings(values[:, 0], values[:, 1], 0.6, "rise")
     falls = measure.crossings(values[:, 0], values[:, 1], 0.6, "fall")
     assert np.allclose(rises, edges)

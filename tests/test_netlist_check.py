@@ -1,6 +1,6 @@
 import pytest
 
-from model import netlist_check
+from sim import netlist_check
 
 GOOD = """.subckt div2 vdd vss ck q
 XM1 q ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; toggle

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import ngspice
+from sim import ngspice
 
 RC_DECK = """rc step
 v1 in 0 pwl(0 0 1n 1)

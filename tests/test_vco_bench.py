@@ -153,6 +153,10 @@ def test_unsettled_short_runs_are_repeated_long(monkeypatch, tmp_path):
     assert runs["slow"]["hz"] == 6.0e9 and runs["slow"]["window"] == vco.MEASURE and runs["slow"]["long"]
     with pytest.raises(VcoBenchError):
         vco.frequency_runs("h.sp", "n.sp", tmp_path, {"bad": dict(band=8, vtune=0.6, trim=29)})
+    made.clear()
+    runs, count = vco.frequency_runs("h.sp", "n.sp", tmp_path, cases, repeat=vco.ROWS_REPEAT, short=vco.ROWS_SHORT)
+    assert count == 3 and runs["slow"]["window"] == vco.ROWS_REPEAT["window"]
+    assert runs["fast"]["window"] == vco.ROWS_SHORT["window"]
 
 
 def test_overlap_known_answer_both_band_orders():
@@ -235,8 +239,13 @@ def test_deck_sets_band_and_trim_bits():
     assert "xldol" in text
     assert "xldol" not in vco.vco_deck("h.sp", "n.sp", band=0, vtune=0.6, trim=0, vddl=1.05)
     assert "xbufl vddl 0 outp outn cklp ckln vcobuf" in text
-    assert "tran 3.3e-12 2.2e-08 1.35e-08" in vco.vco_deck("h.sp", "n.sp", 0, 0.6, 0, stop=vco.SHORT_STOP,
-                                                           save_from=vco.SHORT_SAVE_FROM)
+    assert f"tran {vco.MAX_STEP:g} {vco.SHORT_STOP:g} {vco.SHORT_SAVE_FROM:g}" in vco.vco_deck(
+        "h.sp", "n.sp", 0, 0.6, 0, stop=vco.SHORT_STOP, save_from=vco.SHORT_SAVE_FROM)
+    # the pair currents come after any extra vectors, so those keep their columns
+    saved = [line for line in vco.vco_deck("h.sp", "n.sp", 0, 0.6, 0, extra_save="v(xvco.tail)").splitlines()
+             if line.startswith("wrdata")][0].split()[2:]
+    assert saved[:8] == ["v(outp)", "v(outn)", "i(vmeas)", "v(vcosup)", "v(vbm)", "v(vba)", "v(vbv)", "v(xvco.tail)"]
+    assert saved[8:] == list(vco.PAIR_CURRENTS)
 
 
 def threshold_passes(lowest, log):
@@ -250,7 +259,7 @@ def threshold_passes(lowest, log):
 def test_trim_search_finds_lowest_passing_code(lowest):
     log = []
     assert vco.trim_search(threshold_passes(lowest, log)) == lowest
-    assert log[0] == [31, 23]
+    assert log[0] == [31, 15]
     assert len(log) <= 1 + vco.TRIM_ROUNDS
     assert all(len(round_) <= 2 for round_ in log)
 
@@ -356,3 +365,83 @@ def test_frequency_alone_passes_a_moving_amplitude_but_not_a_moving_frequency():
     t, p, n = two_part_tone(6.0e9, 6.03e9)
     with pytest.raises(VcoBenchError):
         vco.settled_oscillation(t, p, n, window=2e-9, tolerance=None, frequency_tolerance=5e-4)
+
+
+def growing_tone(frequency, amplitude, rise, span=60e-9, step=4e-12):
+    t = np.arange(0, span, step)
+    diff = amplitude * (1 - np.exp(-t / rise)) * np.sin(2 * np.pi * frequency * t)
+    return t, 1.0 + diff / 2, 1.0 - diff / 2
+
+
+def test_start_figures_time_to_ninety_percent_in_both_orders():
+    fast = vco.start_figures(*growing_tone(6.0e9, 0.5, 2e-9))
+    slow = vco.start_figures(*growing_tone(6.0e9, 0.5, 8e-9))
+    for started, seconds, amplitude in (fast, slow):
+        assert started and amplitude == pytest.approx(0.5, rel=0.01)
+    # 90 % of the final envelope at rise x ln 10, read at the end of 1 ns windows
+    assert fast[1] == pytest.approx(2e-9 * np.log(10), abs=1.1e-9)
+    assert slow[1] == pytest.approx(8e-9 * np.log(10), abs=1.1e-9)
+    assert fast[1] < slow[1]
+
+
+def test_start_figures_report_a_dead_or_still_growing_tank():
+    started, seconds, amplitude = vco.start_figures(*tone(6.0e9, 0.01, span=60e-9))
+    assert not started and seconds is None
+    started, seconds, amplitude = vco.start_figures(*growing_tone(6.0e9, 0.5, 40e-9))
+    assert not started and seconds is None and amplitude < 0.5
+    t, p, n = growing_tone(6.0e9, 0.5, 2e-9)
+    p = p.copy()
+    p[500] = np.inf
+    with pytest.raises(VcoBenchError):
+        vco.start_figures(t, p, n)
+
+
+def write_pair_run(folder, aux, main, aux_start, main_start, current=4.0e-3, log=True):
+    t, p, n = two_part_tone(6.1e9, 6.1e9, span=14e-9, split=7e-9)
+    folder.mkdir(parents=True, exist_ok=True)
+    columns = [p, n, np.full_like(t, current), np.full_like(t, 1.0), np.full_like(t, 0.5), np.full_like(t, 0.8),
+               np.full_like(t, 1.0), np.full_like(t, aux / 2), np.full_like(t, aux / 2), np.full_like(t, main / 2),
+               np.full_like(t, main / 2)]
+    rows = [" ".join(f"{t[i]:.6e} {column[i]:.6e}" for column in columns) for i in range(t.size)]
+    (folder / "out.txt").write_text("\n".join(rows) + "\n")
+    if log:
+        (folder / "ngspice.log").write_text(f"op_aux_a = {aux_start:.6e}\nop_main_a = {main_start:.6e}\n")
+    return folder
+
+
+def test_pair_currents_and_aux_figures(tmp_path):
+    run = vco._measure(write_pair_run(tmp_path / "a", 0.6e-3, 3.0e-3, 2.4e-3, 0.2e-3), 6e-9, 0.05)
+    assert run["aux_a"] == pytest.approx(0.6e-3) and run["main_a"] == pytest.approx(3.0e-3)
+    assert run["aux_start_a"] == pytest.approx(2.4e-3) and run["main_start_a"] == pytest.approx(0.2e-3)
+    share, throttle = vco.aux_figures(run)
+    assert share == pytest.approx(15.0) and throttle == pytest.approx(0.25)
+    # the steady and the start-up current swapped give the inverse throttle
+    run = vco._measure(write_pair_run(tmp_path / "b", 2.4e-3, 3.0e-3, 0.6e-3, 0.2e-3), 6e-9, 0.05)
+    assert vco.aux_figures(run)[1] == pytest.approx(4.0)
+
+
+def test_aux_figures_refuse_a_run_without_pair_currents(tmp_path):
+    run = vco._measure(write_pair_run(tmp_path / "nolog", 0.6e-3, 3.0e-3, 2.4e-3, 0.2e-3, log=False), 6e-9, 0.05)
+    assert "aux_a" not in run
+    with pytest.raises(VcoBenchError):
+        vco.aux_figures(run)
+    run = vco._measure(write_pair_run(tmp_path / "dead", 0.6e-3, 3.0e-3, 0.0, 0.2e-3), 6e-9, 0.05)
+    with pytest.raises(VcoBenchError):
+        vco.aux_figures(run)
+
+
+@pytest.mark.parametrize("lowest", [0, 5, 15, 22, 29, 31])
+def test_trim_search_with_an_estimate(lowest):
+    log = []
+
+    def estimate(low, high):
+        # a poor guess, far off and at times outside the bracket, must not stop the search
+        return lowest + 7
+
+    assert vco.trim_search(threshold_passes(lowest, log), estimate=estimate) == lowest
+    assert log[0] == [31, 15]
+    assert len(log) <= 1 + vco.TRIM_ROUNDS
+    assert all(len(round_) <= 2 and all(0 <= code <= 31 for code in round_) for round_ in log)
+    log = []
+    assert vco.trim_search(threshold_passes(lowest, log), estimate=lambda low, high: lowest) == lowest
+    assert len(log) <= 2

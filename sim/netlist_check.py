@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import ngspice, runbench  # noqa: E402
+from sim import ngspice, runbench  # noqa: E402
 
 PORTS = {
     "bias": "vdd vss en trim0 trim1 trim2 trim3 trim4 vref ibcp ibpk vamp vbm vba vbv vmid vlo vhi fast",

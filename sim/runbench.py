@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import ngspice  # noqa: E402
+from sim import ngspice  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "harcc6.limits.toml"
 HIERARCHY = ("fbdiv", "pll")
@@ -22,14 +22,14 @@ def corners():
     return {corner["name"]: corner for corner in table.get("corner", [])}
 
 
-def corner_header(name, temp=None, vdd=None):
+def corner_header(name, temp=None, vdd=None, res=None, cap=None):
     known = corners()
     if name not in known:
         raise SystemExit(f"unknown corner {name!r}; the limits file has {', '.join(known)}")
     corner = known[name]
     process = corner["process"]
-    res = corner.get("res", "typ")
-    cap = corner.get("cap", "typ")
+    res = res or corner.get("res", "typ")
+    cap = cap or corner.get("cap", "typ")
     hbt = corner.get("hbt", "typ")
     models = ngspice.pdk_root() / "libs.tech" / "ngspice" / "models"
     lines = [
@@ -53,15 +53,16 @@ def leaf_netlist():
     return "\n".join(path.read_text() for path in files)
 
 
-def run_command(command, corner, folder):
+def run_command(command, corner, folder, temp=None, vdd=None, res=None, cap=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(corner_header(corner))
+    (folder / "header.spice").write_text(corner_header(corner, temp, vdd, res, cap))
     (folder / "cells.spice").write_text(leaf_netlist())
     settings = corners()[corner]
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
                        SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=settings["process"],
-                       SIGNOFF_VDD=str(settings["vdd"]), SIGNOFF_TEMP=str(settings["temp"]))
+                       SIGNOFF_VDD=str(settings["vdd"] if vdd is None else vdd),
+                       SIGNOFF_TEMP=str(settings["temp"] if temp is None else temp))
     raise SystemExit(subprocess.run(command, shell=True, cwd=ROOT, env=environment).returncode)
 
 
@@ -87,11 +88,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="resistor corner in place of the corner's own")
+    parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="capacitor corner in place of the corner's own")
     parser.add_argument("--folder", type=Path)
     arguments = parser.parse_args()
     if arguments.command:
         run_command(arguments.command, arguments.corner,
-                    (arguments.folder or ROOT / "build" / "bench" / "command" / arguments.corner).resolve())
+                    (arguments.folder or ROOT / "build" / "bench" / "command" / arguments.corner).resolve(),
+                    arguments.temp, arguments.vdd, arguments.res, arguments.cap)
     if arguments.deck is None or not arguments.deck.is_file():
         raise SystemExit(f"no bench deck {arguments.deck}")
     if arguments.signoff:
@@ -103,9 +107,13 @@ def main():
         label += f"_t{arguments.temp:g}"
     if arguments.vdd is not None:
         label += f"_v{arguments.vdd:g}"
+    for name in ("res", "cap"):
+        if getattr(arguments, name):
+            label += f"_{name}{getattr(arguments, name)}"
     folder = arguments.folder or ROOT / "build" / "bench" / arguments.deck.stem / label
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(corner_header(arguments.corner, arguments.temp, arguments.vdd))
+    (folder / "header.spice").write_text(corner_header(arguments.corner, arguments.temp, arguments.vdd,
+                                                      arguments.res, arguments.cap))
     (folder / "cells.spice").write_text(leaf_netlist())
     figures = run_deck_file(arguments.deck, folder / "header.spice", folder / "cells.spice", folder)
     print("\n".join(figures))

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import vco as vcobench  # noqa: E402
-from model import ngspice  # noqa: E402
+from sim import ngspice  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "coil", "vcobuf", "pkdet"]
 DEVICES = ["xm1", "xm2", "xm3", "xm4"]

@@ -14,51 +14,63 @@ refin ─► refbuf ─► refck ───────────────�
 
 ## Results
 
-The loop locks at the typical corner in the settling run, with a behavioural oscillator and /24 fitted to their transistor benches at that corner, as the specification allows for a run longer than 30 minutes. Ten reference cycles of the whole PLL on transistors then count 24 VCO cycles in every reference cycle and correct a phase step. The slow and fast corners stop at the VCO's trim search, and the other rows are either pending (signoff/pending lists each with its reason) or met on block benches only. Every figure below is from a schematic simulation. None is from an extracted layout or from the real-number model, which is not built yet.
+The loop locks at tt, ss and ff in the settling run, with a behavioural oscillator and /24 fitted to their transistor benches at each corner, as the specification allows for a run longer than 30 minutes. Ten reference cycles of the whole PLL on transistors then correct a 50 ps phase step with the right sign at all three corners. pll_ctrl calibrates the real-number model from reset at every reference from 245 to 255 MHz, and its own bench, reset test and flow pass. The rows that miss are in signoff/pending with their figures and reasons: the duty cycle at ss, one reference cycle of 23 VCO cycles while the transistor runs settle at tt and ff, the integrated and supply-induced jitter estimates, and the model's agreement with the transistor step at tt and ff. Figures marked schematic come from transistor simulations, figures marked model from the real-number model with parameters fitted at the corner. None is from an extracted layout.
 
-| figure | limit | value | run |
-|---|---|---|---|
-| frequency error, last 20 reference cycles, tt | 20 ppm | 4.4 ppm | loop bench at tt in the sign-off run of `.ci/run` (model/corner.py): settling run of 1.2 us, bias, refbuf, pfd, cp, lf and vtmon as transistors, VCO and /24 behavioural, fitted at tt |
-| static phase error, last 10 cycles, tt | 25 ps | 5.3 ps | same run |
-| VCO cycles in each reference cycle, tt | 24 | 24 in every cycle | same bench, transistor run of the whole PLL: a 32 ns probe, then 11 reference cycles started in lock |
-| correction of a 50 ps phase step over ten cycles, tt | at least 5 ps | 18.9 ps | same transistor run, the step run less the same run held without the step (doc/notes/loop-transistor-step.md) |
-| total power, 3 GHz mode, tt | 36 mW | 15.0 mW | power bench at tt in the same sign-off run, the held transistor run: 14.0 mW from the 1.2 V supply plus 1.0 mW allowed for the logic, which is not built |
-| lock band, vtune and Kvco at 250 MHz, tt | | band 6, 0.531 V, 264 MHz/V | the loop bench's VCO fit at tt (transistor VCO with bias, LDO and real loads) |
-| VCO range over the bands | 5.88 to 6.12 GHz | 5.59 to 6.36 GHz (tt), 5.45 to 6.24 GHz (ss), 5.73 to 6.46 GHz (ff) | vco bench (`benches/vco.py --rows`) at tt, ss and ff in the same sign-off run |
-| smallest band overlap, 0.4 to 0.8 V | 30 % | 93 % (tt), 74 % (ss), 115 % (ff) | same runs |
-| loop bandwidth and margin at the measured Kvco | 1.5 to 4 MHz, 50° | 3.53 MHz, 63° | model/loopfilter.py, the filter solved as one network with the measured varactor load, at 262 MHz/V |
-| prediv, highest input frequency dividing by exactly 4 | 6.9 GHz | 10.0 GHz (tt, ff, top of the sweep), 9.0 GHz (ss, 125 C, VDDL 0.98 V) | benches/prediv_speed.sp, vcobuf from a tank-like source, loaded by div2 |
-| feedback divider ratio at 6.0 and 6.3 GHz | 24 | 24.00 at tt, ss and ff | benches/fbdiv.sp |
-| duty cycle at 3.06 GHz | 47 to 53 % | without mismatch 48.4 to 52.2 % (tt) and 47.8 to 49.5 % (ff), fs misses, ss and sf give no output; with 12 mismatch samples ff gives 43.6 to 54.4 % and most samples at the other corners give no output | benches/duty.sp, by hand and in the same sign-off run |
-| LDO output, 0 to 15 mA | 1.0 V ± 2 % | 0.994 to 1.006 V over tt, ss, ff | benches/ldo.sp |
-| zero-charge phase offset of pfd and cp | | -5.7 to +1.6 ps over tt, ss, ff, sf, fs | benches/spur.py lock search |
-| reference spur at the 3 GHz output | -42 dBc | -94.6 dBc (tt), -93.6 dBc (sf), -94.1 dBc (fs); ss and ff stop at the VCO's trim search | spur bench in the same sign-off run |
+Unless stated otherwise, the figures were made by hand with the sign-off's own commands at each corner, one bench at a time, on the netlists of this commit (run folders build/lead/); the sign-off run of `.ci/run` prints the same table.
 
-The bring-up closed the loop on a behavioural reference buffer, PFD and pump first and swapped each for its transistors in turn, keeping lock (doc/notes/loop-bringup.md). The lock transient of the settling run at tt is in doc/plots/lock_transient.png, and the VCO's conduction in doc/plots/vco_conduction.png. A step of the whole transistor PLL takes about 16 ms at tt (KLU), so a 1.2 us settling run on transistors would take well over an hour, and the two-run method stands. CI prints the whole sign-off table, and `signoff run` writes it to build/signoff/harcc6/spec/table.md.
+| figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| frequency error, last 20 reference cycles | 20 ppm | 3.9 | 6.8 | 1.5 | schematic: loop bench, settling run (bias, refbuf, pfd, cp, lf and vtmon as transistors) |
+| static phase error, last 10 cycles | 25 ps | 13.3 | 16.1 | 0.7 | same run |
+| VCO cycles in each reference cycle | 24 | 23 to 24 | 24 | 23 to 24 | schematic: loop bench, transistor run of the whole PLL (doc/notes/loop-count-startup.md) |
+| correction of a 50 ps phase step over ten cycles | at least 5 ps | 14.1 | 11.0 | 24.1 | same runs, the step run less the same run held without the step |
+| model against transistors on that step | 20 % | 24.5 | 18.7 | 40.6 | model and schematic |
+| lock band, vtune, Kvco at 250 MHz | | 6, 0.580 V, 231 MHz/V | 3, 0.497 V, 219 MHz/V | 9, 0.648 V, 234 MHz/V | schematic: the loop bench's VCO fit |
+| loop bandwidth over the reference sweep | 1.5 to 4 MHz | 1.92 to 3.16 | 1.53 to 2.53 | 2.43 to 3.49 | model: pll_ctrl's pump table, gains fitted at the corner |
+| phase margin, worst | 50° | 61.0 | 61.0 | 60.9 | model |
+| lock from reset, worst over 245 to 255 MHz and both output modes | 20 µs | 12.8 | 12.0 | 13.9 | model, 46 to 54 cases |
+| model assertions failed | 0 | 0 | 0 | 0 | model |
+| integrated jitter, 10 kHz to 50 MHz, 3 GHz output | 1.5 ps | 1.94 | 1.92 | 1.52 | estimate from ISF and .noise sensitivities (model/budget.py), not a noise simulation |
+| VCO figure of merit at 1 MHz (stretch) | -172 dB | -176.8 | -175.6 | -178.3 | same estimate |
+| supply-induced jitter, 20 mV pp at 10 MHz | 2 ps pp | 4.81 | 4.93 | 6.26 | schematic sensitivities (benches/supply.py) through the fitted loop |
+| VCO range over the bands | 5.88 to 6.12 GHz | 5.60 to 6.33 | 5.47 to 6.22 | 5.72 to 6.41 | schematic: `benches/vco.py --rows` (trim codes 18, 25, 12) |
+| smallest band overlap, 0.4 to 0.8 V | 30 % | 89 | 49 | 122 | same runs |
+| reference spur at the 3 GHz output | -42 dBc | -94.6 | -92.9 | -92.7 | schematic: spur bench (sf -93.6, fs -94.1 from the earlier sign-off run, before the PFD and pump repairs) |
+| duty cycle at 3.06 GHz, 12 mismatch samples | 47 to 53 % | 48.5 to 51.6 | no output in 3 samples | 48.0 to 50.1 | schematic: benches/duty.sp (sf 47.5 to 50.6, fs 49.6 to 52.8) |
+| total power, 3 GHz mode | 36 mW | 19.2 | | | schematic: the loop bench's held transistor run, plus 1.0 mW for the logic |
+| logic bench, reset test, flow | 0 failures, 0 unknown, no negative slack | 26 cases, 0 failures; 0 unknown; setup 2.34 ns, hold 0.10 ns, 0 violations | | | Verilator, Icarus, OpenROAD (928 cells) |
+
+The spur at tt is from the earlier sign-off run as well. The lock transient of the settling run at tt is in doc/plots/lock_transient.png, the VCO's conduction in doc/plots/vco_conduction.png, the tuning curves at each corner in doc/plots/tuning_curves.png (sim/plot_tuning.py from the VCO bench's tables) and the phase noise by source at tt in doc/plots/phase_noise.png (model/budget.py). A step of the whole transistor PLL takes about 16 ms at tt (KLU), so a 1.2 µs settling run on transistors alone would take well over an hour, and the two-run method stands.
 
 ## Use
 
-The main job closes the loop at the typical corner, prints its figures and writes the lock-transient plot to doc/plots/lock_transient.png:
+The main job closes the loop at the typical corner, prints each simulation as it starts and ends, prints its figures and writes the lock-transient plot to doc/plots/lock_transient.png (add CORNER=ss or CORNER=ff for the other corners):
 
     make loop
 
-The tests of the project's own measurement and netlist code:
+The tests of the project's own measurement, fit and model code, and the logic's lint:
 
     make test
+    make lint
 
 A block bench at one corner, for example the LDO at ss:
 
     make bench DECK=benches/ldo.sp CORNER=ss
 
-`make bringup` repeats the loop's bring-up, closing it on behavioural blocks and swapping them to transistors one at a time.
-
-`make vco CORNER=tt` runs the VCO bench's whole table (every band at five tuning points, the local Kvco and the pushing), about an hour of CPU a corner. The sign-off runs only the points that its rows need (`benches/vco.py --rows`).
+| target | what it runs |
+|---|---|
+| `make model CORNER=tt` | the model bench: block fits at the corner, the real-number model over the reference sweep, the phase-noise budget and the supply bench |
+| `make logic` | pll_ctrl's self-checking bench around the real-number model, and its Icarus reset test |
+| `make vco CORNER=tt` | the VCO bench's whole table (every band at five tuning points, the local Kvco, the pushing and the starts with no kick), about an hour of CPU a corner; the sign-off runs only the points its rows need (`benches/vco.py --rows`) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/notes/corner-crossings.md) |
+| `make drift CORNER=tt` | frozen-code runs: codes calibrated at -40, 27 and 125 C, then held at each of those temperatures (doc/notes/temperature-drift.md) |
+| `make bringup` | the loop's bring-up, closing it on behavioural blocks and swapping them to transistors one at a time |
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: `signoff run signoff/harcc6.toml` runs every bench of the configuration at its corners and holds each figure to the specification's limits, which are copied unchanged into signoff/harcc6.limits.toml. Only a last line of SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their reasons, and `.ci/run` prints that list.
+`signoff` is a tool that the project needs: `signoff run signoff/harcc6.toml` runs every bench of the configuration at its corners and holds each figure to the specification's limits, which are copied unchanged into signoff/harcc6.limits.toml. Only a last line of SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their reasons, and `.ci/run` prints that list and the CPU time that the sign-off took.
 
-Other tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, matplotlib and pytest (requirements.txt).
+Other tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under $PDK_ROOT, Verilator 5 (the real-number model and the logic's lint), Icarus Verilog (the reset test), Yosys with read_slang, OpenROAD-flow-scripts under $FLOW_HOME (the logic's flow), and Python 3.11 with numpy, matplotlib and pytest (requirements.txt).
 
 ## Layout
 
@@ -66,7 +78,10 @@ Other tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under $PD
 |---|---|
 | blocks/ | one subcircuit a file; fbdiv.sp and pll.sp hold only the hierarchy |
 | benches/ | block and sign-off benches, plain ngspice decks or Python command benches |
-| model/ | the corner bench (corner.py), behavioural stand-ins for the loop's bring-up, the loop-filter solution, measurements and the ngspice runner |
-| doc/ | design review, design notes, plots |
+| rtl/ | pll_ctrl, the calibration and lock logic |
+| model/ | the real-number model (sv/ and model.py), its fit from block benches (fit.py), the phase-noise budget (budget.py), the corner bench (corner.py: model, loop and power), the loop-filter solution and the bring-up's behavioural stand-ins |
+| sim/ | the ngspice runner with its shared core slots, measurements, the netlist check, the hand-run launcher, the crossings runner and plot scripts |
+| flow/ | the logic's OpenROAD flow script and constraints |
+| doc/ | design review, design notes, the model's parameters, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the project's own code |
+| tests/ | pytest tests, the logic's bench and reset test, test inputs (cases/) and planted faults (faults/) |

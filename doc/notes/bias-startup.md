@@ -25,3 +25,24 @@ A tail mirrored from pg (16 units) gave a second DC solution at ff (-40 C) and i
 With the 40 um by 4 um input pair, 7 of 12 mismatch seeds settled with vref near 0.19 V: below the pnp turn-on va and vb both equal the current times 250 kohm, the amplifier sees no error, and the sense at l10 (0.19 V) pulls su only part way. XR2A is now 4 % longer than XR2B, so in that region va exceeds vb and the amplifier itself pulls pg down. No seed (30 at tt) and no corner has settled in a wrong state since.
 
 Runs: scratch start-up decks (bias with two regulators, en through 200 ohm) at tt, ss and ff, scratch DC and mismatch decks at tt, and benches/bias_trim.sp and benches/ldo.sp at all seven corner and temperature cases.
+
+## Start-up refired by a load on the ladder
+
+### Cause
+
+The sense transistor looked at the ladder tap l10, and the loop filter's first precharge tied vmid, two taps above it, to C1 at 0 V. At ff and -40 C the ladder collapsed, the sense released su, the start-up pulled pg down again, and VDDL rose 118 mV and vref 57 mV above their settled values (benches/lf_precharge.sp with the first lf and bias, ff).
+
+### Fix
+
+The sense has its own branch, four mirror units (2 µA at tt) into a 250 kΩ rppd (XRSN), which sits at the ladder's 0.5 V with the same resistor type and current density, so the thresholds and the low-current behaviour are those of l10. Nothing outside the block connects to it. The loop filter's precharge also no longer loads vmid (doc/notes/lf-precharge.md).
+
+### Results
+
+| bench, corner | su during precharge (V) | VDDL deviation (mV) | vref deviation (mV) |
+|---|---|---|---|
+| lf_precharge, ff -40 C, first version | 0.75 | 118 | 57 |
+| lf_precharge, tt | 0.0008 | 0.23 | 0.11 |
+| lf_precharge, ss 125 C | 0.0007 | 0.18 | 0.09 |
+| lf_precharge, ff -40 C | 0.0009 | 0.31 | 0.15 |
+
+The start-up from en is about as fast as with the sense on l10. benches/bias_trim.sp gives vref settled in 0.73 µs at ff, 0.97 µs at tt and 1.40 µs at ss, and benches/ldo.sp at ss gives 1.43 µs for both regulators, against 1.39 µs with the sense on l10 in the same bench. A 200 kΩ sense resistor, which releases the start-up later, gave 1.40 µs, but it leaves only 0.4 V on the sense gate at ff and -40 C, so the 250 kΩ that matches l10 was kept.

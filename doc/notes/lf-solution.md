@@ -32,4 +32,4 @@ The rppd lengths include the head resistance, checked by a DC run at res_typ (13
 
 ## Precharge
 
-While pre is high, two transmission gates tie vcp and vtune to vmid. vmid comes from the bias block's reference ladder with roughly 20 kΩ of source resistance, so C1 settles through about 34 kΩ with a time constant near 0.85 µs. The BAND state holds pre for 4.5 µs, which leaves more than five time constants.
+While pre is high, an amplifier inside lf holds vcp at vmid and C1 charges through R1 with a time constant near 0.35 µs. vtune follows vcp through R3, and the BAND state's 4.5 µs leaves C1 within a few millivolts of vmid. The amplifier is off while pre is low. doc/notes/lf-precharge.md gives the circuit and its figures.

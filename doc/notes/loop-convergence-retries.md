@@ -6,7 +6,7 @@ With the PFD and the pump both as transistors, together with the bandgap, the se
 
 ## Fix
 
-model/ngspice.py reruns a deck whose operating point failed, up to three times, each time with a slightly larger shunt conductance on every node (rshunt of 10 GΩ, then 1 GΩ, then 1 GΩ with gmin 1e-11). At 1 GΩ a node at 0.6 V leaks 0.6 nA, which the pump cancels in 24 fs of extra up time a cycle. The folder of each run records how many retries it took. Errors other than a missed operating point are never retried.
+sim/ngspice.py reruns a deck whose operating point failed, up to three times, each time with a slightly larger shunt conductance on every node (rshunt of 10 GΩ, then 1 GΩ, then 1 GΩ with gmin 1e-11). At 1 GΩ a node at 0.6 V leaks 0.6 nA, which the pump cancels in 24 fs of extra up time a cycle. The folder of each run records how many retries it took. Errors other than a missed operating point are never retried.
 
 ## Run
 

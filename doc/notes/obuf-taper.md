@@ -1,6 +1,6 @@
 # obuf: taper too steep for 3 GHz at 1.0 V
 
-This note records the first taper of obuf (enable port `en`, self-biased input). The present obuf is a DC-coupled taper with a clamp on `stopped`, described in the note on the current-mode odiv.
+This note records the first taper of obuf (enable port `en`, self-biased input). The present obuf is a five-stage taper with a clamp on `stopped`, described in the note on the conversion to CMOS (odiv-converter.md).
 
 The first taper (1u/2u, then a NOR with 2.5u and 10u, 6u/12u and 14u/28u into 150 fF) did not toggle at tt with a full-swing 3.06 GHz input. The first inverter drove about five times its own size and its output moved only 0.15 to 0.83 V in half a period.
 

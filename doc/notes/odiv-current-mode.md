@@ -21,7 +21,9 @@ The plan retimed both selects on a window where both stages are low. That form n
 
 ## Status
 
-At tt and ff the duty cycle is inside 47 to 53 %; fs is at 42 to 46 % and ss and sf give no output. The mode bench fails at every corner run: at tt the output stops after the first change to divide-by-4, and at ff pulses of 140 ps appear at the start of the cases and six of the ten disables leave the output running. The runs with the kit's mismatch sections are in the table below. Power is over its allocation (odiv 2.8 mW at tt against 1.2 mW). The delay of the CMOS part was not measured reliably; six loaded CMOS stages at 64 ps (tt) and 80 ps (ss) each put it well over the 300 ps of the supply jitter budget.
+This netlist has been replaced. blocks/odiv.sp and blocks/obuf.sp now hold the design in the note on the conversion to CMOS (odiv-converter.md), and the figures below are those of the earlier netlist.
+
+At tt and ff the duty cycle is inside 47 to 53 %; fs is at 42 to 46 % and ss and sf give no output. The mode bench fails at every corner run: at tt the output stops after the first change to divide-by-4, and at ff pulses of 140 ps appear at the start of the cases and six of the ten disables leave the output running. The runs with the kit's mismatch sections are in the table below. Power is over its allocation (odiv 2.8 mW at tt against 1.2 mW). The delay of the CMOS part was not measured reliably; six loaded CMOS stages at 64 ps (tt) and 80 ps (ss) each put it well over the 300 ps of the supply jitter budget. obuf alone, driven by a square wave at ss, takes 225 ps. A redesign with the divide-by-4, select and stop in current mode ahead of one converter is recorded in the note on the current-mode select. Its divider core works at tt, but none of its converters reaches full swing at ss, so it has not replaced this netlist.
 
 ## Failures met
 
@@ -59,7 +61,7 @@ Cause: at 1.0 V a loaded CMOS stage at fanout 3 takes 64 ps at tt and 80 ps at s
 
 ## Results
 
-Schematic. Nominal runs: `python3 model/runbench.py BENCH --corner C --folder build/outpath/runs/NAME`, netlist as committed. Mismatch runs use their own header (cornerMOSlv.lib mos_tt_mismatch, cornerRES.lib res_typ_mismatch, cornerCAP.lib cap_typ_mismatch and `.option seed=N`) in front of the same cells and deck. The mode-bench figures at tt and ff were read from the ngspice log, because those runs stopped at the last restart check (the run ended 0.7 ns after the last enable; the deck now runs 2 ns longer).
+Schematic. Nominal runs: `python3 sim/runbench.py BENCH --corner C --folder build/outpath/runs/NAME`, netlist as committed. Mismatch runs use their own header (cornerMOSlv.lib mos_tt_mismatch, cornerRES.lib res_typ_mismatch, cornerCAP.lib cap_typ_mismatch and `.option seed=N`) in front of the same cells and deck. The mode-bench figures at tt and ff were read from the ngspice log, because those runs stopped at the last restart check (the run ended 0.7 ns after the last enable; the deck now runs 2 ns longer).
 
 | bench | corner | figures | run folder | wall |
 |---|---|---|---|---|

@@ -21,9 +21,9 @@ The other suspects were small. DC mismatch at 0.6 V is 0.05 %. Holding pgate wit
 
 ## Fix
 
-Each output pair (up/upb, dn/dnb) now has a cross-coupled inverter pair as strong as its drivers, so both pairs cross together, at the latch's own switching threshold. The pass gates are 0.7 µm, which puts the trailing crossing at 0.58 V at tt, midway between pdrain and ndrain, where both pairs lose the same charge. The latch threshold follows the NMOS/PMOS balance, as does the switches' balance point, so the skewed corners stay close (the crossing is 0.64 V at sf and 0.52 V at fs).
+Each output pair (up/upb, dn/dnb) now has a cross-coupled inverter pair as strong as its drivers, so both pairs cross together, at the latch's own switching threshold. The pass gates were 0.7 µm, which put the trailing crossing at 0.58 V at tt, midway between pdrain and ndrain, where both pairs lose the same charge. With the reset delay stage and the pump's boost switches on up, upb, dn and dnb they are now 1.0 µm (pfd-reset-delay.md). The latch threshold follows the NMOS/PMOS balance, as does the switches' balance point, so the skewed corners stay close (the crossing is 0.64 V at sf and 0.52 V at fs).
 
-The two delay inverters in the reset path were removed, and the FF output inverter, pre-driver, NAND and rst driver were widened. The pulses are now 207 ps at tt (296 ps at ss, 154 ps at ff), down from 295 ps (418 ps at ss).
+The two delay inverters in the reset path were removed, and the FF output inverter, pre-driver, NAND and rst driver were widened. The pulses became 207 ps at tt (296 ps at ss, 154 ps at ff), down from 295 ps (418 ps at ss). The figures below are from that version. A reset delay stage has since been added and the pass gates widened to 1.0 µm (pfd-reset-delay.md), with 275 ps pulses at tt, and benches/pfd_deadzone.sp gives 0.04 fC at zero error at tt, 0.61 fC at ss and -0.50 fC at ff with its own source edges.
 
 | corner | charge at zero skew, first cut (fC) | now (fC) |
 |---|---|---|

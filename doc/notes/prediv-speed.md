@@ -39,7 +39,7 @@ The currents are per stage (master and slave together) at 6.12 GHz, from a scrat
 
 ## Results
 
-benches/prediv_speed.sp: a tank-like source (0.4 V a side about VDDL through 200 ohm a side, growing from 2 mV over about six cycles) drives vcobuf on VDDL, vcobuf clocks prediv, and prediv drives div2. Each of 13 points from 5.5 to 10.0 GHz starts from the DC operating point, and edges are counted over 48 input cycles after 48 cycles of settling. A point passes only when q has exactly 12 and div2's output exactly 6 full-swing rising edges, where an edge counts when the output rises through 70 % of VDDL after it last fell through 30 %. f_max_ghz is the highest point up to which every point passes, and 10.0 GHz is the top of the sweep. Schematic of blocks/prediv.sp and blocks/vcobuf.sp as they stand, run with model/runbench.py.
+benches/prediv_speed.sp: a tank-like source (0.4 V a side about VDDL through 200 ohm a side, growing from 2 mV over about six cycles) drives vcobuf on VDDL, vcobuf clocks prediv, and prediv drives div2. Each of 13 points from 5.5 to 10.0 GHz starts from the DC operating point, and edges are counted over 48 input cycles after 48 cycles of settling. A point passes only when q has exactly 12 and div2's output exactly 6 full-swing rising edges, where an edge counts when the output rises through 70 % of VDDL after it last fell through 30 %. f_max_ghz is the highest point up to which every point passes, and 10.0 GHz is the top of the sweep. Schematic of blocks/prediv.sp and blocks/vcobuf.sp as they stand, run with sim/runbench.py.
 
 | corner | VDDL | f_max_ghz | first failure | run folder | wall time |
 |---|---|---|---|---|---|

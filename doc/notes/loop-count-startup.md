@@ -19,3 +19,5 @@ Loop bench by hand at each corner (`python3 sim/runbench.py --command "python3 m
 | tt | 23, 24 | 14.1 ps |
 | ss | 24, 24 | 11.0 ps |
 | ff | 23, 24 | 24.1 ps |
+
+The sign-off run of `.ci/run` on commit 1c9a733, whose VCO bench had changed its run criteria since the hand runs, gave 23 as the fewest at tt, ss and ff, 25 as the most at ss (24 at tt and ff), and corrections of 14.1, 10.6 and 24.1 ps.

@@ -444,13 +444,7 @@ def step_params(header, netlist, folder, fit, jobs=None):
              "step_lf": fitting.lf_deck(header, netlist, vcobench.VTUNE_LOAD_F),
              "step_pfd": fitting.pfd_deck(header, netlist, vdd)}
     runs = ngspice.run_decks(decks, folder, jobs)
-    names = [f"{side}{code}" for code in range(fitting.CP_CODES) for side in ("up", "dn")]
-    values = fitting.log_figures((runs["step_cp"] / "ngspice.log").read_text(errors="replace"), names)
-    pump = fitting.pump_figures({code: (values[f"up{code}"], values[f"dn{code}"]) for code in range(fitting.CP_CODES)})
-    f, z_vcp, v_tune = fitting.ac_columns(ngspice.read_table(runs["step_lf"] / "lf.txt"), 2)
-    lf = fitting.fit_filter(f, z_vcp, v_tune / z_vcp)
-    reset = fitting.pfd_overlap(ngspice.read_table(runs["step_pfd"] / "pfd.txt"), vdd,
-                                after=1e-9 + 0.5 / REFERENCE_HZ)
+    pump, lf, reset = fitting.loop_block_figures({name: runs[f"step_{name}"] for name in ("cp", "lf", "pfd")}, vdd)
     tank = fitting.fit_tank({(band, vtune): hz for band, vtune, hz in fit["points"]})
     params = json.loads(STEP_TEMPLATE.read_text())
     params.update(corner=os.environ.get("SIGNOFF_CORNER", "unknown"), icp_table=rtl_icp_table(),

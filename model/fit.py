@@ -801,6 +801,18 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def loop_block_figures(runs, vdd):
+    """Pump, filter and PFD reset from the run folders of cp_deck, lf_deck and pfd_deck (keys cp, lf, pfd)."""
+    log = (runs["cp"] / "ngspice.log").read_text(errors="replace")
+    names = [f"{side}{code}" for code in range(CP_CODES) for side in ("up", "dn")]
+    values = log_figures(log, names)
+    pump = pump_figures({code: (values[f"up{code}"], values[f"dn{code}"]) for code in range(CP_CODES)})
+    f, z_vcp, v_tune = ac_columns(ngspice.read_table(runs["lf"] / "lf.txt"), 2)
+    lf = fit_filter(f, z_vcp, v_tune / z_vcp)
+    reset = pfd_overlap(ngspice.read_table(runs["pfd"] / "pfd.txt"), vdd, after=1e-9 + 0.5 / REFERENCE_HZ)
+    return pump, lf, reset
+
+
 def fit(header, netlist, folder, jobs):
     from benches import vco as vcobench
 
@@ -916,13 +928,7 @@ def fit(header, netlist, folder, jobs):
     amplitudes.setdefault(TOP_CODE, start_amplitude)
     pkdet = pkdet_figures(ngspice.read_table(runs["pkdet"] / "pkdet.txt"), vdd)
     vtmon = vtmon_figures(ngspice.read_table(runs["vtmon"] / "vtmon.txt"), vdd)
-    log = (runs["cp"] / "ngspice.log").read_text(errors="replace")
-    names = [f"{side}{code}" for code in range(CP_CODES) for side in ("up", "dn")]
-    values = log_figures(log, names)
-    pump = pump_figures({code: (values[f"up{code}"], values[f"dn{code}"]) for code in range(CP_CODES)})
-    f, z_vcp, v_tune = ac_columns(ngspice.read_table(runs["lf"] / "lf.txt"), 2)
-    lf = fit_filter(f, z_vcp, v_tune / z_vcp)
-    reset = pfd_overlap(ngspice.read_table(runs["pfd"] / "pfd.txt"), vdd, after=1e-9 + 0.5 / REFERENCE_HZ)
+    pump, lf, reset = loop_block_figures(runs, vdd)
     ldo = ldo_start(ngspice.read_table(runs["ldo"] / "ldo.txt"), vdd)
     codes, misses, detail = icp_table(tank, lf, pump["icp_unit_a"])
 

@@ -38,8 +38,8 @@ Findings on the plan
    * - R5
      - high
      - With the reference stopped, pll_ctrl freezes with locked high and the pump holds DN, so the ADC gets a slow clock that is flagged as locked.
-     - A watchdog in the fb_cnt domain clears locked, raises lol and turns the pump off within 1 µs. pd reaches the enables asynchronously.
-     - The logic bench's case reference_lost: locked clears and lol rises 0.82 µs after the reference stops, the pump turns off and vtune then holds, and lock returns when the reference does. Its case pd_reference_stopped powers the PLL down with the reference stopped. In the model the pump holds DN for those 0.82 µs, so vtune falls from 0.53 V to about 0.05 V before it is held (doc/notes/model-real-number.md), and the VCO is left about 1.5 % low.
+     - A watchdog in the fb_cnt domain, two flops that each clk level resets, clears locked, raises lol and turns the pump off within three reference periods, with no clk edge needed. pd reaches the enables asynchronously.
+     - The logic bench's cases reference_lost, reference_lost_late and reference_lost_high_pump: locked clears, lol rises and the pump turns off within 20 ns of the stop; vtune moves 22 to 40 mV (VCO 0.15 % low at pump code 2) and then holds, and relock takes 2.3 to 2.5 µs with the codes kept (doc/notes/logic-reference-watchdog.md). Its case pd_reference_stopped powers the PLL down with the reference stopped.
    * - R6
      - high
      - After standby at 125 C and a wake at 27 C with the kept trim code, the VCO runs below target amplitude and nothing flags it.

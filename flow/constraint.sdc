@@ -10,7 +10,8 @@ create_clock -name fb_cnt -period $fb_cnt_period [get_ports fb_cnt]
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# the count crosses in Gray code and the watchdog handshake through two-flop synchronisers
+# the count crosses in Gray code and the lost flag through two-flop synchronisers, and clk resets the two
+# watchdog flops of the fb_cnt domain asynchronously
 set_clock_groups -asynchronous -group {clk} -group {fb_cnt}
 
 set_timing_derate -early 0.95 -cell_delay

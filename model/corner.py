@@ -214,8 +214,8 @@ def settling_run(header, netlist, folder, fit, behavioural=(), jobs=None):
 # transistor run: the whole pll, started in lock, then a phase step
 
 TRANSISTOR_NODES = ("xpll.refck", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vtune")
-PROBE_TIME = 32e-9
-PROBE_SETTLE = 10e-9
+PROBE_TIME = 40e-9
+PROBE_SETTLE = 24e-9
 CLOSE_CYCLES = 2
 POWER_CYCLES = 4
 
@@ -308,12 +308,14 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
                                                    reference_pwl(stepped, fb_period, stop), stop, close=close)
     runs = ngspice.run_decks(decks, folder, jobs)
 
-    counts = []
+    counts, spreads = [], []
     for name in decks:
         time, signals, ref, fb = transistor_waveforms(runs[name])
         tank = signals["xpll.tankp"] - signals["xpll.tankn"]
         vco_edges = measure.crossings(time, tank, 0.0, "rise")
-        counts.append(measure.count_between(vco_edges, fb[fb > close - CLOSE_CYCLES * fb_period]))
+        count, spread = measure.count_centred(vco_edges, fb[fb > close - CLOSE_CYCLES * fb_period])
+        counts.append(count)
+        spreads.append(spread)
     per_ref = np.concatenate(counts)
 
     time, signals, ref, fb = transistor_waveforms(runs["transistor_held"])
@@ -326,6 +328,7 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
     result = {
         "vco_per_ref_min": int(per_ref.min()),
         "vco_per_ref_max": int(per_ref.max()),
+        "count_spread": max(spreads),
         "reference_hz": 1.0 / fb_period,
         "refbuf_delay_ps": refbuf_delay * 1e12,
         "fb_rise_ps": fb_rise * 1e12,
@@ -459,7 +462,8 @@ def model_step_run(header, netlist, folder, fit, jobs=None):
 
     params = step_params(header, netlist, folder, fit, jobs)
     (folder / "step_params.json").write_text(json.dumps(params, indent=1))
-    offsets = realmodel.step_response(params, folder / "model_step", step_s=PHASE_STEP, cycles=STEP_CYCLES + 1)
+    offsets = realmodel.step_response(params, folder / "model_step", step_s=PHASE_STEP, cycles=STEP_CYCLES + 1,
+                                      band=fit["band"])
     return [value * 1e12 for value in offsets]
 
 
@@ -518,6 +522,10 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
             if bench == "loop":
                 print(f"vco_per_ref_min = {locked['vco_per_ref_min']}")
                 print(f"vco_per_ref_max = {locked['vco_per_ref_max']}")
+                print("# vco_per_ref counts tank cycles between feedback edges moved by one delay to sit midway between"
+                      " tank edges; count_spread is the largest wander of the feedback edges from that point, in tank"
+                      " periods (0.5 would make a count ambiguous)")
+                print(f"count_spread = {locked['count_spread']:.3f}")
                 print(f"pull_in_ps = {locked['pull_in_ps']:.2f}")
                 print(f"step_offset_ps = {locked['step_offset_ps']:.2f}")
                 print("# pull_in_ps and step_offset_ps are the step run's offsets less those of the held run;"

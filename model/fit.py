@@ -65,8 +65,16 @@ LF_VCP = 0.6
 LF_BAND = (1e4, 3e8)
 LF_TOLERANCE = 0.02
 
-PFD_CYCLES = 5
 PFD_EDGE = 60e-12
+# feedback delay of each reference cycle: three at zero for the reset overlap, then pairs around zero for the
+# pump's gain near lock and two long errors for its settled current
+PFD_ERRORS = (0.0, 0.0, 0.0, 10e-12, 10e-12, -10e-12, -10e-12, 0.5e-9, 1e-9)
+PFD_ZERO_CYCLES = 3
+# the pump's overshoot adds a charge that does not scale with the code, so its gain is measured at the code that
+# pll_ctrl's table gives every band
+PFD_PUMP_CODE = 2
+PFD_SMALL = (4, 6)
+PFD_LARGE = (7, 8)
 
 LDO_EN_AT = 100e-9
 LDO_STOP = 3e-6
@@ -342,16 +350,17 @@ def high_intervals(t, v, level):
     return list(zip(rises, falls))
 
 
-def pfd_overlap(table, vdd, after=0.0):
+def pfd_overlap(table, vdd, after=0.0, before=None):
     """Shortest time with up and dn both high, over every overlap that starts after a time and ends before
-    the run does."""
+    another (by default, the end of the run)."""
     t, up, down = table_columns(table, 3)
     level = vdd / 2
+    before = t[-1] if before is None else before
     widths = []
     for up_rise, up_fall in high_intervals(t, up, level):
         for down_rise, down_fall in high_intervals(t, down, level):
             start, end = max(up_rise, down_rise), min(up_fall, down_fall)
-            if end > start and start > after and end < t[-1]:
+            if end > start and start > after and end < min(before, t[-1]):
                 widths.append(end - start)
     if len(widths) < 2:
         raise FitError(f"only {len(widths)} whole up/dn overlaps")
@@ -369,6 +378,37 @@ def ldo_start(table, vdd, band=LDO_BAND):
             raise FitError(f"regulator output ends at {final:.3f} V")
         times.append(settle_time(t, output / final, enabled, t[-1], band))
     return max(times)
+
+
+def cycle_charges(t, current, first, period, indices):
+    """Charge of the reference cycles k given, each centred on first + k period."""
+    charges = {}
+    for index in indices:
+        start = first + (index - 0.5) * period
+        window = (t >= start) & (t <= start + period)
+        if start < t[0] or start + period > t[-1] or np.count_nonzero(window) < 10:
+            raise FitError(f"reference cycle {index} is not inside the run")
+        charges[index] = float(np.trapezoid(current[window], t[window]))
+    return charges
+
+
+def pump_gain(t, current, errors, first, period, small=PFD_SMALL, large=PFD_LARGE):
+    """Charge per second of phase error near zero, from two cycles at opposite small errors, and far from it,
+    from two cycles at long errors; the pump's current shows in the second only."""
+    errors = np.asarray(errors, dtype=float)
+    if max(*small, *large) >= errors.size:
+        raise FitError(f"{errors.size} cycle errors given, cycles {small} and {large} asked")
+    charges = cycle_charges(t, np.asarray(current, dtype=float), first, period, (*small, *large))
+    pairs = {}
+    for name, (one, other) in (("small", small), ("large", large)):
+        if errors[one] == errors[other]:
+            raise FitError(f"the {name}-error cycles {one} and {other} have one error")
+        pairs[name] = (charges[one] - charges[other]) / (errors[one] - errors[other])
+    if pairs["small"] <= 0 or pairs["large"] <= 0:
+        raise FitError(f"the pump's charge does not rise with phase error ({pairs['small']:.3e},"
+                       f" {pairs['large']:.3e} A)")
+    return {"gain_small_a": float(pairs["small"]), "gain_large_a": float(pairs["large"]),
+            "gain_ratio": float(pairs["small"] / pairs["large"])}
 
 
 def pump_figures(currents, default=CP_DEFAULT_CODE, linearity=CP_LINEARITY):
@@ -708,31 +748,42 @@ wrdata lf.txt v(vcp) v(vtune)
 """
 
 
+def clock_pwl(vdd, delays, period=1 / REFERENCE_HZ, first=1e-9, edge=PFD_EDGE):
+    points = [(0.0, 0.0)]
+    for index, delay in enumerate(delays):
+        rise = first + index * period + delay
+        fall = rise + period / 2
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
+def pfd_code_pins(code=PFD_PUMP_CODE):
+    return " ".join("high" if (code >> bit) & 1 else "0" for bit in range(3))
+
+
 def pfd_deck(header, netlist, vdd):
     period = 1 / REFERENCE_HZ
-    stop = (PFD_CYCLES + 0.5) * period
-    width = period / 2 - PFD_EDGE
-    clock = f"pulse(0 {vdd:g} 1n {PFD_EDGE:g} {PFD_EDGE:g} {width:.6g} {period:.6g})"
-    return f"""pfd fit: up and dn at zero phase error
+    stop = (len(PFD_ERRORS) + 0.5) * period
+    return f"""pfd fit: up and dn at zero phase error, pump charge against phase error
 {_includes(header, netlist)}
 vsup vdd 0 {{vdd}}
 
-* both inputs from identical sources, so the phase error is zero
-vref refsrc 0 {clock}
+* identical sources, the feedback delayed by each cycle's error
+vref refsrc 0 {clock_pwl(vdd, [0.0] * len(PFD_ERRORS))}
 rref refsrc ref 100
-vfb fbsrc 0 {clock}
+vfb fbsrc 0 {clock_pwl(vdd, PFD_ERRORS)}
 rfb fbsrc fb 100
 xpfd vdd 0 ref fb up upb dn dnb pfd
 
-* pump at code 3 as the load, vcp held
+* pump at the table's code as the load, vcp held
 iref vdd ibcp 25u
 vhigh high 0 {{vdd}}
-xcp vdd 0 up upb dn dnb ibcp high high 0 high vcp cp
+xcp vdd 0 up upb dn dnb ibcp {pfd_code_pins()} high vcp cp
 vhold vcp 0 0.6
 
 .control
 tran 2p {stop:.6e} 0 2p
-wrdata pfd.txt v(up) v(dn)
+wrdata pfd.txt v(up) v(dn) i(vhold)
 .endc
 .end
 """
@@ -809,7 +860,12 @@ def loop_block_figures(runs, vdd):
     pump = pump_figures({code: (values[f"up{code}"], values[f"dn{code}"]) for code in range(CP_CODES)})
     f, z_vcp, v_tune = ac_columns(ngspice.read_table(runs["lf"] / "lf.txt"), 2)
     lf = fit_filter(f, z_vcp, v_tune / z_vcp)
-    reset = pfd_overlap(ngspice.read_table(runs["pfd"] / "pfd.txt"), vdd, after=1e-9 + 0.5 / REFERENCE_HZ)
+    period = 1 / REFERENCE_HZ
+    t, up, down, current = table_columns(ngspice.read_table(runs["pfd"] / "pfd.txt"), 4)
+    reset = pfd_overlap(np.column_stack([t, up, t, down]), vdd, after=1e-9 + 0.5 * period,
+                        before=1e-9 + (PFD_ZERO_CYCLES - 0.5) * period)
+    gain = pump_gain(t, current, PFD_ERRORS, 1e-9, period)
+    pump.update(gain, icp_unit_dc_a=pump["icp_unit_a"], icp_unit_a=pump["icp_unit_a"] * gain["gain_ratio"])
     return pump, lf, reset
 
 
@@ -941,7 +997,8 @@ def fit(header, netlist, folder, jobs):
         "pkdet": {"threshold_v": pkdet["threshold_v"], "settle_s": pkdet["settle_s"],
                   "hysteresis_v": pkdet["hysteresis_v"]},
         "vtmon": vtmon,
-        "cp": {"icp_unit_a": pump["icp_unit_a"], "mismatch": pump["mismatch"]},
+        "cp": {"icp_unit_a": pump["icp_unit_a"], "mismatch": pump["mismatch"], "icp_unit_dc_a": pump["icp_unit_dc_a"],
+               "gain_ratio": pump["gain_ratio"]},
         "lf": {name: lf[name] for name in ("r1", "c1", "c2", "r3", "c3")},
         "pfd": {"reset_s": reset},
         "ldo": {"start_s": ldo},

@@ -347,22 +347,31 @@ def summarise(params, results):
     }
 
 
-def step_response(params, folder, step_s=50e-12, cycles=10, reference_hz=250e6):
+def step_response(params, folder, step_s=50e-12, cycles=10, reference_hz=250e6, band=None):
     """fb-minus-reference edge offsets (s) in each of the cycles after a reference phase step in lock.
 
     The reference edges move earlier by step_s. Each offset is given less the steady offset of the cycles before
-    the step, which is what a run held without the step would show."""
+    the step, which is what a run held without the step would show. A band given is written to the band register
+    as a manual code once reset has released (after the reset synchroniser), so that the loop locks in that band
+    instead of the one its search finds."""
+    if band is not None and (int(band) != band or not 0 <= band <= 15):
+        raise ModelError(f"band {band} is not a code from 0 to 15")
     params = check_params(params)
     binary = build(params, folder)
     before = 4
     period_us = 1e6 / reference_hz
-    script = [f"ref {reference_hz:.6f}", f"delay {RESET_US}", "rst 1", f"wait lock_wait_us locked 1 {LOCK_BOUND_US}",
+    script = [f"ref {reference_hz:.6f}", f"delay {RESET_US}", "rst 1"]
+    if band is not None:
+        script += ["delay 0.05", f"write 1 {16 + int(band)}"]
+    script += [f"wait lock_wait_us locked 1 {LOCK_BOUND_US}",
               f"delay {STEP_SETTLE_US}", f"edges {cycles + before + 4}", f"delay {(before + 0.25) * period_us:.6f}",
               f"step {step_s:.6e}", f"delay {(cycles + 4) * period_us:.6f}", "end"]
     stop = RESET_US + LOCK_BOUND_US + STEP_SETTLE_US + 1.0
     figures = run_case(binary, params, folder, "step", script, stop)
     if "step.time_us" not in figures:
         raise ModelError("the step run never applied its step (no lock within the bound)")
+    if band is not None and int(figures.get("final.band", -1)) != int(band):
+        raise ModelError(f"the step run ended in band {figures.get('final.band')}, not the band {band} written")
     return step_offsets(figures, cycles, before)
 
 

@@ -3,18 +3,16 @@
 //   1 band  {manual[4], band[3:0]}                                       reset band 8, automatic
 //   2 pump  {manual[3], icp[2:0]}                                        reset from ICP_TABLE, automatic
 //   3 trim  {manual[5], trim[4:0]}                                       reset 31, automatic
-// timing parameters are in clk cycles at 125 MHz, WATCHDOG_CYCLES in fb_cnt cycles
+// timing parameters are in clk cycles at 125 MHz
 module pll_ctrl #(
-  parameter logic [47:0] ICP_TABLE = {3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2},  // pump code per band, band 0 in the low bits
+  parameter logic [47:0] ICP_TABLE = {16{3'd2}},  // pump code per band, band 0 in the low bits
   parameter int unsigned WINDOW = 128,            // count window, also the expected count
   parameter int unsigned SETTLE_CYCLES = 4,       // code change to count start
   parameter int unsigned LDO_CYCLES = 188,        // 1.5 us
   parameter int unsigned START_CYCLES = 250,      // 2 us
   parameter int unsigned TRIM_STEP_CYCLES = 50,   // 0.4 us a trim step
   parameter int unsigned CLOSE_STEP_CYCLES = 250, // 2 us
-  parameter int unsigned CLOSE_FAIL_CYCLES = 1250,// 10 us
-  // 100 fb_cnt cycles is 0.87 us at 115 MHz, so a stop is seen within 1 us with the synchroniser
-  parameter int unsigned WATCHDOG_CYCLES = 100
+  parameter int unsigned CLOSE_FAIL_CYCLES = 1250 // 10 us
 ) (
   input  logic       clk,       // reference / 2
   input  logic       rst_n,     // asserts asynchronously, releases synchronously
@@ -54,7 +52,6 @@ module pll_ctrl #(
   localparam logic [7:0] TRIM_LAST    = 8'(TRIM_STEP_CYCLES - 1);
   localparam logic [7:0] STEP_LAST    = 8'(CLOSE_STEP_CYCLES - 1);
   localparam logic [10:0] FAIL_LAST   = 11'(CLOSE_FAIL_CYCLES - 1);
-  localparam logic [6:0] WATCHDOG_LAST = 7'(WATCHDOG_CYCLES - 1);
 
   // reset synchronisers
   logic [1:0] rst_sync;
@@ -75,40 +72,45 @@ module pll_ctrl #(
 
   assign rst_fb_n = fb_rst_sync[1];
 
-  // fb_cnt domain: gray count and reference watchdog
+  // reference watchdog: a clk level lasts one reference period, under one fb_cnt period, so a level held over
+  // two fb_cnt edges means the reference has stopped. clk resets these flops itself, so no clk edge is needed,
+  // and a flop left metastable by a clk edge has a whole fb_cnt period to settle before ref_lost reads it.
+  logic watch_high_n, watch_low_n, held_high, held_low;
+  assign watch_high_n = rst_fb_n & clk;
+  assign watch_low_n  = rst_fb_n & ~clk;
+
+  always_ff @(posedge fb_cnt or negedge watch_high_n)
+    if (!watch_high_n) held_high <= 1'b0;
+    else               held_high <= 1'b1;
+
+  always_ff @(posedge fb_cnt or negedge watch_low_n)
+    if (!watch_low_n) held_low <= 1'b0;
+    else              held_low <= 1'b1;
+
+  // fb_cnt domain: gray count and the lost flag
   logic [7:0] fb_bin, fb_gray;
-  logic [2:0] beat_sync;
   logic [1:0] ack_sync;
-  logic [6:0] watchdog;
-  logic       ref_lost;
-  logic       heartbeat, ref_lost_ack;
+  logic       ref_lost, ref_lost_ack;
 
   always_ff @(posedge fb_cnt or negedge rst_fb_n)
     if (!rst_fb_n) begin
-      fb_bin    <= '0;
-      fb_gray   <= '0;
-      beat_sync <= '0;
-      ack_sync  <= '0;
-      watchdog  <= '0;
-      ref_lost  <= 1'b0;
+      fb_bin   <= '0;
+      fb_gray  <= '0;
+      ack_sync <= '0;
+      ref_lost <= 1'b0;
     end else begin
-      fb_bin    <= fb_bin + 8'd1;
-      fb_gray   <= fb_bin ^ (fb_bin >> 1);
-      beat_sync <= {beat_sync[1:0], heartbeat};
-      ack_sync  <= {ack_sync[0], ref_lost_ack};
-
-      if (beat_sync[2] != beat_sync[1]) watchdog <= '0;
-      else if (watchdog != WATCHDOG_LAST) watchdog <= watchdog + 7'd1;
+      fb_bin   <= fb_bin + 8'd1;
+      fb_gray  <= fb_bin ^ (fb_bin >> 1);
+      ack_sync <= {ack_sync[0], ref_lost_ack};
 
       // held until the clk domain has seen it, so lol is caught when the reference returns
-      if (watchdog == WATCHDOG_LAST) ref_lost <= 1'b1;
-      else if (ack_sync[1])          ref_lost <= 1'b0;
+      if (held_high || held_low) ref_lost <= 1'b1;
+      else if (ack_sync[1])      ref_lost <= 1'b0;
     end
 
   // clk domain synchronisers
   logic [1:0] pd_sync, amp_sync, lo_sync, hi_sync, lost_sync;
   logic [7:0] gray_meta, gray_sync, fb_now, fb_binary;
-  logic [2:0] beat;
 
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
@@ -120,7 +122,6 @@ module pll_ctrl #(
       gray_meta <= '0;
       gray_sync <= '0;
       fb_now    <= '0;
-      beat      <= '0;
     end else begin
       pd_sync   <= {pd_sync[0], pd_pin};
       amp_sync  <= {amp_sync[0], amp_ok};
@@ -130,10 +131,8 @@ module pll_ctrl #(
       gray_meta <= fb_gray;
       gray_sync <= gray_meta;
       fb_now    <= fb_binary;
-      beat      <= beat + 3'd1;
     end
 
-  assign heartbeat    = beat[2];
   assign ref_lost_ack = lost_sync[1];
 
   logic amp_s, vt_lo_s, vt_hi_s, vt_flag, lost_s;
@@ -279,11 +278,13 @@ module pll_ctrl #(
         end
       end
 
+      // a fault restarts the window, so the two clean windows of a relock count from its end
       S_LOCKED:
         if (vt_flag || !amp_s || lost_s) begin
           locked_n = 1'b0;
           lol_set  = 1'b1;
           good_n   = 1'b0;
+          restart  = 1'b1;
         end else if (win_end) begin
           if (count_ok && !win_bad) begin
             good_n = 1'b1;

@@ -87,6 +87,34 @@ def count_between(times, bounds):
     return counts
 
 
+def edge_phases(times, bounds):
+    """Position of each bound within the period of the clock edges around it, 0 at an edge, 1 at the next."""
+    times = _times(times, 2)
+    bounds = _times(bounds, 1)
+    index = np.searchsorted(times, bounds, side="right") - 1
+    if index[0] < 0 or index[-1] >= times.size - 1:
+        raise MeasureError("every bound must lie between two clock edges")
+    return (bounds - times[index]) / (times[index + 1] - times[index])
+
+
+def count_centred(times, bounds):
+    """Clock edges in each interval of a divided clock, with every bound moved by one delay so that the bounds sit
+    half a clock period from the edges on average. A divider's output sits a fixed delay after the clock edge that
+    made it, so where that delay is close to a whole number of periods a drift of a few ps would move an edge from
+    one interval into the next; with the bounds centred, only a drift of half a period can. Returns the counts and
+    the largest distance of a bound's phase from the mean, in periods."""
+    times = _times(times, 2)
+    bounds = _times(bounds, 2)
+    angles = 2 * np.pi * edge_phases(times, bounds)
+    mean = np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) % 1.0
+    spread = float(np.max(np.abs((angles / (2 * np.pi) - mean + 0.5) % 1.0 - 0.5)))
+    period = float(np.median(np.diff(times)))
+    shifted = bounds - (mean - 0.5) * period
+    if shifted[0] < times[0] or shifted[-1] > times[-1]:
+        raise MeasureError("the centred bounds leave the span of the clock edges")
+    return count_between(times, shifted), spread
+
+
 def local_slope(x, y, at):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)

@@ -200,6 +200,48 @@ def test_pfd_overlap_takes_the_shortest(up_widths, down_widths, expected):
     assert width == pytest.approx(expected * 1e-12, abs=1e-12)
 
 
+def pump_current(t, errors, reset=200e-12, unit=100e-6, boost=0.3, boost_time=250e-12, first=1e-9, period=4e-9):
+    """Up pulses of reset plus each error (down pulses of reset alone for a negative error), each carrying
+    unit (1 + boost) for its first boost_time and unit after."""
+    current = np.zeros_like(t)
+    for index, error in enumerate(errors):
+        start = first + index * period
+        for sign, width in ((1, reset + max(error, 0)), (-1, reset + max(-error, 0))):
+            inside = (t >= start) & (t < start + width)
+            current += sign * unit * inside * np.where(t - start < boost_time, 1 + boost, 1)
+    return current
+
+
+def test_pump_gain_of_an_overshooting_pump():
+    t = np.arange(0, 38e-9, 0.1e-12)
+    errors = fit.PFD_ERRORS
+    gain = fit.pump_gain(t, pump_current(t, errors), errors, 1e-9, 4e-9)
+    assert gain["gain_large_a"] == pytest.approx(100e-6, rel=0.01)
+    assert gain["gain_small_a"] == pytest.approx(130e-6, rel=0.02)
+    assert gain["gain_ratio"] == pytest.approx(1.3, rel=0.02)
+    flat = fit.pump_gain(t, pump_current(t, errors, boost=0.0), errors, 1e-9, 4e-9)
+    assert flat["gain_ratio"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_pump_gain_refuses_a_reversed_pump_and_a_short_run():
+    t = np.arange(0, 38e-9, 0.5e-12)
+    errors = fit.PFD_ERRORS
+    with pytest.raises(FitError):
+        fit.pump_gain(t, -pump_current(t, errors), errors, 1e-9, 4e-9)
+    with pytest.raises(FitError):
+        fit.pump_gain(t[t < 20e-9], pump_current(t, errors)[t < 20e-9], errors, 1e-9, 4e-9)
+    with pytest.raises(FitError):
+        fit.pump_gain(t, pump_current(t, errors), errors, 1e-9, 4e-9, small=(4, 3))
+
+
+def test_clock_pwl_moves_each_edge_by_its_delay():
+    text = fit.clock_pwl(1.2, [0.0, 10e-12], period=4e-9, first=1e-9, edge=60e-12)
+    times = [float(value) for value in text[4:-1].split()[::2]]
+    assert times[1] == pytest.approx(0.97e-9)
+    assert times[5] == pytest.approx(5.01e-9 - 30e-12)
+    assert times == sorted(times)
+
+
 def test_pfd_overlap_needs_pulses():
     t = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(FitError):
@@ -350,3 +392,10 @@ def test_header_vdd(tmp_path):
     header.write_text("* ss\n.temp 125\n")
     with pytest.raises(FitError):
         fit.header_vdd(header)
+
+
+def test_pump_gain_is_measured_at_the_table_code():
+    from model import corner
+
+    assert set(corner.rtl_icp_table()) == {fit.PFD_PUMP_CODE}
+    assert fit.pfd_code_pins(2) == "0 high 0" and fit.pfd_code_pins(3) == "high high 0"

@@ -90,6 +90,52 @@ def test_count_between_counts_each_interval():
         measure.count_between(events, [1.0])
 
 
+def divided_edges(clock, ratio, delays, skip_at=None):
+    """Bounds of a divider by ratio, each a given delay in periods after its clock edge; skip_at makes one
+    interval a period short."""
+    index = ratio * (np.arange(len(delays)) + 1)
+    if skip_at is not None:
+        index[skip_at:] -= 1
+    return clock[index] + np.asarray(delays) * (clock[1] - clock[0])
+
+
+def test_count_centred_ignores_a_delay_that_wanders_across_an_edge():
+    clock = np.arange(400) * 166e-12
+    delays = [0.02, -0.01, 0.03, -0.02, 0.01, -0.03, 0.02, -0.01, 0.04, -0.02]
+    bounds = divided_edges(clock, 24, delays)
+    assert {23, 25} <= set(measure.count_between(clock, bounds))
+    counts, spread = measure.count_centred(clock, bounds)
+    assert list(counts) == [24] * 9
+    assert spread == pytest.approx(0.036, abs=0.004)
+
+
+def test_count_centred_keeps_a_true_short_cycle_and_the_ratio():
+    clock = np.arange(400) * 166e-12
+    delays = [0.6, 0.62, 0.61, 0.63, 0.6, 0.62]
+    counts, _ = measure.count_centred(clock, divided_edges(clock, 24, delays, skip_at=3))
+    assert list(counts) == [24, 24, 23, 24, 24]
+    counts, _ = measure.count_centred(clock, divided_edges(clock, 12, delays))
+    assert list(counts) == [12] * 5
+
+
+def test_count_centred_reports_the_wider_spread_in_either_order():
+    clock = np.arange(400) * 166e-12
+    narrow = divided_edges(clock, 24, [0.5, 0.52, 0.48, 0.5])
+    wide = divided_edges(clock, 24, [0.5, 0.7, 0.3, 0.5])
+    assert measure.count_centred(clock, narrow)[1] < measure.count_centred(clock, wide)[1]
+    assert measure.count_centred(clock, wide)[1] == pytest.approx(0.2, abs=0.01)
+
+
+def test_count_centred_refuses_bounds_outside_the_clock_or_out_of_order():
+    clock = np.arange(100) * 166e-12
+    with pytest.raises(MeasureError):
+        measure.count_centred(clock, [-1e-9, 2e-9, 6e-9])
+    with pytest.raises(MeasureError):
+        measure.count_centred(clock, [6e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        measure.count_centred(clock[:1], [0.1e-9, 0.2e-9])
+
+
 def test_local_slope_of_a_parabola_in_both_orders():
     x = np.array([0.3, 0.4, 0.6, 0.8, 0.9])
     y = 100 * x ** 2

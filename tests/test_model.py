@@ -228,6 +228,12 @@ def test_step_offsets_sign_and_baseline():
 
 # logic bench expectations
 
+@pytest.mark.parametrize("band", [-1, 16, 6.5])
+def test_step_refuses_a_band_that_is_not_a_code(tmp_path, band):
+    with pytest.raises(model.ModelError):
+        model.step_response({}, tmp_path, band=band)
+
+
 def test_expected_trim_keeps_two_codes_of_margin():
     values = params()
     assert logic_bench.expected_trim(values) == 24

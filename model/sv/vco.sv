@@ -13,6 +13,9 @@ module vco (
 );
   localparam real COIL_Q = 10.0;
   localparam real AMP_FLOOR = 0.05;
+  // vtune span of the tank fit's points
+  localparam real FIT_LOW = 0.3;
+  localparam real FIT_HIGH = 0.9;
 
   real l_h, c_fixed, c_lsb, amp_tau_s, start_s;
   real c_var[4];
@@ -20,10 +23,27 @@ module vco (
   real next_edge, last_update, target;
   bit  running, sustained;
 
+  function automatic real varactor(input real v);
+    return c_var[0] + v * (c_var[1] + v * (c_var[2] + v * c_var[3]));
+  endfunction
+
+  function automatic real varactor_slope(input real v);
+    real slope;
+    slope = c_var[1] + v * (2.0 * c_var[2] + 3.0 * v * c_var[3]);
+    return slope < 0.0 ? slope : 0.0;
+  endfunction
+
+  // the cubic holds only over the fitted points, so it is carried on with its end slope outside them, never rising
   function automatic real frequency(input logic [3:0] code, input real v);
-    real clamped, c;
+    real clamped, c_tune, c;
     clamped = v < 0.0 ? 0.0 : (v > 1.2 ? 1.2 : v);
-    c = c_fixed + code * c_lsb + c_var[0] + clamped * (c_var[1] + clamped * (c_var[2] + clamped * c_var[3]));
+    if (clamped > FIT_HIGH)
+      c_tune = varactor(FIT_HIGH) + (clamped - FIT_HIGH) * varactor_slope(FIT_HIGH);
+    else if (clamped < FIT_LOW)
+      c_tune = varactor(FIT_LOW) + (clamped - FIT_LOW) * varactor_slope(FIT_LOW);
+    else
+      c_tune = varactor(clamped);
+    c = c_fixed + code * c_lsb + c_tune;
     return 1.0 / (2.0 * 3.141592653589793 * $sqrt(l_h * c));
   endfunction
 

@@ -15,8 +15,13 @@ from model import model  # noqa: E402
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 RELEASE_US = model.RESET_US
 LOCK_LIMIT_US = 20.0
-WATCHDOG_US = 1.0
 VMID = 0.6
+
+# reference lost: pump off within five reference periods, vtune held within a tenth of its window, and a relock
+# in little more than the two windows of the lock detector
+WATCHDOG_US = 0.02
+DROOP_V = 0.05
+RELOCK_US = 3.0
 
 
 # reading a run
@@ -142,6 +147,11 @@ def check_lock(checks, run, params, reference_hz, release_us=RELEASE_US, label="
     early = [when for when, level in run.changes("out_en", release_us, lock_at - 1e-6) if level]
     if early:
         checks.require(False, f"out_en high at {early[0]:.3f} us, before lock at {lock_at:.3f} us")
+    # a false alarm of the reference watchdog shows as a gap in the pump
+    close_at = run.first("cp_en", 1, after=release_us)
+    gaps = [when for when, level in run.changes("cp_en", close_at or lock_at, lock_at) if not level]
+    if gaps:
+        checks.require(False, f"pump off at {gaps[0]:.3f} us, after the loop closed and before lock")
     checks.require(run[f"{label}.out_en"] == 1 and run[f"{label}.stopped"] == 0, "output not running after lock")
     if cold:
         trim = expected_trim(params)
@@ -254,38 +264,56 @@ def case_reset_in(params, phase):
     return script, 50.0, check
 
 
-def case_reference_lost(params):
-    script = lock_script(250e6, hold_us=2.0)[:-1] + [
-        "stop", "mark stop_us", "delay 1.5", "probe lost", "delay 3", "probe held", "ref 250e6", "mark restore_us",
-        f"wait relock_us locked 1 {model.LOCK_BOUND_US}", "delay 2", "probe relocked", "write 0 16", "delay 0.2",
-        "probe cleared", "end"]
+def case_reference_lost(params, offset_us=0.0, pump=None):
+    """The reference stops in lock offset_us after the usual point, with the pump at a manual code if given."""
+    setup = [] if pump is None else [f"write 2 {8 + pump}", "delay 1"]
+    if offset_us:
+        setup.append(f"delay {offset_us:.4f}")
+    script = lock_script(250e6, hold_us=2.0)[:-1] + setup + [
+        "probe running", "stop", "mark stop_us", "delay 1.5", "probe lost", "delay 3", "probe held", "ref 250e6",
+        "mark restore_us", f"wait relock_us locked 1 {model.LOCK_BOUND_US}", "delay 2", "probe relocked",
+        "write 0 16", "delay 0.2", "probe cleared", "end"]
 
     def check(checks, run):
         check_clean(checks, run)
         if check_lock(checks, run, params, 250e6, cold=False) is None:
             return
+        if pump is not None:
+            checks.require(run["running.icp"] == pump, f"icp {run['running.icp']:.0f} at the stop, written {pump}")
         stop = run["stop_us"]
+        delays = {}
         for name, level in (("locked", 0), ("lol", 1), ("cp_en", 0)):
             when = run.first(name, level, after=stop - 0.01)
-            delay = None if when is None else when - stop
-            checks.require(delay is not None and delay <= WATCHDOG_US,
-                           f"{name} went to {level} {'never' if delay is None else f'{delay:.3f} us'} after the"
-                           f" reference stopped, limit {WATCHDOG_US:g} us")
+            delays[name] = None if when is None else when - stop
+            seen = "never" if when is None else f"{delays[name] * 1e3:.1f} ns"
+            checks.require(when is not None and delays[name] <= WATCHDOG_US,
+                           f"{name} went to {level} {seen} after the reference stopped,"
+                           f" limit {WATCHDOG_US * 1e3:.0f} ns")
+        droop = run["lost.vtune_v"] - run["running.vtune_v"]
+        checks.require(abs(droop) < DROOP_V, f"vtune moved {droop * 1e3:+.1f} mV before the pump turned off,"
+                       f" limit {DROOP_V * 1e3:.0f} mV")
         drift = abs(run["held.vtune_v"] - run["lost.vtune_v"])
         checks.require(drift < 0.005, f"vtune moved {drift * 1e3:.1f} mV with the pump off")
         checks.require(run["held.vco_en"] == 1, "VCO stopped with the reference")
-        checks.require("relock_us" in run.figures, "no lock after the reference returned")
-        if "relock_us" in run.figures:
-            checks.require(run["relock_us"] - run["restore_us"] <= LOCK_LIMIT_US, "relock slower than 20 us")
-            checks.require(run["relocked.locked"] == 1, "lock not held after the reference returned")
-            checks.require(run["relocked.lol"] == 1, "lol cleared by itself, it must stay until written")
-            checks.require(run["cleared.lol"] == 0, "lol_clear did not clear lol")
-            checks.note(f"locked fell {run.first('locked', 0, after=stop - 0.01) - stop:.3f} us after the stop,"
-                        f" vtune moved {drift * 1e3:.2f} mV with the pump off, relock"
-                        f" {run['relock_us'] - run['restore_us']:.2f} us")
-        # the pump runs down until the watchdog acts, which is noted rather than judged
-        checks.note(f"vtune {run['locked_state.vtune_v']:.3f} V in lock, {run['lost.vtune_v']:.3f} V once the pump"
-                    f" was off (VCO {(run['lost.f_ratio'] / 24 - 1) * 100:+.2f} %)")
+        if not checks.require("relock_us" in run.figures, "no lock after the reference returned"):
+            return
+        restore, relock = run["restore_us"], run["relock_us"]
+        checks.require(relock - restore <= RELOCK_US,
+                       f"relock {relock - restore:.2f} us after the reference returned, limit {RELOCK_US:g} us")
+        checks.require(run["relocked.locked"] == 1, "lock not held after the reference returned")
+        checks.require(run["relocked.lol"] == 1, "lol cleared by itself, it must stay until written")
+        checks.require(run["cleared.lol"] == 0, "lol_clear did not clear lol")
+        checks.require(run["relocked.band"] == run["running.band"] and run["relocked.trim"] == run["running.trim"],
+                       "codes changed on the relock")
+        for name in ("vt_pre", "bias_fast", "cal_fail"):
+            checks.require(not [when for when, level in run.changes(name, stop, relock) if level],
+                           f"{name} rose between the stop and the relock, the loop was calibrated again")
+        checks.require(not [when for when, level in run.changes("vco_en", stop, relock) if not level],
+                       "VCO stopped between the stop and the relock")
+        checks.note(f"pump off {delays['cp_en'] * 1e3:.1f} ns after the stop, vtune {run['running.vtune_v']:.3f} V"
+                    f" to {run['lost.vtune_v']:.3f} V ({droop * 1e3:+.1f} mV, VCO"
+                    f" {(run['lost.f_ratio'] / 24 - 1) * 100:+.3f} %), held within {drift * 1e3:.2f} mV,"
+                    f" relock {relock - restore:.2f} us")
     return script, 70.0, check
 
 
@@ -413,6 +441,10 @@ def cases(params):
     table["reset_in_trim"] = case_reset_in(params, "trim")
     table["reset_in_band"] = case_reset_in(params, "band")
     table["reference_lost"] = case_reference_lost(params)
+    # one reference period later, so clk stops at its other level
+    table["reference_lost_late"] = case_reference_lost(params, offset_us=1e6 / 250e6)
+    # a manual pump code one above the table's highest
+    table["reference_lost_high_pump"] = case_reference_lost(params, pump=max(params["icp_table"]) + 1)
     trim = expected_trim(params)
     kept = params["vco"]["amp_v"][trim]
     threshold = params["pkdet"]["threshold_v"]
@@ -432,9 +464,14 @@ def cases(params):
     return table
 
 
-def run_bench(params, folder, jobs):
-    binary = model.build(params, folder)
+def run_bench(params, folder, jobs, names=None):
     table = cases(params)
+    unknown = sorted(set(names or ()) - set(table))
+    if unknown:
+        raise model.ModelError(f"no case named {', '.join(unknown)}")
+    if names:
+        table = {name: table[name] for name in table if name in names}
+    binary = model.build(params, folder)
 
     def one(name):
         script, stop, check, *extra = table[name]
@@ -456,10 +493,11 @@ def main(argv=None):
     parser.add_argument("--params", default=str(DEFAULT_PARAMS))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "build/logic/bench")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     params = model.load_params(arguments.params)
-    results = run_bench(params, Path(arguments.folder), arguments.jobs)
+    results = run_bench(params, Path(arguments.folder), arguments.jobs, arguments.case)
     failures = 0
     for checks in results:
         misses = checks.misses

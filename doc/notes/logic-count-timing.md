@@ -12,10 +12,13 @@ The binary count is registered after the conversion (fb_now). Both ends of every
 
 ## Results
 
-Stock ORFS runs of flow/config.mk on ihp-sg13g2, corners slow and fast, extracted parasitics (the first row by make directly, the others through flow/run.py). The first two rows ran with a hold margin of 0.05 ns in the flow, the last with 0.1 ns, a three-bit heartbeat for the watchdog and the registered output enable.
+Stock ORFS runs of flow/config.mk on ihp-sg13g2, corners slow and fast, extracted parasitics (the first row by make directly, the others through flow/run.py). The first two rows ran with a hold margin of 0.05 ns in the flow, the others with 0.1 ns and the registered output enable. The third row had the heartbeat watchdog, and the last is the current RTL with the level watch of doc/notes/logic-reference-watchdog.md (build/watchdog/flow). Its worst setup path is still the count path, from fb_now into the trim output register.
 
 | version | synthesised cells | setup slack, slow | hold slack, fast |
 |---|---|---|---|
 | conversion in the count path | 963 | 0.92 ns | 0.060 ns |
 | registered binary count | 858 | 1.99 ns | 0.051 ns |
-| registered binary count, current RTL | 928 | 2.33 ns | 0.096 ns |
+| registered binary count, heartbeat watchdog | 928 | 2.33 ns | 0.096 ns |
+| registered binary count, level watch | 877 | 2.06 ns | 0.092 ns |
+
+The last run routed with 0 violations, and its slacks at the other corners were 5.08 ns (setup, fast) and 0.296 ns (hold, slow).

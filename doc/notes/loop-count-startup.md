@@ -1,23 +1,27 @@
-# Loop bench: a reference cycle of 23 VCO cycles after start-up
+# Loop bench: counting VCO cycles per reference cycle
 
-The loop bench's transistor run counts the VCO's rising differential crossings between consecutive feedback edges, from two reference cycles before the loop closes to the end of the run. Each transistor deck starts from its operating point, so the VCO, the regulators' load and the dividers settle during its first tens of nanoseconds.
+The loop bench's transistor runs count the VCO's rising differential crossings between consecutive feedback edges, from two reference cycles before the loop closes to the end of the run. Each transistor deck starts from its operating point with a small tank imbalance, so the VCO's amplitude, the regulators' load and the dividers settle during the first tens of nanoseconds. The loop closes half a feedback period after the first feedback edge that follows the probe run's settling time.
 
 ## Cause
 
-With the VCO whose auxiliary pair starts the tank without a kick, and the regulator with the added output decoupling, the runs at tt and ff each hold one reference cycle with 23 VCO cycles: at tt the third cycle of the held and the step runs (10.1 to 14.1 ns, 3.984 ns long), at ff the fifth (18.0 to 21.9 ns, 3.888 ns long), where the reference period is 4.0 ns. The VCO period in those cycles is even (165 to 166 ps), so the short cycle comes from the feedback edge moving by most of a VCO period while the run settles, not from a missed crossing in the count. At ff the first cycle of the run (2.0 to 6.1 ns, before the counted window) holds 25. At ss every counted cycle holds 24. The supply rails were not saved in these runs, so the part that the regulators' settling plays was not measured.
+Two effects gave counts of 23 and 25 in runs whose divider divides by exactly 24.
+
+The feedback edge sits a fixed delay after the VCO edge that made it, through prediv, div2, div3 and the converter. At tt and ss that delay is within a few ps of a whole number of VCO periods (the feedback edge fell 0.96 to 0.03 of a VCO period after a tank crossing in the sign-off run of 1c9a733). A drift of a few ps in the divider's delay then moves a tank crossing from one interval into the next, and a count of 23 follows, or a pair of 25 and 23 (ss, cycles 10 and 11). The VCO period stayed at 166.3 to 167.1 ps through those cycles, so no cycle was lost.
+
+At ff the tank's amplitude dips from 0.64 to 0.42 V (differential peak) between 8 and 16 ns and recovers to 0.55 V by 24 ns, and the supply current moves from 8.9 to 18 mA and back to 15.5 mA over the first 30 ns. The feedback path's delay follows the amplitude at vcobuf's input, and it moved by 0.3 to 0.5 of a VCO period from one reference cycle to the next until about 22 ns. The loop closed at 12 ns, inside that transient, and the reference period was taken from feedback edges that were still moving.
 
 ## Fix
 
-Not made. The count must be taken once the rails and the dividers have settled, which needs either a longer probe before the close or decks that start from a settled state (an .ic taken from the probe run). Both lengthen or change the transistor runs, and both were left for the next round, so divide_count stays in signoff/pending with these figures.
+The count now moves every feedback edge by one delay, chosen so that the edges sit half a VCO period from the tank crossings on average (sim/measure.py `count_centred`, with its tests in tests/test_measure.py). A drift of the divider's delay then moves a count only once it exceeds half a VCO period (83 ps), and a cycle that the divider really drops still counts 23. The bench prints the largest distance of a feedback edge from that mean as count_spread, in VCO periods. The probe run is 40 ns long instead of 32 ns, and the loop closes after the first feedback edge past 24 ns instead of 10 ns, so that the ff transient has passed before the reference is aligned and the loop closes. The held and step runs are about 12 ns longer.
 
 ## Results
 
-Loop bench by hand at each corner (`python3 sim/runbench.py --command "python3 model/corner.py loop"`, schematic, runs build/lead/loop3_CORNER).
+Loop bench by hand (`python3 sim/runbench.py --command "python3 model/corner.py loop"`, schematic). The first two columns re-count the sign-off run of 1c9a733 (build/signoff/harcc6/spec/loop/CORNER) from its saved waveforms, the other columns come from the runs named.
 
-| corner | fewest, most VCO cycles in a reference cycle | correction of the 50 ps step over ten cycles |
-|---|---|---|
-| tt | 23, 24 | 14.1 ps |
-| ss | 24, 24 | 11.0 ps |
-| ff | 23, 24 | 24.1 ps |
+| corner | 1c9a733, plain count | 1c9a733, centred count from the same cycles | fewest, most, centred, closing after 24 ns | count_spread | run |
+|---|---|---|---|---|---|
+| tt | 23, 24 | 24, 24 (spread 0.13) | 24, 24 | 0.014 | build/lead/loop4_tt |
+| ss | 23, 25 | 24, 24 (spread 0.33) | 24, 24 | 0.029 | build/lead/loop4_ss |
+| ff | 23, 25 | 23, 25 (spread 0.39) | 24, 24 | 0.217 | build/lead/loop4_ff (pump code 3), build/lead/loop5_ff (code 2) |
 
-The sign-off run of `.ci/run` on commit 1c9a733, whose VCO bench had changed its run criteria since the hand runs, gave 23 as the fewest at tt, ss and ff, 25 as the most at ss (24 at tt and ff), and corrections of 14.1, 10.6 and 24.1 ps.
+At ff the centred count of the old runs still shows 23 and 25, because the delay moved by more than half a period while the loop was closing. Counted from 22 ns, the same old waveforms give 24 in every cycle with a spread of 0.085.

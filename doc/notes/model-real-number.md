@@ -67,7 +67,7 @@ tests/logic/logic_bench.py builds the model with rtl/pll_ctrl.sv and the paramet
 | cal_fail_reference_low, _high | 200 and 300 MHz: cal_fail within 30 µs, pump off, no lock, output never enabled |
 | cal_fail_amplitude | every code at half amplitude: cal_fail within LDO and START limits, pump never on |
 | reset_in_trim, reset_in_band | reset values while rst_n is low, enables off within 5 ns, a full new lock |
-| reference_lost | locked low, lol high and pump off within 1 µs of the stop, vtune within 5 mV over the next 3 µs, VCO running, relock after the reference returns, lol kept until lol_clear |
+| reference_lost | locked low, lol high and pump off within 20 ns of the stop, vtune moved under 50 mV and then within 5 mV over 3 µs, VCO running, relock within 3 µs with the codes kept, lol kept until lol_clear; also reference_lost_late (clk stopped at its other level) and reference_lost_high_pump (the table's highest code) |
 | standby_wake | standby stops VCO, pump and output and keeps the codes; the wake locks in the kept band with no band search and the kept trim |
 | standby_wake_drift | as above with the amplitude lowered so that the kept code still holds but the two below fail: no new trim search |
 | standby_wake_retrim | amplitude lowered below threshold at the kept code: a full TRIM to the new lowest code plus 2, kept band |
@@ -95,8 +95,8 @@ Model runs with rtl/pll_ctrl.sv as of 03:12, default parameter file, on a machin
 | lock bands over 245 to 255 MHz | 8 to 5, vtune 0.515 to 0.755 V | same |
 | phase step of 50 ps, offset after 10 cycles | 36.4 ps | `step_response`, build/model/tt |
 | static phase offset in lock | -4.2 ps (2 % mismatch over a 207 ps reset) | same |
-| logic bench | 0 failures in 26 cases | `tests/logic/logic_bench.py`, build/model/bench |
-| vtune when the reference stops in lock | 0.530 V to 0.046 V in the 0.82 µs before the watchdog turns the pump off, then held (VCO 1.5 % low) | reference_lost case |
+| logic bench | 0 failures in 28 cases | `tests/logic/logic_bench.py`, build/watchdog/bench_final |
+| vtune when the reference stops in lock | 0.530 V to 0.496 V in the 12 ns before the watchdog turns the pump off, then held (VCO 0.15 % low) | reference_lost case, build/watchdog/bench_final |
 | run time, build and 36 cases | 29 s wall, 48 s CPU (9 s wall, 13 s CPU with the build kept) | `model/model.py`, build/model/tt |
 | run time, logic bench with its build | 27 s wall, 41 s CPU | build/model/bench |
 

@@ -1,6 +1,6 @@
 # odiv and obuf: conversion to CMOS at 3 GHz
 
-The output path converts the current-mode divider output to CMOS through a chain of resistor-loaded stages of rising swing and a first CMOS stage that is AC-coupled and self-biased at its trip point. blocks/odiv.sp and blocks/obuf.sp hold this design. With the 12 mismatch seeds its duty cycle is inside 47 to 53 % at tt, ff, sf and fs. At ss it is 46.6 % without mismatch and the mismatch runs fail, and the mode bench still shows pulses shorter than 150 ps.
+The output path converts the current-mode divider output to CMOS through a chain of resistor-loaded stages of rising swing and a first CMOS stage that is AC-coupled and self-biased at its trip point. blocks/odiv.sp and blocks/obuf.sp hold this design. Without mismatch its duty cycle is inside 47 to 53 % at all five corners since obuf's first and last PMOS were rebalanced for ss (note on the duty cycle at ss, obuf-duty-ss.md). The mismatch samples have not been run on that netlist, and the mode bench still shows pulses shorter than 150 ps (note on the mode change, odiv-mode-change.md).
 
 ## Design
 
@@ -13,7 +13,7 @@ The divider core is the twisted ring of two current-mode flops described in the 
 | buffers 3 and 4 | pseudo-differential: one 16 um NMOS a side with its source at vss and a 0.6 kohm rppd load. The NMOS pulls down hard and the resistor pulls up with a time constant near 15 ps, so these stages swing from about 0.13 V to 0.95 V at ss | `e3p`, `e3n`, `e4p`, `e4n` |
 | first CMOS stage | 6/13.8 um inverter a side, its gate coupled from `e4p` (`e4n`) through 10 x 10 um MIM, and about 6 kohm of rppd from its output back to its gate | `ga0`, `gb0` into `o`, `ob` |
 | merge | 2/4.6 um cross-coupled inverters between `o` and `ob`, and a dummy of obuf's first stage on `ob` | `o`, `ob` |
-| obuf | PMOS clamp on `in` (on while `stopped` is high), then five inverters of 4.5/8.1, 7/12.6, 11/19.8, 17/30.6 and 28/50.4 um | `y1` to `y4`, `out` |
+| obuf | PMOS clamp on `in` (on while `stopped` is high), then five inverters of 4.5/9.2, 7/12.6, 11/19.8, 17/30.6 and 28/41.4 um | `y1` to `y4`, `out` |
 
 Buffers 3 and 4 are identical, so the slow rising edge of one and the fast falling edge of the other add to the same total on both edges. The feedback resistor of the first CMOS stage holds the mean of `o` at the inverter's trip point. A skew in the duty cycle of `e4p` therefore shifts the bias of `ga0` rather than the output, and the corner spread of the duty cycle fell from about 7 % (DC-coupled stage) to about 2 %. The PMOS width of this stage sets the trip point and so the duty cycle. At fs with seed 9, 13 um gave 53.3 %, 13.4 um 53.1 % and 16 um 48.6 %, and 13.8 um was kept. Two identical resistor-loaded stages and the self-biased inverter also cancel most of the NMOS against PMOS skew, which otherwise differed by up to 5 % between ss and ff. obuf has a fanout near 1.6, because the earlier taper at a fanout of 2.3 shrank the high phase at ss by up to 11 % once its input edges were slower than about 80 ps.
 
@@ -23,7 +23,7 @@ Buffers 3 and 4 are identical, so the slow rising edge of one and the fast falli
 
 The core stops with `s1` low. The `stopped` timer is a weak PMOS that charges node `x` while `en` is low. Every high phase of `e4p` (the output polarity at a DC-coupled node) discharges it, and `stopped` rises once `e4p` has been low for about 0.4 ns at tt. `stopped` then opens a transmission gate in series with each feedback resistor, so the coupled gates keep the levels they had in the last low phase and `o` stays high. Holding the gates at a rail instead (an NMOS from `ga0` to vss) left the bias wrong after a restart, and pulses of 28 to 85 ps followed every restart. obuf's clamp holds `in` high while `stopped` is high.
 
-Note that a quiet time of 0.4 ns at tt is only a little longer than a divide-by-4 low phase (327 ps), so a disable in divide-by-4 mode at ff may raise `stopped` between the last two pulses. The mode bench disables only in divide-by-2 mode, and this case was not simulated.
+Note that a quiet time of 0.4 ns at tt is only a little longer than a divide-by-4 low phase (327 ps), so a disable in divide-by-4 mode at ff might raise `stopped` between the last two pulses. The mode bench disables only in divide-by-2 mode. A scratch copy of its stimulus with the disables in divide-by-4 mode, at five output phases at tt and ff (build/odiv/dev/md4.sp, runs build/odiv/md4_tt and md4_ff), showed no such case. The last pulses were whole divide-by-4 phases of 311 to 338 ps, `out` stayed below 0.02 mV in the last 0.3 ns of each disable, and `stopped` rose 146 ps (ff) and 225 ps (tt) after the last fall of `out`. At tt, though, `stopped` rose only 0.90 to 0.99 ns after en fell and reached 0.86 to 0.97 V by the end of the 1.2 ns disable. At one phase the asynchronous stop left a runt at `s1` that reached `e4p` but not `out` and restarted the timer.
 
 ## Attempts
 
@@ -55,11 +55,11 @@ Cause: with mismatch at ss, the core output and the tail bias shift the common m
 
 ### Pulse shrink in slow CMOS stages
 
-Cause: at ss every CMOS node in the chain has edges of about 100 ps against a half period of 163 ps, so a small change of trip point or of the input waveform moves the duty cycle by several percent. With mismatch seed 10 at ss, `o` was at 49.8 % and `out` at 38 %. Fix: none yet beyond the fanout of 1.6. The CMOS part takes 287 ps at tt and 362 ps at ss, above the 300 ps budget.
+Cause: at ss every CMOS node in the chain has edges of about 100 ps against a half period of 163 ps, so a small change of trip point or of the input waveform moves the duty cycle by several percent. With mismatch seed 10 at ss, `o` was at 49.8 % and `out` at 38 %. Fix: the fanout of 1.6, and obuf's first PMOS widened and last PMOS narrowed so that the nominal duty cycle at ss is 49.5 % (obuf-duty-ss.md). obuf still amplifies an error at its input about 2.4 times at ss. The CMOS part takes 285 ps at tt and 360 ps at ss, above the 300 ps budget.
 
 ### Short pulses at a mode change
 
-Cause: the first divide-by-4 low phase after a change from divide-by-2 is 151 ps at `s1` at tt, and the AC-coupled stage and obuf shrink it to about 120 ps at `out`. After a return to divide-by-2, pulses of 134 to 149 ps appear for about 1.5 ns while the coupled gates settle to the new waveform. Fix: not found.
+Cause: the first pulse after every long phase (a stop or divide-by-4) is 142 to 145 ps already at `s1` at tt, and the buffers and obuf shorten it further. The coupled gates of the first CMOS stage keep a memory of about 1 ns, so after a return to divide-by-2 and after a restart the pulses stay short for about 1 ns, and the shortest pulse that the bench reports (about 120 ps, at the first divide-by-4 low phase) is the tail of the previous case's restart. Fix: not found. The analysis and the attempts are in odiv-mode-change.md.
 
 ### Stop timer
 
@@ -69,16 +69,31 @@ Cause: the timer, discharged by `ob`, never let `stopped` rise, because `ob` dri
 
 | item | state |
 |---|---|
-| duty cycle, no mismatch | 49.0 to 51.2 % at tt, ff, sf and fs, 46.6 to 46.7 % at ss |
-| duty cycle, 12 seeds | inside 47 to 53 % at tt, ff, sf and fs, fails at ss |
-| mode bench, tt | runs through all cases, out held low and stopped rising in every disable, shortest pulse 121 ps |
-| mode bench, ss | fails with 120 output crossings. The core alone missed clock edges in divide-by-4 mode at ss in the earlier latch-level runs (mc_ss), which is the likely cause |
-| power at tt | odiv 5.2 mW, 4.0 mW over its 1.2 mW allocation; obuf 1.9 mW, 0.6 mW under its 2.5 mW; the output path 3.5 mW over in all |
-| CMOS delay (`ga0` to `out`) | 287 ps at tt, 362 ps at ss |
+| duty cycle, no mismatch | 49.3 to 51.3 % at all five corners (49.5 to 49.7 % at ss) |
+| duty cycle, 12 seeds | not run with the rebalanced obuf. With the earlier obuf inside 47 to 53 % at tt, ff, sf and fs, and failing at ss |
+| mode bench, tt and ff | runs through all cases, out held low and stopped rising in every disable, shortest pulse 120.3 ps at tt and 122.1 ps at ff; about 20 output pulses are lost after the restarts (odiv-mode-change.md) |
+| mode bench, ss | error, 128 output crossings against the 200 the bench needs. The core misses clock edges in divide-by-4 mode at ss |
+| power at tt | odiv 5.24 mW, 4.0 mW over its 1.2 mW allocation; obuf 1.87 mW, 0.6 mW under its 2.5 mW; the output path 3.4 mW over in all |
+| CMOS delay (`ga0` to `out`) | 285 ps at tt, 360 ps at ss |
 
 ## Results
 
 Schematic. The duty bench lets the path settle for 10 ns (en rises at 0.5 ns), then measures six output cycles and the delay from `ga0` to `out` at VDDO/2 (cmos_delay_ps). Nominal duty runs: `python3 sim/runbench.py benches/duty.sp --corner C --folder build/outpath3/runs/duty3_C`. Mismatch runs use build/outpath3/run.py with `--seed N` (cornerMOSlv.lib mos_C_mismatch, cornerRES.lib and cornerCAP.lib mismatch sections, `.option seed=N`), folders build/outpath3/runs/mm3_C_sN. Each duty run takes 13 to 20 s of wall time (12.3 ns simulated), against about 50 s before. Each mode run takes about 80 to 110 s, against about 300 s before.
+
+With the rebalanced obuf (present netlist), run folders under build/odiv, each run a single ngspice process:
+
+| bench | corner | figures | run folder | wall, CPU |
+|---|---|---|---|---|
+| duty.sp | tt | 50.26 to 50.28 %; CMOS delay 285 ps; out rise 51.3 ps; vcobuf 1.06, odiv 5.24, obuf 1.87 mW | duty_tt | 18 s, 17 s |
+| duty.sp | ss | 49.51 to 49.66 %, still rising by about 0.03 % a cycle; CMOS delay 360 ps; out rise 68.2 ps; vcobuf 0.85, odiv 4.19, obuf 1.67 mW | duty_ss | 19 s, 19 s |
+| duty.sp | ff | 49.27 %; CMOS delay 221 ps; out rise 37.5 ps; vcobuf 1.28, odiv 6.31, obuf 2.00 mW | duty_ff | 20 s, 20 s |
+| duty.sp | sf | 49.41 to 49.42 %; CMOS delay 282 ps; out rise 46.2 ps; odiv 5.05, obuf 1.87 mW | duty_sf | 21 s, 21 s |
+| duty.sp | fs | 51.27 to 51.28 %; CMOS delay 290 ps; out rise 56.9 ps; odiv 5.42, obuf 1.86 mW | duty_fs | 21 s, 21 s |
+| odiv_mode.sp | tt | 257 crossings; shortest pulse 120.28 ps; out at most 0.05 uV and stopped at least 0.52 V in the last 0.3 ns of every disable | mode_tt | 109 s, 108 s |
+| odiv_mode.sp | ff | 279 crossings; shortest pulse 122.14 ps; stopped at least 0.77 V | mode_ff | 109 s, 108 s |
+| odiv_mode.sp | ss | error, 128 output crossings | mode_ss | 107 s, 105 s |
+
+With the earlier obuf:
 
 | bench | corner | figures | run folder |
 |---|---|---|---|
@@ -94,6 +109,7 @@ Schematic. The duty bench lets the path settle for 10 ns (en rises at 0.5 ns), t
 | duty.sp, seeds 1 to 12 | ss | seeds 1, 5 and 6 no output; seed 12 18.7 to 26.4 % and out short of 90 % of VDDO (error); the others 27.7 to 52.8 % (seeds 3, 4 and 9 inside 47 to 53 %); CMOS delay 358 to 379 ps | mm3_ss_s1 to s12 |
 | odiv_mode.sp | tt | 257 output crossings, all ten cases run; out at most 0.06 mV and stopped at least 0.52 V in the last 0.3 ns of every disable; shortest pulse 121 ps, at the first divide-by-4 low phase | mode3_tt |
 | odiv_mode.sp | ss | error, 120 output crossings against the 200 the bench needs (not analysed further) | mode_final_ss (PMOS of the first CMOS stage 13 um) |
+| odiv_mode.sp, odiv as now | tt, ff, ss | shortest pulse 121.17 ps at tt and 122.7 ps at ff; error with 122 output crossings at ss | build/odiv/base_mode_tt, base_mode_ff, base_mode_ss |
 | duty.sp with 8 ns of settling, first CMOS stage PMOS 13 um, seeds 1 to 12 | tt, ff, sf, fs | 48.9 to 52.1 %, 48.4 to 50.5 %, 47.9 to 51.1 %, 50.1 to 53.3 % (fs seed 9 over the limit) | mm_C_sN |
 
-Run folders are under build/outpath3/runs. Without mismatch the earlier netlist gave 48.4 to 52.2 % at tt and 47.8 to 49.5 % at ff, and no output at ss and sf, so this netlist is better at every corner run. With the 12 seeds the earlier netlist gave no output at most samples.
+Run folders of this second table are under build/outpath3/runs unless stated. Without mismatch the earlier netlist gave 48.4 to 52.2 % at tt and 47.8 to 49.5 % at ff, and no output at ss and sf, so this netlist is better at every corner run. With the 12 seeds the earlier netlist gave no output at most samples.

@@ -218,6 +218,7 @@ PROBE_TIME = 40e-9
 PROBE_SETTLE = 24e-9
 CLOSE_CYCLES = 2
 POWER_CYCLES = 4
+UNLOCKED_PPM = 500
 
 
 def control_pwl(initial, final, when):
@@ -268,7 +269,7 @@ def transistor_waveforms(folder):
     return time, signals, ref, fb
 
 
-def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
+def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True, settling=None):
     period = 1.0 / REFERENCE_HZ
     source_edges = 1e-9 + period * np.arange(int(PROBE_TIME / period) + 1)
     probe = transistor_deck(header, netlist, band, trim, reference_pwl(source_edges, period, PROBE_TIME), PROBE_TIME)
@@ -285,6 +286,12 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
                                " the divider does not divide by 24")
     refbuf_delay = float(np.median(ref - source_edges[:ref.size]))
     fb_rise = edge_time(time, signals["xpll.fb"], fb[-1])
+
+    # A loop that does not lock in the settling run fails its lock rows, so the long transistor runs are not made.
+    if settling is not None:
+        settled_error = settling.result()["freq_err_ppm"]
+        if settled_error > UNLOCKED_PPM:
+            raise LoopMeasureError(f"not run, because the settling run ends {settled_error:.0f} ppm off frequency")
 
     # The reference follows the probe's own feedback edges, then runs on at their period. Opening the precharge
     # switches at the close moves vtune (by about 15 mV over the two cycles before the step at tt), and the loop
@@ -497,7 +504,7 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
             settling = pool.submit(settling_run, header, netlist, folder, fit, behavioural, jobs)
         if bench in ("loop", "power"):
             transistor = pool.submit(transistor_run, header, netlist, folder, fit["band"], fit["trim"], jobs,
-                                     step=bench == "loop")
+                                     step=bench == "loop", settling=settling)
         model_step = pool.submit(model_step_run, header, netlist, folder, fit, jobs) if bench == "loop" else None
 
         if settling is not None:
@@ -513,7 +520,7 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
             try:
                 locked = transistor.result()
             except (LoopMeasureError, measure.MeasureError) as problem:
-                print(f"# transistor run simulated but could not be measured: {problem}")
+                print(f"# transistor runs give no figure: {problem}")
                 print("# vco_per_ref, pull_in_ps and total_mw are not given")
                 locked = None
         if transistor is not None and locked is not None:

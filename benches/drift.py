@@ -35,9 +35,7 @@ def calibrate(corner, temp, folder, jobs):
     ends = vcobench.measure_vco(header, netlist, folder / "ends", [0, 15], [CALIBRATION_VTUNE], jobs,
                                 details=details)
     trim = details["trim"]
-    inverse = {band: ends[band][CALIBRATION_VTUNE] ** -2 for band in ends}
-    estimate = (TARGET_HZ ** -2 - inverse[0]) / (inverse[15] - inverse[0]) * 15
-    guess = int(min(15, max(0, round(estimate))))
+    guess = vcobench.band_estimate({band: ends[band][CALIBRATION_VTUNE] for band in ends}, TARGET_HZ)
     near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 15]
     table = vcobench.measure_vco(header, netlist, folder / "near", near, [CALIBRATION_VTUNE], jobs, trim=trim)
     band = min(table, key=lambda code: abs(table[code][CALIBRATION_VTUNE] - TARGET_HZ))

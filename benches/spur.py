@@ -22,11 +22,16 @@ FEEDBACK_EDGE = 60e-12
 SEARCH_CYCLES = 16
 RIPPLE_CYCLES = 24
 MEASURED_CYCLES = 8
-FIRST_SKEWS = (40e-12, 90e-12, 140e-12, 190e-12)
+# The zero of the net charge lies between 117 and 135 ps at every corner, so the inner pair of skews is run first
+# and the outer pair only where the inner one does not bracket it.
+FIRST_SKEWS = (90e-12, 140e-12)
+OUTER_SKEWS = (40e-12, 190e-12)
 SEARCH_ROUNDS = 3
 SKEW_LIMIT = 300e-12
 STEP = 10e-12
 TUNE_POINTS = (0.4, 0.5, 0.7, 0.8)
+# inner points first, then the outer point on the side of the target where they miss it
+INNER_POINTS = (0.5, 0.7)
 BANDS = 16
 
 
@@ -120,16 +125,21 @@ def input_offset(t, ref, fb, cycles, level=EDGE_LEVEL):
 # vco gain at this corner
 
 def band_estimate(ends, target):
-    """Band nearest the target from the two end bands at one vtune; the binary bank makes 1/f^2 about linear in
-    the code."""
-    low, high = min(ends), max(ends)
-    if low == high or ends[low] <= 0 or ends[high] <= 0:
-        raise SpurError("need two distinct end bands with positive frequencies")
-    inverse_low, inverse_high = ends[low] ** -2, ends[high] ** -2
-    if inverse_low == inverse_high:
-        raise SpurError("end bands have one frequency")
-    estimate = low + (target ** -2 - inverse_low) / (inverse_high - inverse_low) * (high - low)
-    return int(np.clip(round(estimate), low, high))
+    from benches import vco as vcobench
+
+    try:
+        return vcobench.band_estimate(ends, target)
+    except vcobench.VcoBenchError as problem:
+        raise SpurError(str(problem)) from None
+
+
+def outer_point(row, target, points=TUNE_POINTS):
+    """The tuning point beyond the inner one whose frequency is nearer the target."""
+    inner = min(row, key=lambda vtune: (abs(row[vtune] - target), vtune))
+    outside = [vtune for vtune in points if vtune not in row]
+    if not outside:
+        raise SpurError("no tuning point left to run")
+    return min(outside, key=lambda vtune: (abs(vtune - inner), vtune))
 
 
 def lock_point(row, target):
@@ -156,9 +166,14 @@ def vco_lock(header, netlist, folder, jobs):
     rising = ends[BANDS - 1][0.6] > ends[0][0.6]
     band = band_estimate({code: row[0.6] for code, row in ends.items()}, target)
     for attempt in range(3):
-        row = vcobench.measure_vco(header, netlist, folder / f"vco_lock{attempt}", [band], TUNE_POINTS, jobs,
+        row = vcobench.measure_vco(header, netlist, folder / f"vco_lock{attempt}", [band], INNER_POINTS, jobs,
                                    trim=trim)[band]
         found = lock_point(row, target)
+        if found is None:
+            outer = outer_point(row, target)
+            row.update(vcobench.measure_vco(header, netlist, folder / f"vco_lock{attempt}", [band], [outer], jobs,
+                                            trim=trim)[band])
+            found = lock_point(row, target)
         if found is not None:
             break
         higher = target > max(row.values())
@@ -213,6 +228,7 @@ def lock_deck(header, netlist, skew, vlock, hold, load=VTUNE_LOAD_F):
     if hold:
         lines += [
             f"Vhold vcp 0 {vlock:.4f}",
+            ".save i(Vhold) v(refck) v(fb)",
             ".control",
             f"tran {STEP:.3g} {stop:.6g}",
             "wrdata charge.txt i(Vhold) v(refck) v(fb)",
@@ -230,6 +246,7 @@ def lock_deck(header, netlist, skew, vlock, hold, load=VTUNE_LOAD_F):
             "* 10 meg bleed sets the floating filter's operating point",
             f"Vanchor anchor 0 {vlock:.4f}",
             "Ranchor anchor vcp 10meg",
+            ".save v(vtune) v(vcp)",
             ".control",
             f"tran {STEP:.3g} {stop:.6g}",
             "wrdata ripple.txt v(vtune) v(vcp)",
@@ -257,6 +274,8 @@ def charge_at(header, netlist, folder, skews, vlock, jobs):
 def lock_skew(header, netlist, folder, vlock, jobs):
     """Source skew of zero net pump charge, the pfd input offset there, and the pump's charge gain (A)."""
     runs = charge_at(header, netlist, folder / "search0", FIRST_SKEWS, vlock, jobs)
+    if runs[0][1] * runs[1][1] > 0:
+        runs += charge_at(header, netlist, folder / "search0_outer", OUTER_SKEWS, vlock, jobs)
     for step in range(1, SEARCH_ROUNDS):
         estimate = max(-SKEW_LIMIT, min(SKEW_LIMIT, zero_crossing([run[:2] for run in runs])))
         runs += charge_at(header, netlist, folder / f"search{step}", [estimate - 5e-12, estimate + 5e-12], vlock,

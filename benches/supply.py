@@ -311,6 +311,7 @@ cockn ockn 0 {CLOCK_LOAD_F:.0e}
 rodiv vddo 0 {1.0 / OUTPUT_LOAD_A:.1f}
 
 ikick tankp tankn pwl(0 0 100p 0 110p {KICK_A:g} 160p {KICK_A:g} 170p 0)
+.save v(tankp) v(tankn) v(vddl) v(vddo) v(vbm) v(vba) v(vbv)
 
 .control
 set num_threads=1
@@ -366,6 +367,7 @@ xbufo outpath 0 tp tn ockp ockn vcobuf
 xodiv outpath 0 ockp ockn mode oen o stopped odiv
 xobuf outpath 0 o stopped out obuf
 cadc out 0 {ADC_LOAD_F:.0e}
+.save v(xfbdiv.by24) v(fb) v(o) v(out) v(vddl) v(vddo)
 
 .control
 set num_threads=1

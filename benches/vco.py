@@ -30,6 +30,12 @@ TRIM_MARGIN = 2
 TRIM_ROUNDS = 5
 PUSH_VDDL = (0.975, 1.025)
 
+# Lowest passing trim code found at each sign-off corner (process, temperature, supply). The search tests this code
+# and the one below it first and stops there when the first passes and the second fails; a stale entry costs one
+# round before the search over the whole range.
+LIKELY_LOWEST = {("tt", 27.0, 1.2): 16, ("ss", 125.0, 1.14): 23, ("ff", -40.0, 1.26): 10,
+                 ("sf", 27.0, 1.2): 19, ("fs", 27.0, 1.2): 14}
+
 # varactor load on vtune at 0.6 V, small signal at tt (0.28 pF at 0.3 V, 0.10 pF at 0.9 V)
 VTUNE_LOAD_F = 0.15e-12
 
@@ -46,7 +52,7 @@ TOP_RERUN = 2
 
 # frequency runs, judged on frequency
 # After the kick the amplitude overshoots and the regulator's output dips by about 25 mV, and both recover over
-# about 15 ns. A run that fails the frequency test over its last two windows is repeated at the trim run's length.
+# about 15 ns. A run that fails the frequency test over its last two windows is carried on to the trim run's length.
 SHORT_STOP = 22e-9
 SHORT_SAVE_FROM = 13.5e-9
 SHORT_MEASURE = 4e-9
@@ -64,6 +70,10 @@ LONG = dict(stop=STOP, save_from=SAVE_FROM, window=MEASURE)
 # rows repeat them at 25 ns.
 ROWS_SHORT = dict(stop=16e-9, save_from=9.5e-9, window=3e-9)
 ROWS_REPEAT = dict(stop=25e-9, save_from=18.5e-9, window=3e-9)
+# Each frequency run pauses at the short stop, writes its waveform and goes on to the repeat's stop only when ngspice's
+# own copy of the settling test fails, so a slow point costs the extra nanoseconds and not a second run from the
+# operating point. ngspice's test is tighter by the margin, so that a run which Python would repeat goes on.
+EXTEND_MARGIN = 0.9
 
 # start with no kick: 7 fC across the tank (the pulse is 60 ps long), 10 mV on its 0.7 pF differential capacitance
 START_KICK_A = 0.117e-3
@@ -83,7 +93,51 @@ class VcoBenchError(ValueError):
 
 # decks
 
-def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from=SAVE_FROM, extra_save="", kick=KICK_A):
+def extension_control(saved, at, window, frequency_tolerance=None, amplitude_tolerance=None, margin=EXTEND_MARGIN):
+    """Control lines that pause the transient at `at`, write out.txt, and carry on to the stop time, writing
+    out_long.txt, only when the last two windows fail the settling test. The test is settled_oscillation's, on the
+    same points, with each tolerance cut by the margin."""
+    tests = []
+    if frequency_tolerance is not None:
+        tests += ["let extend = extend + (count_last lt 10) + (count_before lt 10)",
+                  f"let extend = extend + (abs(f_last - f_before) gt {margin * frequency_tolerance:g} * abs(f_last))"]
+    if amplitude_tolerance is not None:
+        tests += ["let amp_before = 0.5 * (vecmax(d1 * inbefore - 10 * (1 - inbefore))"
+                  " - vecmin(d1 * inbefore + 10 * (1 - inbefore)))",
+                  f"let extend = extend + (abs(amp_last - amp_before) gt {margin * amplitude_tolerance:g} * amp_last)"]
+    tests = "\n".join(tests)
+    return f"""stop when time > {at:g}
+{{tran}}
+wrdata out.txt {saved}
+let vdiff = v(outp) - v(outn)
+let points = length(time)
+let tend = time[points - 1]
+let d0 = vdiff[0, points - 2]
+let d1 = vdiff[1, points - 1]
+let t0 = time[0, points - 2]
+let t1 = time[1, points - 1]
+let rise = (d0 le 0) * (d1 gt 0)
+let edge = t0 - d0 * (t1 - t0) / (rise * (d1 - d0) + 1 - rise)
+let last = rise * (t0 ge tend - {window:g})
+let before = rise * (t0 ge tend - {2 * window:g}) * (t1 lt tend - {window:g})
+let count_last = mean(last) * length(last)
+let count_before = mean(before) * length(before)
+let f_last = (count_last - 1) / (vecmax(edge * last) - vecmin(edge * last + 1 - last) + 1e-18)
+let f_before = (count_before - 1) / (vecmax(edge * before) - vecmin(edge * before + 1 - before) + 1e-18)
+let inlast = t1 ge tend - {window:g}
+let inbefore = (t1 ge tend - {2 * window:g}) * (t1 lt tend - {window:g})
+let amp_last = 0.5 * (vecmax(d1 * inlast - 10 * (1 - inlast)) - vecmin(d1 * inlast + 10 * (1 - inlast)))
+let extend = amp_last lt 0.05
+{tests}
+if extend gt 0
+  delete all
+  resume
+  wrdata out_long.txt {saved}
+end"""
+
+
+def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from=SAVE_FROM, extra_save="", kick=KICK_A,
+             extend=None):
     bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
     trims = "\n".join(f"vt{k} t{k} 0 {{{'vdd' if (trim >> k) & 1 else 0}}}" for k in range(5))
     if vddl is None:
@@ -95,6 +149,11 @@ def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from
     operating_point = "\n".join([f"let op_aux_a = {PAIR_CURRENTS[0]} + {PAIR_CURRENTS[1]}",
                                   f"let op_main_a = {PAIR_CURRENTS[2]} + {PAIR_CURRENTS[3]}",
                                   'echo "op_aux_a = $&op_aux_a"', 'echo "op_main_a = $&op_main_a"'])
+    transient = f"tran {MAX_STEP} {stop} {save_from} {MAX_STEP}"
+    if extend is None:
+        transient += f"\nwrdata out.txt {saved}"
+    else:
+        transient = extension_control(saved, **extend).replace("{tran}", transient)
     return f"""vco bench band {band} vtune {vtune} trim {trim}
 * The bias ladder leaves a singular matrix in the first gmin steps at 125 C without a shunt to ground.
 .option rshunt=1e12
@@ -140,8 +199,7 @@ ikick outp outn pwl(0 0 100p 0 110p {kick:g} 160p {kick:g} 170p 0)
 set num_threads=1
 op
 {operating_point}
-tran {MAX_STEP} {stop} {save_from} {MAX_STEP}
-wrdata out.txt {saved}
+{transient}
 .endc
 .end
 """
@@ -265,10 +323,26 @@ def nearest_band(table, target, low=WINDOW[0], high=WINDOW[1]):
     return min(middle, key=lambda band: (abs(middle[band] - target), band))
 
 
+def band_estimate(ends, target):
+    """Band nearest target from {band: Hz} of the two end bands at one vtune. The bank is binary weighted, so 1/f^2
+    is close to linear in the band code."""
+    if len(ends) != 2:
+        raise VcoBenchError("need the two end bands")
+    low, high = min(ends), max(ends)
+    if low == high or ends[low] <= 0 or ends[high] <= 0:
+        raise VcoBenchError("need two distinct end bands with positive frequencies")
+    inverse_low, inverse_high = ends[low] ** -2, ends[high] ** -2
+    if inverse_low == inverse_high:
+        raise VcoBenchError("end bands have one frequency")
+    estimate = low + (target ** -2 - inverse_low) / (inverse_high - inverse_low) * (high - low)
+    return int(np.clip(round(estimate), low, high))
+
+
 # runs
 
-def _measure(folder, window=MEASURE, tolerance=SETTLE_TOLERANCE, frequency_tolerance=None, required=True):
-    data = ngspice.read_table(Path(folder) / "out.txt")
+def _measure(folder, window=MEASURE, tolerance=SETTLE_TOLERANCE, frequency_tolerance=None, required=True,
+             table="out.txt"):
+    data = ngspice.read_table(Path(folder) / table)
     if data.shape[1] < 14:
         raise VcoBenchError(f"{folder}: expected 7 saved vectors")
     t = data[:, 0]
@@ -321,12 +395,14 @@ def aux_figures(run):
 
 def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENCY_TOLERANCE,
                    amplitude_tolerance=AMPLITUDE_TOLERANCE, repeat=LONG, short=SHORT):
-    """Settled runs by name, for cases {name: dict(band, vtune, trim[, vddl])}: a short run each, and a run of the
-    repeat's length (the trim run's by default) for each one whose frequency has not settled. Returns the runs and
-    the count simulated."""
+    """Settled runs by name, for cases {name: dict(band, vtune, trim[, vddl])}: a short run each, carried on to the
+    repeat's length (the trim run's by default) where its frequency has not settled, and repeated from the start
+    where it was not carried on. Returns the runs and the count simulated."""
     if not cases:
         return {}, 0
-    decks = {name: vco_deck(header, netlist, stop=short["stop"], save_from=short["save_from"], **case)
+    extend = dict(at=short["stop"], window=short["window"], frequency_tolerance=tolerance,
+                  amplitude_tolerance=amplitude_tolerance)
+    decks = {name: vco_deck(header, netlist, stop=repeat["stop"], save_from=short["save_from"], extend=extend, **case)
              for name, case in cases.items()}
     folders = ngspice.run_decks(decks, folder, jobs)
     runs, slow = {}, []
@@ -334,6 +410,10 @@ def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENC
         run = _measure(folders[name], short["window"], amplitude_tolerance, tolerance, required=False)
         if run["settled"]:
             runs[name] = run
+        elif (Path(folders[name]) / "out_long.txt").is_file():
+            runs[name] = _measure(folders[name], repeat["window"], amplitude_tolerance, tolerance,
+                                  table="out_long.txt")
+            runs[name]["long"] = True
         else:
             slow.append(name)
     if slow:
@@ -346,17 +426,36 @@ def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENC
     return runs, len(cases) + len(slow)
 
 
-def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS, estimate=None):
+def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS, estimate=None, likely=None, extra=()):
     """Lowest passing code, for a pass that rises with the code, testing two codes a round.
-    passes(list of codes) returns {code: bool}. The top code is tested first and must pass. estimate(low, high),
-    where given, names the likeliest lowest passing code above the failing code low and at or below the passing
-    code high; each round then tests it and the code below it."""
+    passes(list of codes) returns {code: bool}. Where likely is given, the first round tests it and the code below
+    it, with the codes in extra beside them, and the search ends there when likely passes and the code below fails.
+    Otherwise the top code is tested first and must pass. estimate(low, high), where given, names the likeliest
+    lowest passing code above the failing code low and at or below the passing code high; each round then tests it
+    and the code below it."""
     top = codes - 1
     middle = codes // 2 - 1
-    first = passes([top, middle])
+    known = {}
+
+    def ask(trial):
+        result = passes(trial)
+        known.update(result)
+        return result
+
+    def bracket():
+        passing = [code for code, ok in known.items() if ok]
+        high = min(passing) if passing else top
+        failing = [code for code, ok in known.items() if not ok and code < high]
+        return (max(failing) if failing else -1), high
+
+    if likely is not None and 0 < likely <= top:
+        ask(sorted({likely - 1, likely, *(code for code in extra if 0 <= code <= top)}))
+        if bracket() == (likely - 1, likely) and known[likely]:
+            return likely
+    first = ask([top, middle])
     if not first[top]:
         raise VcoBenchError(f"the top code {top} does not reach the amplitude threshold")
-    low, high = (-1, middle) if first[middle] else (middle, top)
+    low, high = bracket()
     trusted = estimate is not None
     for _ in range(rounds):
         if high - low <= 1:
@@ -369,13 +468,8 @@ def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS, estimate=None):
             step = (high - low) / 3
             trial = {round(low + step), round(low + 2 * step)}
         trial = sorted({min(high - 1, max(low + 1, code)) for code in trial})
-        result = passes(trial)
-        for code in trial:
-            if result[code]:
-                high = min(high, code)
-        failing = [code for code in trial if not result[code] and code < high]
-        if failing:
-            low = max(low, max(failing))
+        ask(trial)
+        low, high = bracket()
         # an estimate that did not halve the bracket is not used again
         trusted = trusted and 2 * (high - low) <= width
     if high - low > 1:
@@ -383,11 +477,37 @@ def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS, estimate=None):
     return high
 
 
-def search_trim(header, netlist, folder, jobs=None):
+def corner_of(header):
+    """(process, temperature, supply) of a corner header, or None where the file does not give all three."""
+    try:
+        text = Path(header).read_text(errors="replace")
+    except OSError:
+        return None
+    process = re.search(r"cornerMOSlv\.lib\s+mos_(\w+)", text)
+    temp = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", text, re.M)
+    vdd = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not (process and temp and vdd):
+        return None
+    return process.group(1), float(temp.group(1)), float(vdd.group(1))
+
+
+def likely_lowest(header):
+    corner = corner_of(header)
+    if corner is None:
+        return None
+    for (process, temp, vdd), code in LIKELY_LOWEST.items():
+        if corner[0] == process and abs(corner[1] - temp) < 0.5 and abs(corner[2] - vdd) < 1e-3:
+            return code
+    return None
+
+
+def search_trim(header, netlist, folder, jobs=None, keep=False):
     """Trim code as the logic's TRIM sets it in the reset band: the lowest code whose amplitude clears the
-    detector threshold, plus the margin. Returns the code (None when the search fails), every run by code and
-    the reason for a failure."""
+    detector threshold, plus the margin. With keep, the first round runs the code that its likely codes would keep
+    beside them. Returns the code (None when the search fails), every run by code and the reason for a failure."""
     results = {}
+    likely = likely_lowest(header)
+    extra = [min(likely + TRIM_MARGIN, TOP_CODE)] if keep and likely is not None else []
 
     def passes(codes):
         decks = {f"trim{code}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code)
@@ -416,7 +536,7 @@ def search_trim(header, netlist, folder, jobs=None):
         return int(np.ceil(code)) if np.isfinite(code) and low < code <= high else middle
 
     try:
-        lowest = trim_search(passes, estimate=estimate)
+        lowest = trim_search(passes, estimate=estimate, likely=likely, extra=extra)
     except VcoBenchError as error:
         return None, results, top_code_failure(results.get(TOP_CODE)) or str(error)
     open_codes = undecided_codes(results, lowest)
@@ -455,8 +575,8 @@ def top_code_failure(run):
     return None
 
 
-def find_trim(header, netlist, folder, jobs=None):
-    code, results, failure = search_trim(header, netlist, folder, jobs)
+def find_trim(header, netlist, folder, jobs=None, keep=False):
+    code, results, failure = search_trim(header, netlist, folder, jobs, keep)
     if code is None:
         raise VcoBenchError(f"trim search failed: {failure}")
     return code, results
@@ -497,7 +617,8 @@ def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, de
     folder.mkdir(parents=True, exist_ok=True)
     trials = {}
     if trim is None:
-        trim, trials = find_trim(header, netlist, folder, jobs)
+        # the kept code's trim run stands for the trim point where the table asks for it
+        trim, trials = find_trim(header, netlist, folder, jobs, TRIM_BAND in bands and TRIM_VTUNE in vtunes)
         if details is not None:
             details.update(trials=trials)
     points = [(band, vtune) for band in bands for vtune in vtunes]
@@ -594,14 +715,14 @@ def main(arguments=None):
         return 0
 
     # trim search, else the top code
-    trim, trials, failure = search_trim(header, netlist, folder, jobs)
+    trim, trials, failure = search_trim(header, netlist, folder, jobs, keep=True)
     code = TOP_CODE if trim is None else trim
-    top = trials[TOP_CODE]
     if code not in trials:
         # the kept code's own run, for its amplitude and the auxiliary pair's figures
         name = f"trim{code}"
         deck = vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code)
         trials[code] = _measure(ngspice.run_decks({name: deck}, folder, jobs)[name], required=False)
+    top = trials.get(TOP_CODE)
     known = settled_trials(trials, code)
 
     if options.rows:
@@ -655,7 +776,7 @@ def main(arguments=None):
     overlap = band_overlaps(table, *WINDOW)
     amplitudes = [run["amp"] for run in runs.values()]
     peaks = [run["peak_v"] for run in runs.values()] + [run["peak_v"] for run in trials.values() if run["settled"]]
-    count = len(trials) + simulated + (1 if top.get("long") else 0)
+    count = len(trials) + simulated + (1 if top is not None and top.get("long") else 0)
     kept = trials.get(code)
     cpu = ngspice_cpu_seconds() - cpu_start
 
@@ -693,7 +814,9 @@ def main(arguments=None):
     print(f"amp_diff_v = {point['amp']:.3f}")
     print(f"amp_min_v = {min(amplitudes):.3f}")
     print(f"amp_max_v = {max(amplitudes):.3f}")
-    if top["settled"]:
+    if top is None:
+        print("# amp_top_v is not given: the trim search ended at the corner's likely codes without the top code")
+    elif top["settled"]:
         print(f"amp_top_v = {top['amp']:.3f}")
     else:
         print(f"# amp_top_v is not given: the top code's amplitude is not settled ({top['problem']})")
@@ -711,7 +834,7 @@ def main(arguments=None):
     print(f"runs = {count}")
     print(f"ngspice_cpu_s = {cpu:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
-    return 0 if top["settled"] else 1
+    return 0 if trim is not None or top["settled"] else 1
 
 
 if __name__ == "__main__":

@@ -391,10 +391,7 @@ def fit_vco(header, netlist, folder, jobs=None):
     ends = vcobench.measure_vco(header, netlist, folder / "vco_ends", [0, 15], [0.6], jobs, details=details)
     trim = details["trim"]
 
-    # the bank is binary weighted, so 1/f^2 is close to linear in the band code
-    inverse = {band: ends[band][0.6] ** -2 for band in ends}
-    estimate = (target ** -2 - inverse[0]) / (inverse[15] - inverse[0]) * 15
-    guess = int(np.clip(round(estimate), 0, 15))
+    guess = vcobench.band_estimate({band: ends[band][0.6] for band in ends}, target)
     neighbours = [band for band in (guess - 1, guess + 1) if 0 <= band <= 15]
     table = vcobench.measure_vco(header, netlist, folder / "vco_fit", [guess], VCO_TUNE_POINTS, jobs, trim=trim)
     table.update(vcobench.measure_vco(header, netlist, folder / "vco_near", neighbours, [0.6], jobs, trim=trim))

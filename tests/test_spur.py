@@ -166,3 +166,31 @@ def test_zero_crossing_prefers_bracketing_pair():
     points = [(0.0, -0.3e-15), (10e-12, -0.2e-15), (20e-12, 5e-15)]
     assert spur.zero_crossing(points) == pytest.approx(10e-12 + 10e-12 * 0.2 / 5.2)
     assert spur.zero_crossing(list(reversed(points))) == pytest.approx(10e-12 + 10e-12 * 0.2 / 5.2)
+
+
+def test_outer_point_is_beyond_the_nearer_inner_point():
+    rising = {0.5: 5.98e9, 0.7: 6.02e9}
+    assert spur.outer_point(rising, 5.95e9) == 0.4
+    assert spur.outer_point(rising, 6.05e9) == 0.8
+    falling = {0.5: 6.02e9, 0.7: 5.98e9}
+    assert spur.outer_point(falling, 5.95e9) == 0.8
+    assert spur.outer_point(falling, 6.05e9) == 0.4
+    with pytest.raises(SpurError):
+        spur.outer_point({vtune: 6e9 + vtune for vtune in spur.TUNE_POINTS}, 7e9)
+
+
+@pytest.mark.parametrize("zero, outer", [(120e-12, False), (60e-12, True), (170e-12, True)])
+def test_lock_skew_runs_the_outer_pair_only_when_needed(monkeypatch, tmp_path, zero, outer):
+    asked = []
+
+    def charge_at(header, netlist, folder, skews, vlock, jobs):
+        asked.append(tuple(skews))
+        return [(skew, 130e-6 * (skew - zero) * 4e-9, skew - 3e-12) for skew in skews]
+
+    monkeypatch.setattr(spur, "charge_at", charge_at)
+    lock = spur.lock_skew("h.sp", "n.sp", tmp_path, 0.6, 1)
+    assert asked[0] == spur.FIRST_SKEWS
+    assert (spur.OUTER_SKEWS in asked) == outer
+    assert lock["skew"] == pytest.approx(zero, abs=1e-15)
+    assert lock["gain"] == pytest.approx(130e-6 * 4e-9)
+    assert lock["offset"] == pytest.approx(zero - 3e-12, abs=1e-15)

@@ -445,3 +445,120 @@ def test_trim_search_with_an_estimate(lowest):
     log = []
     assert vco.trim_search(threshold_passes(lowest, log), estimate=lambda low, high: lowest) == lowest
     assert len(log) <= 2
+
+
+@pytest.mark.parametrize("likely", [16, 10, 22])
+def test_trim_search_starts_at_the_likely_codes(likely):
+    log = []
+    assert vco.trim_search(threshold_passes(16, log), likely=likely, extra=[likely + 2]) == 16
+    assert log[0] == [likely - 1, likely, likely + 2]
+    if likely == 16:
+        assert len(log) == 1
+    else:
+        assert log[1] == [31, 15]
+
+
+def test_trim_search_from_likely_codes_still_needs_the_top_code():
+    with pytest.raises(VcoBenchError):
+        vco.trim_search(threshold_passes(32, []), likely=16)
+
+
+def test_likely_lowest_reads_the_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerMOShv.lib mos_ss\n.temp 125\n"
+                      ".param vdd=1.14\n")
+    assert vco.corner_of(header) == ("ss", 125.0, 1.14)
+    assert vco.likely_lowest(header) == vco.LIKELY_LOWEST[("ss", 125.0, 1.14)]
+    header.write_text("* tt cold\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp -40\n.param vdd=1.2\n")
+    assert vco.likely_lowest(header) is None
+    header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n")
+    assert vco.corner_of(header) is None
+    assert vco.likely_lowest(tmp_path / "missing.spice") is None
+
+
+def test_search_trim_runs_the_kept_code_beside_the_likely_ones(monkeypatch, tmp_path):
+    made = fake_trim_runs(monkeypatch, lambda code: 0.60 + 0.005 * code)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.setitem(vco.LIKELY_LOWEST, ("tt", 27.0, 1.2), 20)
+    code, trials, failure = vco.search_trim(header, "n.sp", tmp_path, keep=True)
+    assert failure is None and code == 22
+    assert sorted(made) == ["trim19", "trim20", "trim22"]
+
+
+def bank(code, rising):
+    top, bottom = 6.5e9 ** -2, 5.5e9 ** -2
+    share = code / 15 if not rising else 1 - code / 15
+    return (top + share * (bottom - top)) ** -0.5
+
+
+@pytest.mark.parametrize("rising", [False, True])
+def test_band_estimate_of_known_bank(rising):
+    ends = {0: bank(0, rising), 15: bank(15, rising)}
+    assert vco.band_estimate(ends, bank(6, rising)) == 6
+    assert vco.band_estimate(ends, bank(11.4, rising)) == 11
+    assert vco.band_estimate(ends, 7.0e9) == (15 if rising else 0)
+    assert vco.band_estimate(ends, 5.0e9) == (0 if rising else 15)
+
+
+def test_band_estimate_rejects_bad_ends():
+    for ends in ({3: 6e9}, {0: 6e9, 15: 6e9}, {0: 6e9, 15: -1.0}, {0: 6e9, 7: 6.1e9, 15: 6.2e9}):
+        with pytest.raises(VcoBenchError):
+            vco.band_estimate(ends, 6e9)
+
+
+def test_carried_on_runs_are_read_from_their_long_table(monkeypatch, tmp_path):
+    made = []
+
+    def run_decks(decks, folder, jobs=None):
+        made.append(sorted(decks))
+        folders = {}
+        for name, text in decks.items():
+            assert "stop when time > 1.6e-08" in text and "resume" in text and "tran 3.6e-12 2.5e-08 9.5e-09" in text
+            folders[name] = Path(folder) / name
+            folders[name].mkdir(parents=True, exist_ok=True)
+            if name == "slow":
+                (folders[name] / "out_long.txt").write_text("")
+        return folders
+
+    def measure(folder, window, tolerance, frequency_tolerance=None, required=True, table="out.txt"):
+        name = Path(folder).name
+        settled = table == "out_long.txt" or name == "fast"
+        if not settled and required:
+            raise VcoBenchError(f"{name} not settled")
+        return dict(hz=6.0e9 if table == "out_long.txt" else 5.9e9, amp=0.8, settled=settled, window=window)
+
+    monkeypatch.setattr(vco.ngspice, "run_decks", run_decks)
+    monkeypatch.setattr(vco, "_measure", measure)
+    cases = {name: dict(band=8, vtune=0.6, trim=29) for name in ("fast", "slow")}
+    runs, count = vco.frequency_runs("h.sp", "n.sp", tmp_path, cases, repeat=vco.ROWS_REPEAT, short=vco.ROWS_SHORT)
+    assert made == [["fast", "slow"]] and count == 2
+    assert runs["slow"]["hz"] == 6.0e9 and runs["slow"]["long"] and runs["slow"]["window"] == vco.ROWS_REPEAT["window"]
+    assert runs["fast"]["hz"] == 5.9e9 and "long" not in runs["fast"]
+
+
+def extension_deck(source):
+    saved = "v(outp) v(outn)"
+    control = vco.extension_control(saved, 16e-9, 3e-9, 5e-4, 0.05).replace(
+        "{tran}", f"tran {vco.MAX_STEP} 25e-9 9.5e-9 {vco.MAX_STEP}")
+    return f"carried-on run\n{source}\nrn outn 0 1k\nvn outn 0 1.0\n.control\n{control}\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("source, carried", [
+    ("bp outp 0 v = 1.0 + 0.4 * sin(2 * pi * 6e9 * time)", False),
+    # 6 GHz at 9.5 ns rising by 4e-3 of itself over 3 ns
+    ("bp outp 0 v = 1.0 + 0.4 * sin(2 * pi * (6e9 * time + 4e15 * time * time))", True),
+    # amplitude growing by 20 % over 3 ns at a steady frequency
+    ("bp outp 0 v = 1.0 + 0.04e9 * time * sin(2 * pi * 6e9 * time)", True),
+    ("bp outp 0 v = 1.0 + 0.01 * sin(2 * pi * 6e9 * time)", True),
+])
+def test_ngspice_carries_on_only_an_unsettled_run(tmp_path, source, carried):
+    folder = vco.ngspice.run_decks({"run": extension_deck(source)}, tmp_path, jobs=1)["run"]
+    short = vco.ngspice.read_table(folder / "out.txt")
+    assert short[-1, 0] == pytest.approx(16e-9, abs=2 * vco.MAX_STEP)
+    assert (folder / "out_long.txt").is_file() == carried
+    if carried:
+        assert vco.ngspice.read_table(folder / "out_long.txt")[-1, 0] == pytest.approx(25e-9)
+    else:
+        t, p, n = short[:, 0], short[:, 1], short[:, 3]
+        vco.settled_oscillation(t, p, n, 3e-9, 0.05, 5e-4)

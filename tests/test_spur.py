@@ -119,20 +119,13 @@ def test_input_offset_needs_edges():
         spur.input_offset(t, ref, np.full_like(t, np.nan), 8)
 
 
-def bank(code, rising):
-    # 1/f^2 linear in the code, 6.5 GHz down to 5.5 GHz
-    top, bottom = 6.5e9 ** -2, 5.5e9 ** -2
-    share = code / 15 if not rising else 1 - code / 15
-    return (top + share * (bottom - top)) ** -0.5
+def test_band_estimate_is_the_vco_bench_one_with_spur_errors():
+    from benches import vco
 
-
-@pytest.mark.parametrize("rising", [False, True])
-def test_band_estimate_of_known_bank(rising):
-    ends = {0: bank(0, rising), 15: bank(15, rising)}
-    target = bank(6, rising)
-    assert spur.band_estimate(ends, target) == 6
-    assert spur.band_estimate(ends, bank(11.4, rising)) == 11
-    assert spur.band_estimate(ends, 7.0e9) == (15 if rising else 0)
+    ends = {0: 6.5e9, 15: 5.5e9}
+    assert spur.band_estimate(ends, 6.0e9) == vco.band_estimate(ends, 6.0e9)
+    with pytest.raises(SpurError):
+        spur.band_estimate({0: 6.0e9}, 6.0e9)
 
 
 def test_band_estimate_needs_two_bands():

@@ -383,15 +383,21 @@ def edge_time(time, wave, near):
 
 # vco fit: the band nearest the target, then a cubic in vtune through five points
 
+def end_bands(header, netlist, folder, jobs=None):
+    """Trim code and the band that the end bands' estimate names for the target."""
+    from benches import vco as vcobench
+
+    details = {}
+    ends = vcobench.measure_vco(header, netlist, folder / "vco_ends", [0, 15], [0.6], jobs, details=details)
+    guess = vcobench.band_estimate({band: ends[band][0.6] for band in ends}, RATIO * REFERENCE_HZ)
+    return details["trim"], ends, guess
+
+
 def fit_vco(header, netlist, folder, jobs=None):
     from benches import vco as vcobench
 
     target = RATIO * REFERENCE_HZ
-    details = {}
-    ends = vcobench.measure_vco(header, netlist, folder / "vco_ends", [0, 15], [0.6], jobs, details=details)
-    trim = details["trim"]
-
-    guess = vcobench.band_estimate({band: ends[band][0.6] for band in ends}, target)
+    trim, ends, guess = end_bands(header, netlist, folder, jobs)
     neighbours = [band for band in (guess - 1, guess + 1) if 0 <= band <= 15]
     table = vcobench.measure_vco(header, netlist, folder / "vco_fit", [guess], VCO_TUNE_POINTS, jobs, trim=trim)
     table.update(vcobench.measure_vco(header, netlist, folder / "vco_near", neighbours, [0.6], jobs, trim=trim))
@@ -489,10 +495,16 @@ def step_error(transistor_ps, model_ps):
 
 def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
     summary = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown")}
-    fit = fit_vco(header, netlist, folder, jobs)
+    if bench == "power":
+        # the supply current hardly depends on where in its band the VCO runs, so no tuning curve is fitted
+        trim, _, band = end_bands(header, netlist, folder, jobs)
+        fit = {"band": band, "trim": trim}
+        print("# band_code: the end bands' estimate, with no tuning curve")
+    else:
+        fit = fit_vco(header, netlist, folder, jobs)
+        print(f"vtune_lock_v = {fit['vlock']:.4f}")
+        print(f"kvco_lock_mhz_per_v = {fit['kvco_mhz_per_v']:.2f}")
     summary["fit"] = fit
-    print(f"vtune_lock_v = {fit['vlock']:.4f}")
-    print(f"kvco_lock_mhz_per_v = {fit['kvco_mhz_per_v']:.2f}")
     print(f"band_code = {fit['band']}")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

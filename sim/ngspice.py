@@ -124,12 +124,22 @@ def progress(message):
     print(f"# {time.strftime('%H:%M:%S')} {message}", file=sys.stderr, flush=True)
 
 
+def with_option(text, option):
+    """The deck with an option line after its whole netlist, so that it overrides the deck's own options of the
+    same name: ngspice keeps the last value given."""
+    lines = text.split("\n")
+    for index, line in enumerate(lines[1:], start=1):
+        words = line.split()
+        if words and words[0].lower() in (".control", ".end"):
+            return "\n".join(lines[:index] + [option] + lines[index:])
+    raise RuntimeError("deck has neither a .control block nor an .end line")
+
+
 def run_deck(name, text, folder, retries=OPERATING_POINT_RETRIES):
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
-    title, _, body = text.partition("\n")
-    attempts = [text] + [f"{title}\n{option}\n{body}" for option in retries]
+    attempts = [text] + [with_option(text, option) for option in retries]
     for attempt, deck in enumerate(attempts):
         code, bad, operating_point = _run_once(deck, folder, name)
         if code == 0 and not bad:

@@ -22,6 +22,18 @@ def test_run_decks_and_read_table(tmp_path):
     assert table[-1, 1] == pytest.approx(1.0 - np.exp(-9.0), abs=0.02)
 
 
+def test_retry_option_follows_the_deck_own_options():
+    deck = "title\n.option rshunt=1e12\n.subckt a x\nr1 x 0 1k\n.ends\nxa n a\n.control\nop\n.endc\n.end\n"
+    lines = ngspice.with_option(deck, ".option rshunt=1e9").split("\n")
+    assert lines[0] == "title"
+    assert lines.index(".option rshunt=1e9") == lines.index(".control") - 1
+    assert lines.index(".option rshunt=1e9") > lines.index(".ends")
+    plain = ngspice.with_option("title\nr1 a 0 1k\n.op\n.end\n", ".option gmin=1e-11").split("\n")
+    assert plain[-3:] == [".option gmin=1e-11", ".end", ""]
+    with pytest.raises(RuntimeError):
+        ngspice.with_option("title\nr1 a 0 1k\n", ".option gmin=1e-11")
+
+
 def test_a_failing_deck_raises(tmp_path):
     broken = RC_DECK.replace("r1 in out 1k", "r1 in out")
     with pytest.raises(RuntimeError):

@@ -3,22 +3,30 @@ bias bench: outputs, filter rejection, vbm trim step and start-up from en
 vsup vdd 0 dc {vdd} ac 1
 ven en 0 dc {vdd}
 
-* trim3..trim0 fall at 2 us (code 31 to 16), driven through 200 ohm with 100 ps edges
-vstep stp 0 pulse({vdd} 0 2u 100p 100p 10u 20u)
-rt0 stp t0 200
-rt1 stp t1 200
-rt2 stp t2 200
-rt3 stp t3 200
-
-* fast low: filter in place
-xslow vdd 0 en t0 t1 t2 t3 vdd vref ibcp ibpk vamp vbm_slow vba vbv vmid vlo vhi 0 bias
+* static codes 31, 16, 19 and 0, filter in place
+xslow vdd 0 en vdd vdd vdd vdd vdd vref ibcp ibpk vamp vbm_slow vba vbv vmid vlo vhi 0 bias
 vmcp ibcp icp 0
 xcp icp icp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vmpk ibpk ipk 0
 xpk ipk ipk 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+x16 vdd 0 en 0 0 0 0 vdd vref5 icp5 ipk5 vamp5 vbm16 vba5 vbv5 vmid5 vlo5 vhi5 0 bias
+xcp5 icp5 icp5 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpk5 ipk5 ipk5 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+x19 vdd 0 en vdd vdd 0 0 vdd vref6 icp6 ipk6 vamp6 vbm19 vba6 vbv6 vmid6 vlo6 vhi6 0 bias
+xcp6 icp6 icp6 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpk6 ipk6 ipk6 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* fast high: filter bypassed while trimming
-xfast vdd 0 en t0 t1 t2 t3 vdd vref2 icp2 ipk2 vamp2 vbm_fast vba2 vbv2 vmid2 vlo2 vhi2 vdd bias
+* trim sequence as pll_ctrl drives it, through 200 ohm with 100 ps edges: fast rises at 0.5 us (START),
+* code 31 to 16 at 1.0 us (the first TRIM step), then at 1.4 us fast falls as the final code 19 arrives
+vfs fs 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.4u {vdd} 1.4001u 0)
+vlo lo 0 pwl(0 {vdd} 1.0u {vdd} 1.0001u 0 1.4u 0 1.4001u {vdd})
+vhi hi 0 pwl(0 {vdd} 1.0u {vdd} 1.0001u 0)
+rfs fs fst 200
+rt0 lo t0 200
+rt1 lo t1 200
+rt2 hi t2 200
+rt3 hi t3 200
+xtrim vdd 0 en t0 t1 t2 t3 vdd vref2 icp2 ipk2 vamp2 vbm_trim vba2 vbv2 vmid2 vlo2 vhi2 fst bias
 xcp2 icp2 icp2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpk2 ipk2 ipk2 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -29,16 +37,18 @@ xpk3 ipk3 ipk3 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * next-stage gate loads on vbm, vba and vbv (vco pairs, about 50 fF each)
 cgm1 vbm_slow 0 50f
-cgm2 vbm_fast 0 50f
+cgm2 vbm_trim 0 50f
 cga vba 0 50f
 cgv vbv 0 50f
 
 * start-up on its own supply: en rises at 100 ns, driven like a logic output, with both
-* regulators on vref at 5 mA
+* regulators on vref at 5 mA; fast rises 1.5 us later, as pll_ctrl leaves its LDO state
 vsup2 vdd2 0 dc {vdd}
 vens ensp 0 pulse(0 {vdd} 100n 100p 100p 20u 40u)
 rens ensp ens 200
-xstart vdd2 0 ens vdd2 vdd2 vdd2 vdd2 vdd2 vref4 icp4 ipk4 vamp4 vbm4 vba4 vbv4 vmid4 vlo4 vhi4 0 bias
+vfst fstp 0 pwl(0 0 1.6u 0 1.6001u {vdd})
+rfst fstp fst4 200
+xstart vdd2 0 ens vdd2 vdd2 vdd2 vdd2 vdd2 vref4 icp4 ipk4 vamp4 vbm4 vba4 vbv4 vmid4 vlo4 vhi4 fst4 bias
 xcp4 icp4 icp4 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpk4 ipk4 ipk4 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl1 vdd2 0 ens vref4 vddl4 ldo
@@ -52,7 +62,7 @@ cgv4 vbv4 0 50f
 .control
 set num_threads=1
 op
-let idd_ua = -i(vsup)*1e6/3
+let idd_ua = -i(vsup)*1e6/5
 let ibcp_ua = i(vmcp)*1e6
 let ibpk_ua = i(vmpk)*1e6
 echo "vref = $&v(vref)"
@@ -78,31 +88,52 @@ echo "vbv_dc_mv_per_100mv = $&sens_vbv"
 
 ac lin 1 10meg 10meg
 let rej_vbm = db(v(vbm_slow)/v(xslow.dac))
+let sup_vbm = db(v(vbm_slow))
 let rej_vba = db(v(vba))
 let rej_vbv = db(v(vbv))
 let psrr_vref = db(v(vref))
 echo "vbm_rejection_10mhz_db = $&rej_vbm"
+echo "vbm_supply_10mhz_db = $&sup_vbm"
 echo "vba_supply_10mhz_db = $&rej_vba"
 echo "vbv_supply_10mhz_db = $&rej_vbv"
 echo "vref_supply_10mhz_db = $&psrr_vref"
 
-tran 1n 4u 0 1n
-meas tran t_step when v(t3)=0.6 fall=1
-meas tran vbm16 find v(vbm_slow) at=3.95u
-meas tran slow_at find v(vbm_slow) at=2.4u
-meas tran fast_at find v(vbm_fast) at=2.4u
-meas tran fast_01 find v(vbm_fast) at=2.1u
-meas tran fast16 find v(vbm_fast) at=3.95u
-let lsb = ($v31 - vbm16)/15
+tran 2n 20u 0 2n
+meas tran v16 find v(vbm16) at=1u
+meas tran v19 find v(vbm19) at=1u
+let lsb = ($v31 - v16)/15
 let lsb_mv = lsb*1e3
-let res_slow = (slow_at - vbm16)/lsb
-let res_fast = (fast_at - fast16)/lsb
-let res_fast_01 = (fast_01 - fast16)/lsb
-echo "vbm_code16 = $&vbm16"
+echo "vbm_code16 = $&v16"
+echo "vbm_code19 = $&v19"
 echo "lsb_mv = $&lsb_mv"
-echo "residual_lsb_slow = $&res_slow"
-echo "residual_lsb_fast = $&res_fast"
-echo "residual_lsb_fast_100ns = $&res_fast_01"
+
+* first trim step, 15 lsb down, against the static code 16
+meas tran first_350 find v(vbm_trim) at=1.35u
+meas tran first_400 find v(vbm_trim) at=1.399u
+let res_350 = (first_350 - v16)/lsb
+let res_400 = (first_400 - v16)/lsb
+echo "first_step_residual_lsb_350ns = $&res_350"
+echo "first_step_residual_lsb_400ns = $&res_400"
+
+* final code as fast falls, then the filter alone once hold has fallen
+meas tran final_400 find v(vbm_trim) at=1.8u
+let res_final = (final_400 - v19)/lsb
+echo "final_step_residual_lsb_400ns = $&res_final"
+meas tran t_hold when v(xtrim.hold)=0.6 fall=1
+let hold_ns = (t_hold - 1.4u)*1e9
+echo "hold_after_fast_ns = $&hold_ns"
+let t_free = t_hold + 50n
+meas tran after_max max v(vbm_trim) from=$&t_free to=20u
+meas tran after_min min v(vbm_trim) from=$&t_free to=20u
+meas tran vbm_end find v(vbm_trim) at=19.9u
+let dev_high = (after_max - v19)/lsb
+let dev_low = (v19 - after_min)/lsb
+let after_lsb = max(dev_high, dev_low)
+let end_lsb = (vbm_end - v19)/lsb
+echo "after_hold_max_lsb = $&after_lsb"
+echo "after_hold_above_lsb = $&dev_high"
+echo "after_hold_below_lsb = $&dev_low"
+echo "after_hold_end_lsb = $&end_lsb"
 
 * start-up: last exit from a 2 % band around the value at 3.9 us, from en at 0.6 V
 meas tran t_en when v(ens)=0.6 rise=1

@@ -517,8 +517,12 @@ def search_trim(header, netlist, folder, jobs=None, keep=False):
             if code not in results:
                 results[code] = _measure(folders[f"trim{code}"], required=False)
         top = results.get(TOP_CODE)
-        if TOP_CODE in codes and not top["settled"] and top["amp"] >= 0.05 and not top.get("long"):
-            results[TOP_CODE] = top_code_again(header, netlist, folder, jobs)
+        again = [TOP_CODE] if TOP_CODE in codes and not top["settled"] and top["amp"] >= 0.05 and not top.get("long") \
+            else []
+        # a code still moving above the threshold is run again at twice the length before it is judged
+        again += [code for code in codes if code != TOP_CODE and not results[code]["settled"]
+                  and results[code]["amp"] >= AMP_OK_V and not results[code].get("long")]
+        results.update(codes_again(header, netlist, folder, again, jobs))
         return {code: results[code]["settled"] and results[code]["amp"] >= AMP_OK_V for code in codes}
 
     def estimate(low, high):
@@ -554,14 +558,19 @@ def undecided_codes(results, lowest):
                   if code < lowest and not run["settled"] and run["amp"] >= AMP_OK_V)
 
 
-def top_code_again(header, netlist, folder, jobs=None):
-    """The top code's run at twice the length, for an amplitude that was still moving."""
+def codes_again(header, netlist, folder, codes, jobs=None):
+    """Trim codes' runs at twice the length, for amplitudes that were still moving, by code."""
+    if not codes:
+        return {}
     stop = TOP_RERUN * STOP
-    deck = vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, TOP_CODE, stop=stop, save_from=stop - (STOP - SAVE_FROM))
-    name = f"trim{TOP_CODE}_long"
-    run = _measure(ngspice.run_decks({name: deck}, folder, jobs)[name], required=False)
-    run["long"] = True
-    return run
+    decks = {f"trim{code}_long": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code, stop=stop,
+                                          save_from=stop - (STOP - SAVE_FROM)) for code in codes}
+    folders = ngspice.run_decks(decks, folder, jobs)
+    runs = {}
+    for code in codes:
+        runs[code] = _measure(folders[f"trim{code}_long"], required=False)
+        runs[code]["long"] = True
+    return runs
 
 
 def top_code_failure(run):

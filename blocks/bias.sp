@@ -49,10 +49,15 @@ XMP11 ibpk pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * regulator reference, own branch of 40 uA kept off the ladder, so filter charging and the
 * loop filter's load on vmid do not move it
-XMP13 vref pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=80
-XRREF vref vss vss rppd w=1u l=46.33u b=0
-* 17 pF with 12 kohm, a 0.8 MHz pole against supply ripple and regulator kickback
-XCFR1 vref vss cap_cmim w=75u l=75u
+XMP13 vrr pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=80
+XRREF vrr vss vss rppd w=1u l=46.33u b=0
+* two sections of 12 kohm with 8.5 pF against the mirror's supply ripple
+* The regulators' input pairs feed part of their gate ripple back onto vref through Cgd, which cancels part
+* of the pass device's feedthrough, and the second resistor lets more of it through.
+XCFR1 vrr vss cap_cmim w=75u l=75u
+XRVS vrr vref vss rppd w=1u l=44.66u b=0
+* shorted while hold is high, so that vref starts as fast as with one section
+XMN79 vrr hold vref vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XCFR2 vref vss cap_cmim w=75u l=75u
 
 * ladder, 16 steps of 50 mV at 20 uA
@@ -118,16 +123,20 @@ XRS18 s18 s17 vss rppd w=1u l=18.87u b=0
 XRS19 s19 s18 vss rppd w=1u l=18.87u b=0
 XRS20 vtop s19 vss rppd w=1u l=18.87u b=0
 
-* vba and vbv filters, two 80 ns sections each
-* move XRFA1 or XRFV1 to s17 (0.85 V), s18 (0.90 V), s19 (0.95 V) or vtop (1.0 V)
-XRFA1 vtop fa vss rppd w=0.5u l=155.36u b=0
-XCFA1 fa vss cap_cmim w=26u l=26u
-XRFA2 fa vba vss rppd w=0.5u l=311.00u b=0
-XCFA2 vba vss cap_cmim w=18u l=18u
-XRFV1 vtop fv vss rppd w=0.5u l=155.36u b=0
-XCFV1 fv vss cap_cmim w=26u l=26u
-XRFV2 fv vbv vss rppd w=0.5u l=311.00u b=0
-XCFV2 vbv vss cap_cmim w=18u l=18u
+* vba and vbv filters, 150 kohm into 20 pF, a 53 kHz corner against vtop's noise and the vco's coupling of
+* vddl into these lines at 10 MHz
+* move XRFA or XRFV to s17 (0.85 V), s18 (0.90 V), s19 (0.95 V) or vtop (1.0 V)
+XRFA vtop vba vss rppd w=0.5u l=279u b=0
+XCFA1 vba vss cap_cmim w=82u l=82u
+XCFA2 vba vss cap_cmim w=82u l=82u
+XRFV vtop vbv vss rppd w=0.5u l=279u b=0
+XCFV1 vbv vss cap_cmim w=82u l=82u
+XCFV2 vbv vss cap_cmim w=82u l=82u
+* both charged from vtop while hold is high, through 10 kohm so that the load does not ring vtop's loop
+XMPA vtop holdb ha vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XRHA ha vba vss rppd w=0.5u l=18.6u b=0
+XMPV vtop holdb hv vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XRHV hv vbv vss rppd w=0.5u l=18.6u b=0
 
 * vbm dac, offset 23 units, 2 units per lsb, unused bit currents steered to vss
 XMP20 dac pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=23
@@ -160,17 +169,64 @@ XMP53 tb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMN54 tb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP54 tb4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* vbm filter, two 80 ns sections, both bypassed while fast is high
-XRFM1 dac fm vss rppd w=0.5u l=155.36u b=0
-XCFM1 fm vss cap_cmim w=26u l=26u
-XRFM2 fm vbm vss rppd w=0.5u l=311.00u b=0
-XCFM2 vbm vss cap_cmim w=18u l=18u
+* vbm filter, 200 kohm into 29 pF, a 27 kHz corner
+XRFM dac vbm vss rppd w=0.5u l=372u b=0
+XCFM1 vbm vss cap_cmim w=70u l=70u
+XCFM2 vbm vss cap_cmim w=70u l=70u
+XCFM3 vbm vss cap_cmim w=70u l=70u
+XCFM4 vbm vss cap_cmim w=70u l=70u
+
+* start timer, about 1.5 us from en, the length of the LDO state
+XMP80 ux en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRU ux ur vss rppd w=0.5u l=372u b=0
+XMN80 ur en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCU ux vss cap_cmim w=80u l=80u
+XMN81 upb ux vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP81 upb ux vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* hold: high while fast is high and for about 0.45 us after it falls, since the final code with its margin
+* arrives as fast falls, and in the same way after the start timer
 XMN30 fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP30 fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN31 dac fast fm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP31 dac fastb fm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN38 fm fast vbm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP38 fm fastb vbm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP70 hx fastb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP76 hx upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRH hx hr vss rppd w=0.5u l=372u b=0
+* no current while disabled, as hx is then held high
+XMN76 hr en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCH hx vss cap_cmim w=44u l=44u
+* long devices for the slow edge on hx, then two more stages so that hold switches within 0.1 ns
+XMN71 hn hx vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP71 hn hx vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN77 hp hn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP77 hp hn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN78 hq hp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP78 hq hp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN72 hold hq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP72 hold hq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN73 holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP73 holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* trim buffer: drives vbm from dac while hold is high, so each code settles in well under a trim step
+* with the filter in place
+* It stays on while idle, as a follower of dac on its own output. A buffer that was turned off dropped its tail
+* and output by 0.4 to 0.7 V, which kicked dac through the pair's gate capacitance and left nodes that leaked
+* into vbm at 125 C.
+* pmos pair near weak inversion with its bulk on the tail, so that it still works at 0.55 V in at ss
+XMB0 bt pg vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; about 80 uA, short for little load on pg
+XMB2 na dac bt bt sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XMB3 ob vs bt bt sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* long mirror, with na near the middle of the vbm range for the lowest systematic offset
+XMB4 na na vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMB5 ob na vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* 2 pF for phase margin while idle, with only its own output to drive
+XCOB ob vss cap_cmim w=36u l=36u
+* output and sense to vbm while hold is high, sense to its own output otherwise
+XMB7 ob hold vbm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB8 ob holdb vbm vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMB10 vs hold vbm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB11 vs holdb vbm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB12 vs holdb ob vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB13 vs hold ob vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * pkdet follower bias, kept apart from vref against the 6 GHz kickback
 XRFP l10 vamp vss rppd w=1u l=77.54u b=0
@@ -191,5 +247,12 @@ Cwvbv vbv vss 10f
 Cwvtop vtop vss 5f
 Cwgp gp vss 5f
 Cwvmid vmid vss 10f
+* hold and holdb, 100 um each to the switches of the three lines and of vref
+Cwhold hold vss 15f
+Cwholdb holdb vss 15f
+* buffer output and sense, 20 um each; vrr, 30 um
+Cwob ob vss 3f
+Cwvs vs vss 3f
+Cwvrr vrr vss 5f
 Cwibcp ibcp vss 10f
 .ends bias

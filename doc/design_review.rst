@@ -29,7 +29,7 @@ Findings on the plan
      - high
      - Supply jitter at ss exceeds 2 ps through the output path on the raw supply, vbv at the full Kvco, and an LDO with too little headroom.
      - The output path runs from VDDO, a second LDO instance. vbm, vba and vbv leave the bias block through RC filters of at least 23 dB at 10 MHz. The LDO is sized for 100 mV of headroom at 15 mA.
-     - blocks/pll.sp holds both LDO instances (Xldol for VDDL, Xldoo for VDDO) and the bias filters. benches/bias_trim.sp gives 37 to 43 dB of rejection on vba and vbv and 27 to 31 dB on vbm at 10 MHz over tt, ss and ff; benches/ldo.sp gives -14.0 to -20.2 dB at 15 mA and holds 1.0 V within 0.6 % at ss on the 1.13 V trough. The supply bench itself comes with the model and is pending.
+     - blocks/pll.sp holds both LDO instances (Xldol for VDDL, Xldoo for VDDO). The bias block's lines end in single slow sections (vbm 200 kΩ into 29 pF, vba and vbv 150 kΩ into 20 pF), and benches/bias_trim.sp gives about 60 dB from the supply to vbm at 10 MHz; benches/ldo.sp gives -22.4 to -28.7 dB on both instances at their own loads over tt, ss and ff (doc/notes/bias-noise.md, ldo-psrr.md). The supply bench (benches/supply.py, in the model bench) prints each path's deterministic jitter; the row is still unmet at tt and ss, and its figures are in signoff/pending.
    * - R4
      - high
      - A plain TSPC ÷2 at ss, 125 C and VDDL 0.97 V may stop near 4.5 GHz or divide at a wrong ratio.
@@ -124,8 +124,8 @@ Cases from the second reading
      - status
    * - 1
      - The vbm filter's 0.22 µs time constant leaves about 2.5 LSB of a trim step after the 0.4 µs that TRIM allows, so amp_ok is read too early and TRIM settles on too high a code.
-     - The bias block has a fast input that shorts the vbm filter resistor while the logic trims.
-     - Fixed. benches/bias_trim.sp shows the slow case (2.48 LSB left 0.4 µs after a step from code 31 to 16 at tt) and the bypass (0.25 LSB after 0.1 µs at tt, 0.55 at ss). The logic must hold fast high during START and TRIM; that rule is in the pending list with the logic.
+     - The bias block has a fast input. While it is high, and for about 0.45 µs after it falls, a buffer drives vbm from the DAC past the filter.
+     - Fixed. pll_ctrl holds fast high through START and TRIM, and the bias block holds its trim buffer on vbm for about 0.45 µs after fast falls, because the last code arrives on that edge. benches/bias_trim.sp drives fast as pll_ctrl does: 400 ns after the first step (code 31 to 16) vbm is within -0.03, 0.13 and -0.09 LSB of its final value at tt, ss and ff, 400 ns after the last code within -0.16 to -0.19 LSB, and it moves at most 0.19 LSB once the buffer lets go (doc/notes/bias-noise.md).
    * - 2
      - Overlap measured over 0.3 to 0.9 V hides holes in the 0.4 to 0.8 V window in which the logic accepts lock.
      - The VCO bench measures the binding overlap over 0.4 to 0.8 V and prints the wide figure beside it.

@@ -218,7 +218,6 @@ PROBE_TIME = 40e-9
 PROBE_SETTLE = 24e-9
 CLOSE_CYCLES = 2
 POWER_CYCLES = 4
-UNLOCKED_PPM = 500
 
 
 def control_pwl(initial, final, when):
@@ -269,7 +268,7 @@ def transistor_waveforms(folder):
     return time, signals, ref, fb
 
 
-def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True, settling=None):
+def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
     period = 1.0 / REFERENCE_HZ
     source_edges = 1e-9 + period * np.arange(int(PROBE_TIME / period) + 1)
     probe = transistor_deck(header, netlist, band, trim, reference_pwl(source_edges, period, PROBE_TIME), PROBE_TIME)
@@ -286,12 +285,6 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True, se
                                " the divider does not divide by 24")
     refbuf_delay = float(np.median(ref - source_edges[:ref.size]))
     fb_rise = edge_time(time, signals["xpll.fb"], fb[-1])
-
-    # A loop that does not lock in the settling run fails its lock rows, so the long transistor runs are not made.
-    if settling is not None:
-        settled_error = settling.result()["freq_err_ppm"]
-        if settled_error > UNLOCKED_PPM:
-            raise LoopMeasureError(f"not run, because the settling run ends {settled_error:.0f} ppm off frequency")
 
     # The reference follows the probe's own feedback edges, then runs on at their period. Opening the precharge
     # switches at the close moves vtune (by about 15 mV over the two cycles before the step at tt), and the loop
@@ -393,11 +386,12 @@ def end_bands(header, netlist, folder, jobs=None):
     return details["trim"], ends, guess
 
 
-def fit_vco(header, netlist, folder, jobs=None):
+def fit_vco(header, netlist, folder, jobs=None, start=None):
+    """Tuning curve of the band nearest the target; start is end_bands' answer where it has been run."""
     from benches import vco as vcobench
 
     target = RATIO * REFERENCE_HZ
-    trim, ends, guess = end_bands(header, netlist, folder, jobs)
+    trim, ends, guess = start or end_bands(header, netlist, folder, jobs)
     neighbours = [band for band in (guess - 1, guess + 1) if 0 <= band <= 15]
     table = vcobench.measure_vco(header, netlist, folder / "vco_fit", [guess], VCO_TUNE_POINTS, jobs, trim=trim)
     table.update(vcobench.measure_vco(header, netlist, folder / "vco_near", neighbours, [0.6], jobs, trim=trim))
@@ -495,25 +489,33 @@ def step_error(transistor_ps, model_ps):
 
 def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
     summary = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown")}
-    if bench == "power":
-        # the supply current hardly depends on where in its band the VCO runs, so no tuning curve is fitted
-        trim, _, band = end_bands(header, netlist, folder, jobs)
-        fit = {"band": band, "trim": trim}
-        print("# band_code: the end bands' estimate, with no tuning curve")
-    else:
-        fit = fit_vco(header, netlist, folder, jobs)
-        print(f"vtune_lock_v = {fit['vlock']:.4f}")
-        print(f"kvco_lock_mhz_per_v = {fit['kvco_mhz_per_v']:.2f}")
-    summary["fit"] = fit
-    print(f"band_code = {fit['band']}")
+    start = end_bands(header, netlist, folder, jobs)
+    trim, _, guess = start
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = transistor = None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # the transistor runs need only the band and the trim, so they start beside the tuning-curve fit
+        transistor = None
+        if bench in ("loop", "power"):
+            transistor = pool.submit(transistor_run, header, netlist, folder, guess, trim, jobs, step=bench == "loop")
+        if bench == "power":
+            # the supply current hardly depends on where in its band the VCO runs, so no tuning curve is fitted
+            fit = {"band": guess, "trim": trim}
+            print("# band_code: the end bands' estimate, with no tuning curve")
+        else:
+            fit = fit_vco(header, netlist, folder, jobs, start=start)
+            print(f"vtune_lock_v = {fit['vlock']:.4f}")
+            print(f"kvco_lock_mhz_per_v = {fit['kvco_mhz_per_v']:.2f}")
+        summary["fit"] = fit
+        print(f"band_code = {fit['band']}")
+        if transistor is not None and fit["band"] != guess:
+            print(f"# the fit chose band {fit['band']} over the estimate's {guess}, so the transistor runs are made"
+                  " again in it")
+            transistor = pool.submit(transistor_run, header, netlist, folder / f"band{fit['band']}", fit["band"],
+                                     trim, jobs, step=bench == "loop")
+
+        settling = None
         if bench in ("loop", "settling"):
             settling = pool.submit(settling_run, header, netlist, folder, fit, behavioural, jobs)
-        if bench in ("loop", "power"):
-            transistor = pool.submit(transistor_run, header, netlist, folder, fit["band"], fit["trim"], jobs,
-                                     step=bench == "loop", settling=settling)
         model_step = pool.submit(model_step_run, header, netlist, folder, fit, jobs) if bench == "loop" else None
 
         if settling is not None:

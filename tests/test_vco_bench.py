@@ -321,12 +321,18 @@ def test_search_trim_repeats_a_moving_top_code_once(monkeypatch, tmp_path):
 
 
 def test_search_trim_will_not_pass_over_moving_codes(monkeypatch, tmp_path):
-    # every code below 31 is still moving, some of them above the threshold, as at ff
+    # every code below 31 is still moving, some of them above the threshold, as at ff, even at twice the length
     fake_trim_runs(monkeypatch, lambda code: 0.80 if code >= 26 else 0.65,
-                   moving=tuple(f"trim{code}" for code in range(31)))
+                   moving=tuple(f"trim{code}{tail}" for code in range(31) for tail in ("", "_long")))
     code, trials, failure = vco.search_trim("h.sp", "n.sp", tmp_path)
     assert code is None
     assert "not known" in failure and "26" in failure
+    # the same codes settled at twice the length: the search stands on the long runs
+    made = fake_trim_runs(monkeypatch, lambda code: 0.80 if code >= 26 else 0.65,
+                          moving=tuple(f"trim{code}" for code in range(31)))
+    code, trials, failure = vco.search_trim("h.sp", "n.sp", tmp_path)
+    assert failure is None and code == 28
+    assert "trim26_long" in made and "trim25_long" not in made
     # moving below the threshold only: the search stands
     fake_trim_runs(monkeypatch, lambda code: 0.75 if code >= 26 else 0.65,
                    moving=tuple(f"trim{code}" for code in range(26)))

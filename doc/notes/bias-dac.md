@@ -8,8 +8,6 @@ Switching a bit off then let its current source drain rise to VDD, and the Cgd s
 
 Run: benches/bias_trim.sp at tt and ss.
 
-## Two-section vbm filter
+## vbm filter
 
-The single 175 kohm, 1.8 pF filter settled 1.8 us after en at ss, past the start of the START state. It is now two 80 ns sections (80 kohm with 1 pF, 160 kohm with 0.5 pF), 27 to 35 dB at 10 MHz, and fast closes a transmission gate across each resistor. With only the first resistor bypassed, the middle capacitor recharged through the second and left 2 LSB at 100 ns. With both bypassed the residual with fast high is 0.10 to 0.57 LSB at 100 ns and below 0.003 LSB at 400 ns, and vbm settles 0.63 to 1.20 us after en. The DAC mirrors moved to the 2u/4u unit with the rest of pg, and XRDAC was scaled to keep 0.55 V at code 31 (0.546 to 0.554 V over the corners).
-
-Run: benches/bias_trim.sp at tt, ss, ff and the crossings.
+The single 175 kohm, 1.8 pF filter settled 1.8 us after en at ss, past the start of the START state. It was replaced by two 80 ns sections (80 kohm with 1 pF, 160 kohm with 0.5 pF) with a transmission gate across each resistor while fast was high, which settled a trim step to 0.003 LSB in 400 ns. Those sections passed the bandgap core's noise near the loop bandwidth and let VDDL couple into vbm at 10 MHz, so vbm now leaves through one 200 kohm, 29 pF section and a trim buffer drives it while the logic trims (bias-noise.md). The DAC mirrors moved to the 2u/4u unit with the rest of pg, and XRDAC was scaled to keep 0.55 V at code 31 (0.546 to 0.554 V over the corners).

@@ -46,3 +46,7 @@ The sense has its own branch, four mirror units (2 µA at tt) into a 250 kΩ rpp
 | lf_precharge, ff -40 C | 0.0009 | 0.31 | 0.15 |
 
 The start-up from en is about as fast as with the sense on l10. benches/bias_trim.sp gives vref settled in 0.73 µs at ff, 0.97 µs at tt and 1.40 µs at ss, and benches/ldo.sp at ss gives 1.43 µs for both regulators, against 1.39 µs with the sense on l10 in the same bench. A 200 kΩ sense resistor, which releases the start-up later, gave 1.40 µs, but it leaves only 0.4 V on the sense gate at ff and -40 C, so the 250 kΩ that matches l10 was kept.
+
+## Slow line filters
+
+The line filters are now slow (bias-noise.md), so a start timer (XRU with XCU, about 1.5 us) raises hold after en, and vba, vbv and vref charge through their bypasses during the LDO state while the trim buffer drives vbm. The buffer's tail hangs on pg, and a 120u/1u tail device slowed the regulators' start at ss from 1.43 to 1.48 us, against an LDO state of 1.47 us at a 255 MHz reference. A 60u/0.5u device and a wider bypass switch across XRVS brought it back to 1.43 us (benches/ldo.sp at ss, runs build/biasnoise/ldo2_ss and ldo4_ss). benches/bias_trim.sp, with fast rising 1.5 us after en, gives vref settled in 0.74 (ff) to 1.42 us (ss), vba in 0.78 to 1.84 us and vbm in 0.40 to 0.70 us (runs build/biasnoise/trim12_CORNER).

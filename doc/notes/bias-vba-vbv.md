@@ -1,6 +1,6 @@
 # vba and vbv at 1.0 V
 
-The VCO needs vba and vbv near 1.0 V, which a mirror from pg cannot feed at ss (0.13 to 0.14 V of headroom). Both now leave the node vtop, held at 1.25 times vhi by a PMOS pass device (XMP17) in a loop with an NMOS-pair error amplifier that compares the 0.8 V tap of a 20-unit string with vhi. The pass device may sit in triode at the 1.13 V trough because the loop sets its gate. Taps s17, s18, s19 and vtop give 0.85, 0.90, 0.95 and 1.0 V for XRFA1 and XRFV1. Both filters take vtop. The VCO's auxiliary pair no longer takes its current from vba but from its own PTAT limit, and vba at 1.0 V keeps that limit's device in saturation (vco-aux-throttle.md). With the VCO running, the vco bench read vba = 0.988 V and vbv = 0.988 V at ss and 1.009 V and 1.004 V at ff (benches/vco.py --rows, build/vco2/final_rows_ss and final_rows_ff2, band 8, 0.4 V run, last 3 ns).
+The VCO needs vba and vbv near 1.0 V, which a mirror from pg cannot feed at ss (0.13 to 0.14 V of headroom). Both now leave the node vtop, held at 1.25 times vhi by a PMOS pass device (XMP17) in a loop with an NMOS-pair error amplifier that compares the 0.8 V tap of a 20-unit string with vhi. The pass device may sit in triode at the 1.13 V trough because the loop sets its gate. Taps s17, s18, s19 and vtop give 0.85, 0.90, 0.95 and 1.0 V for XRFA and XRFV. Both filters take vtop. The VCO's auxiliary pair no longer takes its current from vba but from its own PTAT limit, and vba at 1.0 V keeps that limit's device in saturation (vco-aux-throttle.md). With the VCO running, the vco bench read vba = 0.988 V and vbv = 0.988 V at ss and 1.009 V and 1.004 V at ff (benches/vco.py --rows, build/vco2/final_rows_ss and final_rows_ff2, band 8, 0.4 V run, last 3 ns).
 
 ## Error amplifier in triode at ss
 

@@ -32,3 +32,24 @@ benches/ldo.sp on the netlist with XCP and the direct output capacitors of ldo-c
 | ff | -26.1 dB | -24.8 dB | -24.5 dB | -24.6 dB | -26.7 dB |
 
 Without XCP the same bench gave -16.9, -21.8 and -26.2 dB at 5 mA (ss, tt, ff). The rejection in the supply bench's transient, with the VCO and buffers as load, is given in supply-jitter.md.
+
+## Third cut: vref in two sections
+
+Cause: the bias block's mirror passed its supply ripple to vref at -38 dB (tt), and both regulators doubled it onto their outputs, -33.6 dB on VDDL from the bias block's supply alone (AC, the bias block and the regulators on separate supplies). In the supply bench this gave 126 uV of the VDDL ripple pp, and with it about a fifth of the VCO's and the output path's share.
+
+Fix: vref leaves the bias block through a second section, 12 kohm (XRVS) into 8.5 pF, after the first 12 kohm with 8.5 pF (bias-noise.md). The bias block's share on VDDL fell to -45 dB at tt. The regulators' input pairs feed part of their gate ripple back onto vref through Cgd, which cancels part of the pass device's own feedthrough, and the second resistor lets more of it through. A 1 nF ideal capacitor on vref had lowered the rejection from -24.9 to -19.2 dB at tt in a scratch copy. A transistor switch shorts XRVS while the bias block's hold is high, for about 2 us after en, so that the start-up is that of one section.
+
+benches/ldo.sp, the rejection with the whole supply rippled (runs build/biasnoise/ldo0_CORNER with the earlier bias block and ldo4_CORNER with this one):
+
+| corner | VDDL, 5.90 mA | VDDO, 4.54 mA | 0 mA | 5 mA | 15 mA | start-up |
+|---|---|---|---|---|---|---|
+| tt, earlier | -24.8 dB | -24.3 dB | -29.9 dB | -24.4 dB | -28.1 dB | 0.99 us |
+| tt | -27.1 dB | -26.7 dB | -31.8 dB | -26.8 dB | -28.5 dB | 0.99 us |
+| ss, earlier | -23.3 dB | -23.4 dB | -34.0 dB | -23.4 dB | -19.6 dB | 1.43 us |
+| ss | -22.4 dB | -22.9 dB | -35.0 dB | -22.7 dB | -18.0 dB | 1.43 us |
+| ff, earlier | -24.8 dB | -24.5 dB | -26.1 dB | -24.6 dB | -26.7 dB | 0.75 us |
+| ff | -28.7 dB | -28.2 dB | -29.0 dB | -28.3 dB | -31.5 dB | 0.75 us |
+
+The 1 to 15 mA load step droops by up to 1.4 mV more and settles up to 38 ns later (ss, 444 against 406 ns).
+
+At ss the rejection fell by 0.5 to 1.6 dB, since there the bias block's share had partly cancelled the regulators' own, and it still clears the 18 dB (VDDL) and 20 dB (VDDO) that the supply budget asks at the instances' own loads. XCP was swept again with the new vref (AC, the regulators' supply alone, both loads): 0.4 pF and 0.8 pF gave -20.2 and -23.1 dB at ss, -26.8 and -23.9 dB at tt, -31.6 and -25.1 dB at ff on VDDL, so 0.6 pF stays.

@@ -19,7 +19,7 @@ Findings on the plan
      - high
      - With C3 = 1.5 pF behind 4.4 kΩ the pump node sees poles at 3.9 and 94 MHz, and the margin falls to 45° (41.6° at loop gain ×1.5), with the bandwidth at ×1.5 reaching 4.5 MHz.
      - The filter is solved as one network with the measured vtune load: R1 14 kΩ, C1 25 pF, C2 1.0 pF, R3 6 kΩ, C3 0.2 pF.
-     - model/loopfilter.py with its tests; the filter was solved again with the measured varactor load (0.10 to 0.28 pF, benches/vco.py small-signal): 2.42 MHz and 63° at the plan's 180 MHz/V; with the slope measured at lock in the tt fit (262 MHz/V, model/corner.py) it gives 3.53 MHz and 63°. The spread over Kvco ×0.85 to ×1.3 at that slope reaches past 4 MHz, so the pump code must come down at high-slope bands once the logic's icp table exists (bandwidth rows pending with the model).
+     - model/loopfilter.py with its tests; the filter was solved again with the measured varactor load (0.10 to 0.28 pF, benches/vco.py small-signal): 2.42 MHz and 63° at the plan's 180 MHz/V; with the slope measured at lock in the tt fit (262 MHz/V, model/corner.py) it gives 3.53 MHz and 63°. The model bench fits the pump's gain near lock (1.23 to 1.37 times its settled current at code 2, because the current overshoots in each short pulse, doc/notes/model-pump-gain.md), and with pll_ctrl's table at code 2 in every band it gives 2.68 to 3.69 MHz at tt, 1.75 to 3.14 MHz at ss and 3.45 to 3.93 MHz at ff, with at least 61.9° (sign-off run of a1e16e0). Code 1 would take ss under 1.5 MHz and code 3 takes ff past 4 MHz.
    * - R2
      - high
      - The band search can keep a band whose range misses the target, and with the loop railed the count still reads W, so lock is declared and lol never rises.

@@ -176,9 +176,11 @@ def loop_edges(folder):
 def lock_figures(ref, fb, reference_hz):
     if fb.size < FREQUENCY_CYCLES + 1 or ref.size < FREQUENCY_CYCLES + 1:
         raise LoopMeasureError(f"too few edges to judge lock ({ref.size} reference, {fb.size} feedback)")
+    # A loop that slips cycles can average to almost no error over the window, so each half counts as well.
     last = fb[-(FREQUENCY_CYCLES + 1):]
-    fb_hz = FREQUENCY_CYCLES / (last[-1] - last[0])
-    freq_err_ppm = abs(fb_hz / reference_hz - 1.0) * 1e6
+    half = FREQUENCY_CYCLES // 2
+    windows = (last, last[:half + 1], last[half:])
+    freq_err_ppm = max(abs((edges.size - 1) / (edges[-1] - edges[0]) / reference_hz - 1.0) for edges in windows) * 1e6
     offsets = measure.edge_offsets(ref, fb[-PHASE_CYCLES:])
     return freq_err_ppm, abs(float(np.mean(offsets))) * 1e12
 
@@ -522,7 +524,8 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
             settled = settling.result()
             summary["settling"] = settled
             print(f"# freq_err_ppm, phase_err_ps: settling run, behavioural vco and dividers fitted at this corner,"
-                  f" every other loop block as transistors, {settled['folder']}")
+                  f" every other loop block as transistors, {settled['folder']}; freq_err_ppm is the worst of the last"
+                  f" {FREQUENCY_CYCLES} reference cycles and of each half of them")
             print(f"freq_err_ppm = {settled['freq_err_ppm']:.3f}")
             print(f"phase_err_ps = {settled['phase_err_ps']:.3f}")
             print(f"start_offset_ps = {settled['start_offset_ps']:.1f}")

@@ -86,3 +86,17 @@ def test_pull_in_needs_ten_cycles_in_the_held_run_too():
     step = 5 * PERIOD + PERIOD / 2
     with pytest.raises(RuntimeError):
         corner.pull_in_figure(ref, ref + 10e-12, step, held=(ref, ref[:10]))
+
+
+def test_lock_figures_see_a_loop_that_slips_in_either_half():
+    ref = np.arange(60) * PERIOD
+    # the feedback runs 1 % slow for the first half of the window and 1 % fast for the second, so the window's
+    # average is on frequency
+    periods = np.where(np.arange(59) < 49, PERIOD * 1.01, PERIOD * 0.99)
+    periods[:39] = PERIOD
+    fb = np.concatenate([[0.0], np.cumsum(periods)])
+    ppm, _ = corner.lock_figures(ref, fb, 1 / PERIOD)
+    assert ppm == pytest.approx(1 / 0.99 * 1e4, rel=1e-3)
+    swapped = np.concatenate([periods[:39], periods[49:], periods[39:49]])
+    ppm_reversed, _ = corner.lock_figures(ref, np.concatenate([[0.0], np.cumsum(swapped)]), 1 / PERIOD)
+    assert ppm_reversed == pytest.approx(1 / 0.99 * 1e4, rel=1e-3)

@@ -14,33 +14,33 @@ refin ─► refbuf ─► refck ───────────────�
 
 ## Results
 
-The loop locks at tt, ss and ff in the settling run, with a behavioural oscillator and /24 fitted to their transistor benches at each corner, as the specification allows for a run longer than 30 minutes. Ten reference cycles of the whole PLL on transistors then correct a 50 ps phase step with the right sign at all three corners. pll_ctrl calibrates the real-number model from reset at every reference from 245 to 255 MHz, and its own bench, reset test and flow pass. The rows that miss are in signoff/pending with their figures and reasons: the duty cycle at ss, reference cycles of 23 or 25 VCO cycles while the transistor runs settle, the integrated and supply-induced jitter estimates, and the model's agreement with the transistor step at tt and ff. Figures marked schematic come from transistor simulations, figures marked model from the real-number model with parameters fitted at the corner. None is from an extracted layout.
+The loop locks at tt, ss and ff in the settling run, with a behavioural oscillator and /24 fitted to their transistor benches at each corner, as the specification allows for a run longer than 30 minutes. Ten reference cycles of the whole PLL on transistors then count 24 VCO cycles in every reference cycle and correct a 50 ps phase step with the right sign at all three corners, and the real-number model's correction of the same step agrees within 12 %. pll_ctrl calibrates the real-number model from reset at every reference from 245 to 255 MHz, and its own bench, reset test and flow pass. The rows that miss are in signoff/pending with their figures and reasons: the duty cycle at ss with mismatch and the supply-induced jitter at ss. Figures marked schematic come from transistor simulations, figures marked model from the real-number model with parameters fitted at the corner. None is from an extracted layout.
 
-The figures are from the sign-off run of `.ci/run` on a fresh clone of commit 1c9a733 (build/signoff/harcc6/spec/table.md there), unless stated otherwise. The netlists are this commit's.
+The figures are from the sign-off run of `.ci/run` on a fresh clone of commit a1e16e0 (build/signoff/harcc6/spec/table.md there), unless stated otherwise. The netlists are this commit's.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| frequency error, last 20 reference cycles | 20 ppm | 3.8 | 19.5 | 1.5 | schematic: loop bench, settling run (bias, refbuf, pfd, cp, lf and vtmon as transistors) |
-| static phase error, last 10 cycles | 25 ps | 13.5 | 10.4 | 0.8 | same run |
-| VCO cycles in each reference cycle | 24 | 23 to 24 | 23 to 25 | 23 to 24 | schematic: loop bench, transistor run of the whole PLL (doc/notes/loop-count-startup.md) |
-| correction of a 50 ps phase step over ten cycles | at least 5 ps | 14.1 | 10.6 | 24.1 | same runs, the step run less the same run held without the step |
-| model against transistors on that step | 20 % | 80.3 | 14.6 | 40.1 | model and schematic |
-| lock band, vtune, Kvco at 250 MHz | | 6, 0.580 V, 231 MHz/V | 3, 0.497 V, 219 MHz/V | 9, 0.648 V, 234 MHz/V | schematic: the loop bench's VCO fit in hand runs (build/lead/loop3_CORNER) |
-| loop bandwidth over the reference sweep | 1.5 to 4 MHz | 2.02 to 3.22 | 1.69 to 2.57 | 2.57 to 3.56 | model: pll_ctrl's pump table, gains fitted at the corner |
-| phase margin, worst | 50° | 61.4 | 61.7 | 61.3 | model |
-| lock from reset, worst over 245 to 255 MHz and both output modes | 20 µs | 13.0 | 13.0 | 13.2 | model |
+| frequency error, last 20 reference cycles (the worst of the window and its two halves) | 20 ppm | 3.9 | 8.5 | 1.3 | schematic: loop bench, settling run (bias, refbuf, pfd, cp, lf and vtmon as transistors) |
+| static phase error, last 10 cycles | 25 ps | 13.3 | 16.1 | 5.0 | same run |
+| VCO cycles in each reference cycle | 24 | 24 | 24 | 24 | schematic: loop bench, transistor run of the whole PLL, counted between feedback edges centred between tank edges (doc/notes/loop-count-startup.md) |
+| correction of a 50 ps phase step over ten cycles | at least 5 ps | 14.0 | 11.1 | 16.2 | same runs, the step run less the same run held without the step |
+| model against transistors on that step | 20 % | 11.3 | 7.6 | 7.5 | model and schematic (doc/notes/model-pump-gain.md) |
+| lock band, vtune, Kvco at 250 MHz | | 6, 0.579 V, 246 MHz/V | 3, 0.510 V, 214 MHz/V | 9, 0.649 V, 235 MHz/V | schematic: the loop bench's VCO fit |
+| loop bandwidth over the reference sweep | 1.5 to 4 MHz | 2.68 to 3.69 | 1.75 to 3.14 | 3.45 to 3.93 | model: pump code 2 in every band, the pump's gain near lock fitted at the corner |
+| phase margin, worst | 50° | 61.9 | 61.9 | 62.2 | model |
+| lock from reset, worst over 245 to 255 MHz and both output modes | 20 µs | 11.2 | 11.8 | 11.2 | model |
 | model assertions failed | 0 | 0 | 0 | 0 | model |
-| integrated jitter, 10 kHz to 50 MHz, 3 GHz output | 1.5 ps | 1.90 | 1.89 | 1.48 | estimate from ISF and .noise sensitivities (model/budget.py), not a noise simulation |
-| VCO figure of merit at 1 MHz (stretch) | -172 dB | -176.9 | | | same estimate |
-| supply-induced jitter, 20 mV pp at 10 MHz | 2 ps pp | 4.86 | 4.98 | 6.27 | schematic sensitivities (benches/supply.py) through the fitted loop |
-| VCO range over the bands | 5.88 to 6.12 GHz | 5.60 to 6.33 | 5.47 to 6.22 | 5.72 to 6.41 | schematic: `benches/vco.py --rows` (trim codes 18, 25, 12) |
-| smallest band overlap, 0.4 to 0.8 V | 30 % | 89 | 49 | 123 | same runs |
-| reference spur at the 3 GHz output | -42 dBc | -93.1 | -92.9 | -92.7 | schematic: spur bench (sf -92.3, fs -93.2) |
-| duty cycle at 3.06 GHz, 12 mismatch samples | 47 to 53 % | 48.5 to 51.6 | no output in 3 samples | 48.0 to 50.1 | schematic: benches/duty.sp by hand with the kit's mismatch sections (sf 47.5 to 50.6, fs 49.6 to 52.8); in the sign-off run 4 of the 60 runs gave no value, all at ss |
-| total power, 3 GHz mode | 36 mW | 19.1 | | | schematic: the power bench's held transistor run, plus 1.0 mW for the logic |
-| logic bench, reset test, flow | 0 failures, 0 unknown, no negative slack | 26 cases, 0 failures; 0 unknown; setup 2.34 ns, hold 0.10 ns, 0 violations | | | Verilator, Icarus, OpenROAD (928 cells) |
+| integrated jitter, 10 kHz to 50 MHz, 3 GHz output | 1.5 ps | 0.29 | 0.37 | 0.25 | estimate from ISF and .noise sensitivities (model/budget.py), not a noise simulation |
+| VCO figure of merit at 1 MHz (stretch) | -172 dB | -178.0 | | | same estimate |
+| supply-induced jitter, 20 mV pp at 10 MHz | 2 ps pp | 1.83 | 3.47 | 1.78 | schematic sensitivities (benches/supply.py) through the fitted loop |
+| VCO range over the bands | 5.88 to 6.12 GHz | 5.60 to 6.32 | 5.46 to 6.22 | 5.72 to 6.41 | schematic: `benches/vco.py --rows` (trim codes 18, 25, 12) |
+| smallest band overlap, 0.4 to 0.8 V | 30 % | 90 | 47 | 114 | same runs |
+| reference spur at the 3 GHz output | -42 dBc | -92.5 | -92.6 | -92.8 | schematic: spur bench (sf -92.5, fs -92.7) |
+| duty cycle at 3.06 GHz, 12 mismatch samples | 47 to 53 % | 48.8 to 51.7 | 36.7 to 58.0, no output in 3 samples | 48.2 to 50.1 | schematic: duty bench with the kit's mismatch (sf 48.0 to 50.8, fs 49.8 to 52.7) |
+| total power, 3 GHz mode | 36 mW | 19.2 | | | schematic: the power bench's held transistor run, plus 1.0 mW for the logic |
+| logic bench, reset test, flow | 0 failures, 0 unknown, no negative slack | 28 cases, 0 failures; 0 unknown; setup 2.74 ns, hold 0.11 ns, 0 violations | | | Verilator, Icarus, OpenROAD (808 cells) |
 
-The lock transient of the settling run at tt is in doc/plots/lock_transient.png, the VCO's conduction in doc/plots/vco_conduction.png, the tuning curves at each corner in doc/plots/tuning_curves.png (sim/plot_tuning.py from the VCO bench's tables) and the phase noise by source at tt in doc/plots/phase_noise.png (model/budget.py). A step of the whole transistor PLL takes about 16 ms at tt (KLU), so a 1.2 µs settling run on transistors alone would take well over an hour, and the two-run method stands.
+The lock transient of the settling run at tt is in doc/plots/lock_transient.png, the VCO's conduction in doc/plots/vco_conduction.png and the tuning curves at each corner in doc/plots/tuning_curves.png (sim/plot_tuning.py from the VCO bench's tables); these three come from runs on earlier netlists (before the bias block's slow line filters) and were not made again. The phase noise by source at tt is in doc/plots/phase_noise.png (model/budget.py, from the model bench's run in build/lead/v7_model_tt on this commit's netlists). A step of the whole transistor PLL takes about 16 ms at tt (KLU), so a 1.2 µs settling run on transistors alone would take well over an hour, and the two-run method stands.
 
 ## Use
 

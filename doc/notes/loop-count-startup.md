@@ -12,7 +12,7 @@ At ff the tank's amplitude dips from 0.64 to 0.42 V (differential peak) between 
 
 ## Fix
 
-The count now moves every feedback edge by one delay, chosen so that the edges sit half a VCO period from the tank crossings on average (sim/measure.py `count_centred`, with its tests in tests/test_measure.py). A drift of the divider's delay then moves a count only once it exceeds half a VCO period (83 ps), and a cycle that the divider really drops still counts 23. The bench prints the largest distance of a feedback edge from that mean as count_spread, in VCO periods. The probe run is 40 ns long instead of 32 ns, and the loop closes after the first feedback edge past 24 ns instead of 10 ns, so that the ff transient has passed before the reference is aligned and the loop closes. The held and step runs are about 12 ns longer.
+The count now moves every feedback edge by one delay, chosen so that the edges sit half a VCO period from the tank crossings on average (sim/measure.py `count_centred`, with its tests in tests/test_measure.py). A drift of the divider's delay then moves a count only once it exceeds half a VCO period (83 ps), and a cycle that the divider really drops still counts 23. The bench prints the largest distance of a feedback edge from that mean as count_spread, in VCO periods. The probe run is 40 ns long instead of 32 ns, and the loop closes after the first feedback edge past 24 ns instead of 10 ns, so that the ff transient has passed before the reference is aligned and the loop closes. The held and step runs are about 12 ns longer. To keep the bench's wall time, the transistor runs now start as soon as the trim search and the end bands have named the band, beside the tuning-curve fit and the settling run, and they are made again in the fit's band on the rare occasion that the fit picks a neighbour.
 
 ## Results
 
@@ -25,3 +25,5 @@ Loop bench by hand (`python3 sim/runbench.py --command "python3 model/corner.py 
 | ff | 23, 25 | 23, 25 (spread 0.39) | 24, 24 | 0.217 | build/lead/loop4_ff (pump code 3), build/lead/loop5_ff (code 2) |
 
 At ff the centred count of the old runs still shows 23 and 25, because the delay moved by more than half a period while the loop was closing. Counted from 22 ns, the same old waveforms give 24 in every cycle with a spread of 0.085.
+
+With the bias block's slow line filters (doc/notes/bias-noise.md) the loop bench by hand gave 24 in every counted cycle at ss (band 3, count_spread 0.032, build/lead/v7_loop_ss) and ff (band 9, 0.329, build/lead/v7_loop_ff).

@@ -68,7 +68,7 @@ A block bench at one corner, for example the LDO at ss:
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: `signoff run signoff/harcc6.toml` runs every bench of the configuration at its corners and holds each figure to the specification's limits, which are copied unchanged into signoff/harcc6.limits.toml. Only a last line of SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their reasons, and `.ci/run` prints that list and the CPU time that the sign-off took.
+`signoff` is a tool that the project needs: `signoff run signoff/harcc6.toml` runs every bench of the configuration at its corners and holds each figure to the specification's limits, which are copied unchanged into signoff/harcc6.limits.toml. Only a last line of SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their reasons, and `.ci/run` prints that list and the CPU time that the sign-off took. The run of `.ci/run` on a fresh clone of a1e16e0 took 3404 s of wall time and 354 CPU-minutes on 8 cores; the 200 CPU-minutes that a 2-core machine would need are not reached yet (signoff/pending, ci-cpu-time).
 
 Other tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under $PDK_ROOT, Verilator 5 (the real-number model and the logic's lint), Icarus Verilog (the reset test), Yosys with read_slang, OpenROAD-flow-scripts under $FLOW_HOME (the logic's flow), and Python 3.11 with numpy, matplotlib and pytest (requirements.txt).
 

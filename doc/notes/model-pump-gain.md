@@ -30,3 +30,5 @@ step_err_pct, the largest difference between the two corrections over the ten cy
 | ff | 40.1 % | 52.5 % | 20.0 % | 17.6 % | build/lead/loop5_ff (pump code 2) |
 
 At ff the transistor loop still corrects faster than the model. In the transistor run the VCO runs 0.7 % faster at the precharge voltage than the VCO bench's fit says (6.032 against 5.990 GHz at 0.605 V, against 0.1 % at tt and 0.2 % at ss), so it locks lower on the varactor's curve, and its slope measured from the step and held runs is about 265 MHz/V against the fit's 235 MHz/V.
+
+With the bias block's slow line filters (doc/notes/bias-noise.md), the sign-off run of a1e16e0 gave 11.3, 7.6 and 7.5 % at tt, ss and ff, the loop locking in bands 6, 3 and 9.

@@ -294,10 +294,10 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
     anchor = settled[0]
     close = anchor + fb_period / 2
     step_time = anchor + (CLOSE_CYCLES + 0.5) * fb_period
-    if step:
-        stop = step_time + (STEP_CYCLES + 1.2) * fb_period
-    else:
-        stop = close + (CLOSE_CYCLES + POWER_CYCLES + 0.2) * fb_period
+    # The held run has the step run's length in the power bench too, so that the loop and power benches at one
+    # corner make the same held run and the second takes the first's output (sim/ngspice.py); power is read over
+    # its last cycles.
+    stop = step_time + (STEP_CYCLES + 1.2) * fb_period
     before = settled[0] - fb_period * np.arange(1, int(settled[0] / fb_period) + 1)[::-1]
     after = settled[-1] + fb_period * np.arange(1, int((stop - settled[-1]) / fb_period) + 2)
     edges = np.concatenate([before, settled, after]) - refbuf_delay

@@ -28,8 +28,13 @@ COIL_H = 1.0e-9
 TRIM_CODES = 32
 TOP_CODE = 31
 
-# tank points: four bands, three tuning points each, five distinct tuning voltages in all
-TANK_POINTS = {0: (0.3, 0.6, 0.9), 5: (0.3, 0.45, 0.75), 10: (0.45, 0.6, 0.9), 15: (0.3, 0.75, 0.9)}
+# Tank points: the two end bands at 0.6 V, then the band that their estimate names for the target at five tuning
+# voltages and its two neighbours at 0.6 V, besides the trim search's own point. These are the runs that the loop
+# bench makes at the same corner (model/corner.py, fit_vco), so the run store (sim/ngspice.py) makes each once a
+# corner, and the points lie where the model's sweep over the reference range runs.
+TANK_END_BANDS = (0, 15)
+TANK_END_VTUNE = 0.6
+TANK_TUNE_POINTS = (0.3, 0.4, 0.6, 0.8, 0.9)
 TANK_TOLERANCE = 2e-3
 TANK_TOP_V = 0.9
 
@@ -117,6 +122,19 @@ def tank_gain(tank, band, vtune):
     total = tank["c_fixed_f"] + band * tank["c_lsb_f"] + varactor(tank, vtune)
     slope = c1 + 2 * c2 * vtune + 3 * c3 * vtune ** 2
     return -0.5 * tank_frequency(tank, band, vtune) * slope / total
+
+
+def tank_plan(ends, target=TARGET_HZ):
+    """{band: tuning voltages} after the end bands {band: Hz at TANK_END_VTUNE}: the band nearest target at every
+    tuning point and its neighbours at TANK_END_VTUNE."""
+    from benches import vco as vcobench
+
+    guess = vcobench.band_estimate(ends, target)
+    plan = {guess: TANK_TUNE_POINTS}
+    for band in (guess - 1, guess + 1):
+        if 0 <= band < 16:
+            plan[band] = (TANK_END_VTUNE,)
+    return plan
 
 
 def fit_tank(points, l_h=COIL_H, tolerance=TANK_TOLERANCE, top=TANK_TOP_V):
@@ -940,7 +958,7 @@ def fit(header, netlist, folder, jobs):
 
     unsettled = {}
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks) + len(TANK_POINTS) + 8) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks) + len(TANK_TUNE_POINTS) + 10) as pool:
             trim_future = pool.submit(guarded(trim_search))
             start_future = pool.submit(guarded(start_run))
             block_futures = {name: pool.submit(guarded(spice), name, text) for name, text in decks.items()}
@@ -961,12 +979,14 @@ def fit(header, netlist, folder, jobs):
                 tank_points, amplitudes = {}, {}
                 level_futures.update({code: pool.submit(guarded(level_run), code)
                                       for code in (*AMP_CODES_UNTRIMMED, TOP_CODE) if code not in level_futures})
-            band_futures = {band: pool.submit(guarded(band_points), band, vtunes, trim)
-                            for band, vtunes in TANK_POINTS.items()}
+            def measure_points(plan):
+                futures = {(band, vtune): pool.submit(guarded(band_points), band, (vtune,), trim)
+                           for band, vtunes in plan.items() for vtune in vtunes}
+                for (band, vtune), future in futures.items():
+                    tank_points[(band, vtune)] = future.result()[vtune]
 
-            for band, future in band_futures.items():
-                for vtune, hz in future.result().items():
-                    tank_points[(band, vtune)] = hz
+            measure_points({band: (TANK_END_VTUNE,) for band in TANK_END_BANDS})
+            measure_points(tank_plan({band: tank_points[(band, TANK_END_VTUNE)] for band in TANK_END_BANDS}))
             for code, future in level_futures.items():
                 amplitude, problem = future.result()
                 if problem is None:

@@ -16,7 +16,7 @@ FILTER = {"r1": 14e3, "c1": 25e-12, "c2": 1.0e-12, "r3": 6e3, "c3": 0.35e-12}
 
 
 def synthetic_points(l_h=1.0e-9, c_fixed=0.52e-12, c_lsb=12e-15, varactor=VARACTOR, points=None):
-    points = points or fit.TANK_POINTS
+    points = points or {0: (0.6,), 15: (0.6,), 5: (0.6,), 6: fit.TANK_TUNE_POINTS, 7: (0.6,)}
     table = {}
     for band, vtunes in points.items():
         for vtune in vtunes:
@@ -60,11 +60,26 @@ def test_tank_fit_scales_with_coil():
     assert double["c_lsb_f"] == pytest.approx(single["c_lsb_f"] / 2, rel=1e-9)
 
 
+SPREAD_GRID = {0: (0.3, 0.6, 0.9), 5: (0.3, 0.45, 0.75), 10: (0.45, 0.6, 0.9), 15: (0.3, 0.75, 0.9)}
+
+
 def test_tank_fit_fails_on_a_bad_point():
-    points = synthetic_points()
+    points = synthetic_points(points=SPREAD_GRID)
     points[(10, 0.6)] *= 1.004
     with pytest.raises(FitError, match="band 10"):
         fit.fit_tank(points)
+
+
+def test_tank_fit_of_the_plan_fails_on_a_bad_neighbour_point():
+    # In the plan's points each end band holds one point, which sets the band slope and so cannot miss the fit,
+    # and the band near the target holds five tuning points for the cubic's four terms, so a 0.4 % error at 0.3,
+    # 0.4, 0.8 or 0.9 V stays under the 0.2 % limit; a bad point at 0.6 V, where three bands meet, is caught.
+    points = synthetic_points()
+    for key in ((5, 0.6), (6, 0.6), (7, 0.6)):
+        bad = dict(points)
+        bad[key] *= 1.004
+        with pytest.raises(FitError, match=f"band {key[0]}"):
+            fit.fit_tank(bad)
 
 
 @pytest.mark.parametrize("points", [
@@ -399,3 +414,20 @@ def test_pump_gain_is_measured_at_the_table_code():
 
     assert set(corner.rtl_icp_table()) == {fit.PFD_PUMP_CODE}
     assert fit.pfd_code_pins(2) == "0 high 0" and fit.pfd_code_pins(3) == "high high 0"
+
+
+def test_tank_plan_takes_the_estimate_and_its_neighbours():
+    ends = {band: hz for (band, _), hz in synthetic_points(points={0: (0.6,), 15: (0.6,)}).items()}
+    every = synthetic_points(points={band: (0.6,) for band in range(16)})
+    nearest = min(range(16), key=lambda band: abs(every[(band, 0.6)] - fit.TARGET_HZ))
+    plan = fit.tank_plan(ends)
+    assert plan[nearest] == fit.TANK_TUNE_POINTS
+    assert sorted(plan) == [nearest - 1, nearest, nearest + 1]
+    assert all(plan[band] == (fit.TANK_END_VTUNE,) for band in (nearest - 1, nearest + 1))
+    # the lowest band has no neighbour below it
+    assert sorted(fit.tank_plan(ends, target=every[(0, 0.6)])) == [0, 1]
+
+
+def test_tank_points_are_the_loop_bench_points():
+    from model import corner
+    assert tuple(corner.VCO_TUNE_POINTS) == fit.TANK_TUNE_POINTS

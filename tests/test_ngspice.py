@@ -84,3 +84,63 @@ def test_core_slots_bound_the_runs_at_once(tmp_path, monkeypatch):
         thread.join()
     assert state["most"] == 2
     assert state["now"] == 0
+
+
+def test_a_repeated_deck_takes_the_stored_output(tmp_path, monkeypatch):
+    monkeypatch.setenv("HARCC6_CACHE", str(tmp_path / "store"))
+    first = ngspice.run_decks({"rc": RC_DECK}, tmp_path / "a", jobs=1)["rc"]
+    (first / "out.txt").write_text("changed after the run\n")
+    real_run = ngspice._run_once
+
+    def no_second_run(text, folder, name):
+        raise AssertionError("the stored output was not used")
+
+    monkeypatch.setattr(ngspice, "_run_once", no_second_run)
+    second = ngspice.run_decks({"rc": RC_DECK}, tmp_path / "b", jobs=1)["rc"]
+    table = ngspice.read_table(second / "out.txt")
+    assert table[-1, 1] == pytest.approx(1.0 - np.exp(-9.0), abs=0.02)
+    assert "out.txt" in {item.name for item in second.iterdir()}
+    # a changed value or a changed included file is a new run
+    monkeypatch.setattr(ngspice, "_run_once", real_run)
+    other = ngspice.run_decks({"rc": RC_DECK.replace("c1 out 0 1p", "c1 out 0 2p")}, tmp_path / "c", jobs=1)["rc"]
+    assert ngspice.read_table(other / "out.txt")[-1, 1] == pytest.approx(1.0 - np.exp(-4.5), abs=0.02)
+    included = tmp_path / "part.sp"
+    included.write_text("c1 out 0 1p\n")
+    deck = RC_DECK.replace("c1 out 0 1p", f".include {included}")
+    assert ngspice.deck_key(deck, first) != ngspice.deck_key(deck.replace("1k", "2k"), first)
+    key = ngspice.deck_key(deck, first)
+    included.write_text("c1 out 0 2p\n")
+    assert ngspice.deck_key(deck, first) != key
+
+
+def test_a_failed_deck_is_stored_as_failed(tmp_path, monkeypatch):
+    monkeypatch.setenv("HARCC6_CACHE", str(tmp_path / "store"))
+    broken = RC_DECK.replace("r1 in out 1k", "r1 in out")
+    for folder in ("a", "b"):
+        with pytest.raises(RuntimeError):
+            ngspice.run_decks({"broken": broken}, tmp_path / folder, jobs=1)
+
+
+def test_the_store_can_be_turned_off(tmp_path, monkeypatch):
+    monkeypatch.setenv("HARCC6_CACHE", "off")
+    assert ngspice.cache_folder() is None
+    folders = ngspice.run_decks({"rc": RC_DECK}, tmp_path, jobs=1)
+    assert (folders["rc"] / "out.txt").is_file()
+
+
+def test_the_key_covers_the_cells_that_the_deck_reaches(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    cells = tmp_path / "cells.spice"
+    used = ".subckt inner a b\nr1 a b 1k\n.ends\n.subckt outer a b\nxi a b inner\n.ends\n"
+    unused = ".subckt spare a b\nr1 a b 2k\n.ends\n"
+    cells.write_text("* cells of one bench\n" + used + unused)
+    deck = f"t\n.include {cells}\nx1 in 0 outer\nv1 in 0 1\n.end\n"
+    key = ngspice.deck_key(deck, tmp_path)
+    cells.write_text("* cells of another bench\n" + used)
+    assert ngspice.deck_key(deck, tmp_path) == key
+    cells.write_text(used.replace("r1 a b 1k", "r1 a b 1.1k") + unused)
+    assert ngspice.deck_key(deck, tmp_path) != key
+    cells.write_text(used + unused + "\n.param extra=1\n")
+    assert ngspice.deck_key(deck, tmp_path) != key
+    cells.write_text(used.replace("xi a b inner", "xi a b\n+ inner") + unused)
+    assert ngspice.deck_key(deck, tmp_path) == key

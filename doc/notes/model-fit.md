@@ -8,7 +8,7 @@ model/fit.py measures every parameter of the loop model at one corner and writes
 
 | parameter | run | derivation |
 |---|---|---|
-| vco c_fixed_f, c_lsb_f, c_var_f | measure_vco of benches/vco.py: the trim search, then bands 0, 5, 10 and 15 at three of 0.3, 0.45, 0.6, 0.75 and 0.9 V each, plus band 8 at 0.6 V from the search | least squares of 1/(L (2πf)²) against band and a cubic in vtune, with L = 1.0 nH. The cubic's constant is set so that c_var is zero at 0.9 V. The fit fails if any point is missed by more than 0.2 % in frequency |
+| vco c_fixed_f, c_lsb_f, c_var_f | measure_vco of benches/vco.py: the trim search, then bands 0 and 15 at 0.6 V, the band that these two name for 6.0 GHz at 0.3, 0.4, 0.6, 0.8 and 0.9 V and its two neighbours at 0.6 V (the loop bench's own points, so that the run store makes them once a corner, doc/notes/simulation-store.md), plus band 8 at 0.6 V from the search. Until c98bd56 the points were bands 0, 5, 10 and 15 at three of 0.3, 0.45, 0.6, 0.75 and 0.9 V each | least squares of 1/(L (2πf)²) against band and a cubic in vtune, with L = 1.0 nH. The cubic's constant is set so that c_var is zero at 0.9 V. The fit fails if any point is missed by more than 0.2 % in frequency |
 | vco amp_v | the trim search's settled runs, plus a 32 ns run at code 0 from the bench's 2 mA kick | linear between the measured codes, held beyond them. A run whose amplitude is still moving is left out and named in a comment line |
 | vco amp_tau_s, start_s | one 26 ns run at the top code from a 0.1 mA, 60 ps kick (about 6 fC) | the envelope a (1 - exp(-(t - start)/τ)) through the measured envelope at 10 % and 90 % of its settled value |
 | pkdet threshold_v, settle_s | pkdet with the bias block, from a 6 GHz tank stand-in through 200 Ω a side: a step from 0 to 0.8 V, a step down to 0.62 V, then a ramp to 0.74 V and back at 1 V/µs | threshold at the middle of the rising and falling trips of amp_ok (hysteresis_v beside it). settle_s is the longest of the two amp_ok delays and the two hold node settling times (5 mV) |
@@ -72,3 +72,17 @@ Halving R1 in a copy of the tt cells (l = 27.1 µm) gives r1 = 7.03 kΩ with the
 More than 90 % of the CPU time is in the VCO runs of benches/vco.py: five trim runs of 32 ns and thirteen frequency runs of 22 ns at tt. At ff six trim runs and the top code's repeat at 64 ns preceded the failed search, and all twelve frequency runs were repeated at 32 ns because their amplitude was still moving. The block runs take about 90 s together (pkdet 50 to 60 s, pfd 18 s, ldo 8 to 13 s, vtmon 5 s, cp 4 s, lf 1 s). The fit stays above its 6 CPU-minute allowance at every corner until the VCO runs get shorter. Fitting nine tank points instead of thirteen would save about a quarter of the VCO time, but on the tt points it moves the fitted Kvco by up to 7 %, so thirteen are kept.
 
 The code 0 runs show that the tank does not oscillate at the lowest trim codes: at tt the amplitude after the 2 mA kick falls below 2 mV within 6 ns, and codes 16 and 24 at ss and code 16 at ff also die out.
+
+## Tank points shared with the loop bench
+
+The tank fit now takes the loop bench's points (the end bands at 0.6 V, the band that they name at five tuning voltages and its neighbours at 0.6 V) instead of bands 0, 5, 10 and 15 at three voltages each, so that the run store makes them once a corner (doc/notes/simulation-store.md). The model bench by hand at each corner on c98bd56's netlists with this change (build/lead/model_tt, model_ss and model_ff) against the sign-off run of a1e16e0:
+
+| figure | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| bw_mhz over the sweep | 2.68 to 3.69, 2.78 to 3.56 | 1.75 to 3.14, 2.19 to 2.85 | 3.45 to 3.93, 3.13 to 3.80 |
+| pm_deg | 61.9, 62.1 | 61.9, 62.4 | 62.2, 62.2 |
+| lock_us | 11.2, 11.2 | 11.8, 12.7 | 11.2, 11.2 |
+| jitter_ps | 0.29, 0.29 | 0.37, 0.37 | 0.25, 0.25 |
+| supply_dj_ps | 1.83, 1.81 | 3.47, 3.41 | 1.78, 1.61 |
+
+The bandwidth moves most: the spread grid fitted one cubic in vtune to points from four bands, and the band nearest the target (6 at tt, 3 at ss, 9 at ff) now sets it with five points of its own, the same runs from which the loop bench takes its Kvco at lock (246, 214 and 235 MHz/V in the sign-off run of a1e16e0), so the model's slope near lock now rests on runs in that band rather than on a cubic shared with bands 0 to 15.

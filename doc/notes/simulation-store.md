@@ -1,0 +1,18 @@
+# Sign-off CPU time: runs made twice
+
+## Cause
+
+`.ci/run` on a fresh clone of a1e16e0 took 354 CPU-minutes and 3404 s on 8 cores. The next run, on a fresh clone of c98bd56, was stopped after 51 minutes with the loop benches not yet started: on this machine (Intel Xeon at 2.0 GHz, 8 cores) each ngspice run takes about twice as long as it did in the run of a1e16e0. One VCO trim run (tt, band 8, code 16, 32 ns) takes 85 s alone on an idle core, and the model bench's runs added up to 57 to 66 minutes a corner against 28 to 32 before.
+
+Its run folders showed where the time goes. Each of the VCO, model, spur, loop and power benches ran the same trim search at a corner (codes 15, 16 and 18 for 32 ns, code 16 again for 64 ns: about 7 minutes), the loop, power and spur benches the same two end bands at 0.6 V, and the power bench the same whole-loop probe run as the loop bench. In the model bench at tt the supply bench took 27 minutes (two path runs of 6.5 minutes and three VCO runs of 4.1 to 4.8 minutes), the tank fit's twelve VCO runs 15 minutes, the trim search 7, the 14 ISF kicks 4.5. The loop bench at tt by hand (build/lead/loop_tt) took 56 minutes: the settling run 808 s, the whole-loop held and step runs 651 s and 624 s, the probe 300 s, the trim search and end bands 6 minutes, its own VCO fit 7 runs of 50 to 84 s.
+
+## Fix
+
+- sim/ngspice.py keeps a store of runs. A run's key is its deck's own lines, the lines outside subcircuits of every file that the deck names, each definition of every subcircuit that its instances reach, the kit's model files by path, size and time, the .spiceinit and the ngspice binary. A later run with the same key waits for the first and copies its output. Because the key takes only the subcircuits reached, a VCO run in the model bench, whose netlist file holds every cell, has the key of the same run in the VCO bench, whose file holds six. The store is build/simcache, or the folder that HARCC6_CACHE names; `.ci/run` makes a new one for each run and removes it at the end, so a clean clone starts with none, and signoff's fault copies share it. tests/test_ngspice.py checks that a repeated deck takes the stored output without running ngspice, that a changed value, a changed included file or a changed reached subcircuit is a new run, that a change to a cell the deck does not reach is not, and that a failed run is stored as failed.
+- The power bench's held run has the loop bench's length (13.2 reference periods after the close instead of 6.2), so at tt the power bench takes every run from the loop bench's. Power is read over the same last four feedback periods: 18.252 mW either way (build/lead/power_tt against build/lead/loop_tt).
+- The model's tank fit takes the loop bench's points: the end bands at 0.6 V, the band that their estimate names at 0.3, 0.4, 0.6, 0.8 and 0.9 V and its neighbours at 0.6 V, besides the trim search's point. The loop and model benches then make these runs once a corner. The earlier grid (bands 0, 5, 10 and 15 at three tuning voltages each) spread its points over the whole bank, where the model's sweep over 245 to 255 MHz uses only the bands next to the target. With the new points each end band holds one point, which sets the band slope and so cannot miss the fit, and a single 0.4 % error at 0.3, 0.4, 0.8 or 0.9 V in the band near the target stays under the fit's 0.2 % limit; an error at 0.6 V, where three bands meet, is caught (tests/test_fit.py).
+
+## Tried and dropped
+
+- The settling run at reltol 1e-3 instead of 1e-4 took 403 s instead of 808 s at tt, but moved phase_err_ps from 13.32 to 4.93 ps and freq_err_ppm from 3.92 to 2.97 ppm (build/lead/settle_rt against build/lead/loop_tt/settling), so the pump's charge per cycle is not resolved at 1e-3 and the run keeps 1e-4.
+- KLU in the VCO runs: the trim run above took 100 s with KLU against 85 s without.

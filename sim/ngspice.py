@@ -269,6 +269,9 @@ def _run_stored(text, folder, name):
                 return stored["code"], stored["bad"], stored["operating_point"]
             before = {item.name: item.stat().st_mtime_ns for item in folder.iterdir() if item.is_file()}
             code, bad, operating_point = _run_once(text, folder, name)
+            if code < 0:
+                # ended by a signal (killed from outside), which says nothing of the deck: not stored
+                return code, bad, operating_point
             staging = entry.parent / f"{key}.part"
             shutil.rmtree(staging, ignore_errors=True)
             staging.mkdir()

@@ -144,3 +144,14 @@ def test_the_key_covers_the_cells_that_the_deck_reaches(tmp_path):
     assert ngspice.deck_key(deck, tmp_path) != key
     cells.write_text(used.replace("xi a b inner", "xi a b\n+ inner") + unused)
     assert ngspice.deck_key(deck, tmp_path) == key
+
+
+def test_a_run_ended_by_a_signal_is_not_stored(tmp_path, monkeypatch):
+    monkeypatch.setenv("HARCC6_CACHE", str(tmp_path / "store"))
+    real_run = ngspice._run_once
+    monkeypatch.setattr(ngspice, "_run_once", lambda text, folder, name: (-9, ["killed"], False))
+    with pytest.raises(RuntimeError):
+        ngspice.run_decks({"rc": RC_DECK}, tmp_path / "a", jobs=1)
+    monkeypatch.setattr(ngspice, "_run_once", real_run)
+    folders = ngspice.run_decks({"rc": RC_DECK}, tmp_path / "b", jobs=1)
+    assert ngspice.read_table(folders["rc"] / "out.txt")[-1, 1] == pytest.approx(1.0 - np.exp(-9.0), abs=0.02)

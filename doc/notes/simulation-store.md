@@ -8,7 +8,7 @@ Its run folders showed where the time goes. Each of the VCO, model, spur, loop a
 
 ## Fix
 
-- sim/ngspice.py keeps a store of runs. A run's key is its deck's own lines, the lines outside subcircuits of every file that the deck names, each definition of every subcircuit that its instances reach, the kit's model files by path, size and time, the .spiceinit and the ngspice binary. A later run with the same key waits for the first and copies its output. Because the key takes only the subcircuits reached, a VCO run in the model bench, whose netlist file holds every cell, has the key of the same run in the VCO bench, whose file holds six. The store is build/simcache, or the folder that HARCC6_CACHE names; `.ci/run` makes a new one for each run and removes it at the end, so a clean clone starts with none, and signoff's fault copies share it. tests/test_ngspice.py checks that a repeated deck takes the stored output without running ngspice, that a changed value, a changed included file or a changed reached subcircuit is a new run, that a change to a cell the deck does not reach is not, and that a failed run is stored as failed.
+- sim/ngspice.py keeps a store of runs. A run's key is its deck's own lines, the lines outside subcircuits of every file that the deck names, each definition of every subcircuit that its instances reach, the kit's model files by path, size and time, the .spiceinit and the ngspice binary. A later run with the same key waits for the first and copies its output. Because the key takes only the subcircuits reached, a VCO run in the model bench, whose netlist file holds every cell, has the key of the same run in the VCO bench, whose file holds six. The store is build/simcache, or the folder that HARCC6_CACHE names; `.ci/run` makes a new one for each run and removes it at the end, so a clean clone starts with none, and signoff's fault copies share it. tests/test_ngspice.py checks that a repeated deck takes the stored output without running ngspice, that a changed value, a changed included file or a changed reached subcircuit is a new run, that a change to a cell the deck does not reach is not, that a failed run is stored as failed, and that a run ended by a signal (killed from outside) is not stored.
 - The power bench's held run has the loop bench's length (13.2 reference periods after the close instead of 6.2), so at tt the power bench takes every run from the loop bench's. Power is read over the same last four feedback periods: 18.252 mW either way (build/lead/power_tt against build/lead/loop_tt).
 - The model's tank fit takes the loop bench's points: the end bands at 0.6 V, the band that their estimate names at 0.3, 0.4, 0.6, 0.8 and 0.9 V and its neighbours at 0.6 V, besides the trim search's point. The loop and model benches then make these runs once a corner. The earlier grid (bands 0, 5, 10 and 15 at three tuning voltages each) spread its points over the whole bank, where the model's sweep over 245 to 255 MHz uses only the bands next to the target. With the new points each end band holds one point, which sets the band slope and so cannot miss the fit, and a single 0.4 % error at 0.3, 0.4, 0.8 or 0.9 V in the band near the target stays under the fit's 0.2 % limit; an error at 0.6 V, where three bands meet, is caught (tests/test_fit.py).
 

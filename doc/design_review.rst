@@ -19,7 +19,7 @@ Findings on the plan
      - high
      - With C3 = 1.5 pF behind 4.4 kΩ the pump node sees poles at 3.9 and 94 MHz, and the margin falls to 45° (41.6° at loop gain ×1.5), with the bandwidth at ×1.5 reaching 4.5 MHz.
      - The filter is solved as one network with the measured vtune load: R1 14 kΩ, C1 25 pF, C2 1.0 pF, R3 6 kΩ, C3 0.2 pF.
-     - model/loopfilter.py with its tests; the filter was solved again with the measured varactor load (0.10 to 0.28 pF, benches/vco.py small-signal): 2.42 MHz and 63° at the plan's 180 MHz/V; with the slope measured at lock in the tt fit (262 MHz/V, model/corner.py) it gives 3.53 MHz and 63°. The model bench fits the pump's gain near lock (1.23 to 1.37 times its settled current at code 2, because the current overshoots in each short pulse, doc/notes/model-pump-gain.md), and with pll_ctrl's table at code 2 in every band it gives 2.68 to 3.69 MHz at tt, 1.75 to 3.14 MHz at ss and 3.45 to 3.93 MHz at ff, with at least 61.9° (sign-off run of a1e16e0). Code 1 would take ss under 1.5 MHz and code 3 takes ff past 4 MHz.
+     - model/loopfilter.py with its tests; the filter was solved again with the measured varactor load (0.10 to 0.28 pF, benches/vco.py small-signal): 2.42 MHz and 63° at the plan's 180 MHz/V; with the slope measured at lock in the tt fit (262 MHz/V, model/corner.py) it gives 3.53 MHz and 63°. The model bench fits the pump's gain near lock (1.23 to 1.37 times its settled current at code 2, because the current overshoots in each short pulse, doc/notes/model-pump-gain.md), and with pll_ctrl's table at code 2 in every band it gives 2.78 to 3.56 MHz at tt, 2.19 to 2.85 MHz at ss and 3.13 to 3.80 MHz at ff, with at least 62.1° (sign-off run of d0bd550, the tank fitted on the loop bench's VCO points; 2.68 to 3.69, 1.75 to 3.14 and 3.45 to 3.93 MHz with the earlier spread points in the run of a1e16e0, doc/notes/model-fit.md). Code 1 would take ss under 1.5 MHz and code 3 takes ff past 4 MHz.
    * - R2
      - high
      - The band search can keep a band whose range misses the target, and with the loop railed the count still reads W, so lock is declared and lol never rises.
@@ -49,7 +49,7 @@ Findings on the plan
      - high
      - One serial corner job of VCO fit, ISF and the transistor cycles takes 47 to 205 minutes.
      - Parallel ngspice runs inside each command bench, a physical tank fit from a few runs, and the time per step measured on the first benches.
-     - Time per step measured: about 6 ms in a VCO bench run, 5.6 ms in the settling run and 16 ms for the whole transistor PLL at tt with KLU (64 ns in 270 s), so the loop bench keeps the two-run method. Every ngspice run of every bench takes one of the machine's cores from a shared set of lock files (sim/ngspice.py). Measured by hand, one bench at one corner: the VCO bench's sign-off variant takes 14, 16 and 30 CPU-minutes at tt, ss and ff, the loop bench 23, 23 and 28, and the model bench 22, 24 and 32 (fit, model runs, ISF and .noise budget, supply bench). The sign-off stays above the 200 CPU-minutes that a 2-core machine allows (ci-cpu-time in signoff/pending); `.ci/run` prints its CPU time.
+     - Time per step measured: about 6 ms in a VCO bench run, 5.6 ms in the settling run and 16 ms for the whole transistor PLL at tt with KLU (64 ns in 270 s), so the loop bench keeps the two-run method. Every ngspice run of every bench takes one of the machine's cores from a shared set of lock files (sim/ngspice.py). Measured by hand, one bench at one corner: the VCO bench's sign-off variant takes 14, 16 and 30 CPU-minutes at tt, ss and ff, the loop bench 23, 23 and 28, and the model bench 22, 24 and 32 (fit, model runs, ISF and .noise budget, supply bench). Benches at one corner share each identical ngspice run through a store of runs (sim/ngspice.py, doc/notes/simulation-store.md). The sign-off run of d0bd550 took 4821 s and 502.9 CPU-minutes on a machine about twice as slow per simulation as that of a1e16e0 (3404 s, 354 CPU-minutes), so it stays above 60 minutes and the 200 CPU-minutes that a 2-core machine allows (ci-cpu-time in signoff/pending); `.ci/run` prints its CPU time.
    * - R8
      - medium
      - A ÷2 to ÷4 change retimed on the wrong edge gives the ADC a 50 ps pulse, and obuf idles at its trip point in standby.

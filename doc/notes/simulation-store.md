@@ -16,3 +16,21 @@ Its run folders showed where the time goes. Each of the VCO, model, spur, loop a
 
 - The settling run at reltol 1e-3 instead of 1e-4 took 403 s instead of 808 s at tt, but moved phase_err_ps from 13.32 to 4.93 ps and freq_err_ppm from 3.92 to 2.97 ppm (build/lead/settle_rt against build/lead/loop_tt/settling), so the pump's charge per cycle is not resolved at 1e-3 and the run keeps 1e-4.
 - KLU in the VCO runs: the trim run above took 100 s with KLU against 85 s without.
+
+## Results
+
+`.ci/run` on a fresh clone of d0bd550, on the same machine as the stopped run: SIGNOFF OPEN, exit 0, 4821 s of wall time (spec 3847 s, faults 943 s) and 502.9 CPU-minutes. The benches took a run from the store 88 times. The ngspice time of each bench, in minutes, with the runs it took from the store:
+
+| bench | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| vco | 26.6 (3) | 30.0 | 38.9 | | |
+| model | 48.4 (4) | 42.3 (5) | 45.2 (3) | | |
+| spur | 15.3 (2) | 11.2 (2) | 9.4 (4) | 20.7 | 14.3 |
+| loop | 23.8 (17) | 38.1 (14) | 41.1 (14) | | |
+| power | 16.2 (5) | | | | |
+| duty, 12 samples | 4.8 | 5.9 | 5.1 | 5.4 | 6.5 |
+| up/down fault, loop | 40.7 (15) | | | | |
+
+At tt the power bench ran the whole loop's probe and held runs first and the loop bench took them. The figures are those of the hand runs with the same code (model bench at tt, ss and ff, power at tt) to the last printed digit. Against the 66 minutes of the model bench at tt in the stopped run, the store and the shared tank points saved 18; the loop bench at tt fell from 56 minutes by hand to 24.
+
+The sign-off still misses both aims on this machine: 80 minutes of wall time against 60, and 503 CPU-minutes against about 200. What is left is in the runs that no other bench makes: the supply bench in the model bench, the settling and whole-loop runs of the loop bench and of the up/down fault, and the VCO bench's 34 band runs a corner.

@@ -16,6 +16,22 @@ The logic calibrates trim and band once, at whatever temperature the die has at 
 | 125 C | band 5, trim 15 | 27 C | 6.026 to 6.114 GHz | 0.703 V | lost | high |
 | 125 C | band 5, trim 15 | 125 C | 5.973 to 6.051 GHz | 0.794 V | holds | high |
 
+## Run on this tree's netlists
+
+`make drift` (tt) was run again on the netlists of c98bd56, after the bias block's slow line filters and the obuf resizing (build/drift/tt, with the calibration at 125 C repeated in build/lead/drift_pre/tt). It stopped before its table was complete, because two VCO runs at 125 C were still moving in frequency at the end of their repeat (32 ns), where the first run's had settled:
+
+| calibrated at | codes | run at | band window, 0.4 to 0.8 V | amplitude | lock | amp_ok |
+|---|---|---|---|---|---|---|
+| -40 C | band 6, trim 22 | -40 C | 5.961 to 6.050 GHz | 0.721 V | holds | high |
+| -40 C | band 6, trim 22 | 27 C | 5.934 to 6.016 GHz | 0.801 V | holds | high |
+| -40 C | band 6, trim 22 | 125 C | 5.887 to 5.961 GHz | 0.858 V | lost | high |
+| 27 C | band 6, trim 18 | -40 C | 5.984 to 6.079 GHz | 0.634 V | holds | low |
+| 27 C | band 6, trim 18 | 27 C | 5.959 to 6.047 GHz | 0.758 V | holds | high |
+| 27 C | band 6, trim 18 | 125 C | no figure: band 6 at 0.4 V still moving, 5.9085 then 5.9117 GHz | | | |
+| 125 C | trim 15 (lowest passing code 13, 0.715 V) | | no band: band 0 at 0.6 V still moving, 6.2291 then 6.2331 GHz | | | |
+
+The two failures of the first run stand on this tree: band 6 chosen at -40 C loses 6.0 GHz at 125 C, and the trim kept at 27 C gives 0.634 V at -40 C, under the detector's threshold. At 125 C the frequency runs now drift by 5e-4 to 6e-4 over their last windows, against the 2e-4 that measure_vco asks; whether the tank or the slower bias lines drift was not split. These runs are listed under temperature-drift in signoff/pending.
+
 ## Failures met
 
 ### Band window over the whole range

@@ -143,8 +143,8 @@ def with_option(text, option):
 # that its instances reach, the kit's model files by path, size and time, the .spiceinit and the ngspice binary. A
 # later run with the same key takes the stored output instead of running again, so benches whose netlist files hold
 # different sets of cells still share a run that uses the same cells. The store is the project's build/simcache, or
-# HARCC6_CACHE, which .ci/run points at its own clone's build folder so that the fault copies share it; a clean
-# clone starts with none. HARCC6_CACHE=off runs every deck.
+# the folder that HARCC6_CACHE names: .ci/run makes a new one in /tmp for each run and removes it at the end, and
+# signoff's fault copies inherit it. HARCC6_CACHE=off runs every deck.
 CACHE_FORMAT = "harcc6 ngspice store 2"
 PATH_TOKEN = re.compile(r"/[^\s'\"(){},;=]+")
 SUBCKT_START = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
@@ -196,8 +196,12 @@ def _instanced(lines):
     """Subcircuit names that the instance lines among these lines call."""
     names = set()
     for line in lines:
-        words = line.split(";")[0].split()
+        # "w = 1" counts as one parameter, and nothing after a "params:" keyword names the subcircuit
+        words = re.sub(r"\s*=\s*", "=", line.split(";")[0]).split()
         if words and words[0][0] in "xX":
+            lowered = [word.lower() for word in words]
+            if "params:" in lowered:
+                words = words[:lowered.index("params:")]
             plain = [word for word in words[1:] if "=" not in word]
             if plain:
                 names.add(plain[-1].lower())

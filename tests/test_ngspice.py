@@ -155,3 +155,15 @@ def test_a_run_ended_by_a_signal_is_not_stored(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "_run_once", real_run)
     folders = ngspice.run_decks({"rc": RC_DECK}, tmp_path / "b", jobs=1)
     assert ngspice.read_table(folders["rc"] / "out.txt")[-1, 1] == pytest.approx(1.0 - np.exp(-9.0), abs=0.02)
+
+
+def test_the_key_finds_the_subcircuit_before_params_and_spaced_values(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    cells = tmp_path / "cells.spice"
+    used = ".subckt outer a b w=1\nr1 a b {w}\n.ends\n"
+    for call in ("x1 in 0 outer params: w=2", "x1 in 0 outer w = 2"):
+        deck = f"t\n.include {cells}\n{call}\nv1 in 0 1\n.end\n"
+        cells.write_text(used)
+        key = ngspice.deck_key(deck, tmp_path)
+        cells.write_text(used.replace("r1 a b {w}", "r1 a b {2*w}"))
+        assert ngspice.deck_key(deck, tmp_path) != key, call

@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/harcc6.toml
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlist lint test loop bringup bench vco duty logic model crossings drift signoff pending clean
+.PHONY: all deps netlist lint test loop bringup bench vco duty logic model crossings drift signoff pending clean
 
 all: netlist lint
 
@@ -14,23 +14,27 @@ build/netlist/check.log: blocks/*.sp sim/netlist_check.py
 	$(PYTHON) sim/netlist_check.py --folder build/netlist > $@.tmp && mv $@.tmp $@
 	cat $@
 
+# the python packages that the benches, plots and tests import
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 lint:
 	bash tests/logic/lint.sh
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-loop:
-	$(PYTHON) sim/runbench.py --command "$(PYTHON) model/corner.py loop" --corner $(CORNER) --folder build/loop/$(CORNER)
-	$(PYTHON) sim/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png
+loop: deps
+	$(PYTHON) sim/runbench.py --command "$(PYTHON) benches/corner.py loop" --corner $(CORNER) --folder build/loop/$(CORNER)
+	$(PYTHON) plots/lock_transient.py build/loop/$(CORNER) doc/plots/lock_transient.png
 
 bringup:
-	$(PYTHON) model/bringup.py --corner $(CORNER)
+	$(PYTHON) benches/bringup.py --corner $(CORNER)
 
 bench:
 	$(PYTHON) sim/runbench.py $(DECK) --corner $(CORNER)
 
-vco:
+vco: deps
 	$(PYTHON) sim/runbench.py --command "python3 benches/vco.py" --corner $(CORNER) --folder build/bench/vco/$(CORNER)
 
 duty:
@@ -40,8 +44,8 @@ logic:
 	$(PYTHON) tests/logic/logic_bench.py --folder build/logic/bench
 	$(PYTHON) tests/logic/reset_test.py build/logic/reset
 
-model:
-	$(PYTHON) sim/runbench.py --command "$(PYTHON) model/corner.py model" --corner $(CORNER) --folder build/model/$(CORNER)
+model: deps
+	$(PYTHON) sim/runbench.py --command "$(PYTHON) benches/corner.py model" --corner $(CORNER) --folder build/model/$(CORNER)
 
 crossings:
 	$(PYTHON) sim/crossings.py --jobs 4

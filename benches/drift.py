@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import vco as vcobench  # noqa: E402
+from sim import vco as vcobench  # noqa: E402
 from sim import ngspice, runbench  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)

@@ -125,7 +125,7 @@ def input_offset(t, ref, fb, cycles, level=EDGE_LEVEL):
 # vco gain at this corner
 
 def band_estimate(ends, target):
-    from benches import vco as vcobench
+    from sim import vco as vcobench
 
     try:
         return vcobench.band_estimate(ends, target)
@@ -157,7 +157,7 @@ def lock_point(row, target):
 
 
 def vco_lock(header, netlist, folder, jobs):
-    from benches import vco as vcobench
+    from sim import vco as vcobench
 
     target = RATIO * REFERENCE_HZ
     details = {}

@@ -127,7 +127,7 @@ def tank_gain(tank, band, vtune):
 def tank_plan(ends, target=TARGET_HZ):
     """{band: tuning voltages} after the end bands {band: Hz at TANK_END_VTUNE}: the band nearest target at every
     tuning point and its neighbours at TANK_END_VTUNE."""
-    from benches import vco as vcobench
+    from sim import vco as vcobench
 
     guess = vcobench.band_estimate(ends, target)
     plan = {guess: TANK_TUNE_POINTS}
@@ -888,7 +888,7 @@ def loop_block_figures(runs, vdd):
 
 
 def fit(header, netlist, folder, jobs):
-    from benches import vco as vcobench
+    from sim import vco as vcobench
 
     header, netlist, folder = Path(header), Path(netlist), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

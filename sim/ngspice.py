@@ -1,8 +1,6 @@
 import concurrent.futures
 import contextlib
 import fcntl
-import hashlib
-import json
 import os
 import re
 import shutil
@@ -137,167 +135,13 @@ def with_option(text, option):
     raise RuntimeError("deck has neither a .control block nor an .end line")
 
 
-# Runs of the same deck on the same netlists give the same output, and several benches at one corner make some of
-# the same runs (the trim search, the end bands, the whole loop's probe). Each run is stored under a key made of its
-# deck's own lines, the lines outside subcircuits of every file that it names, every definition of each subcircuit
-# that its instances reach, the kit's model files by path, size and time, the .spiceinit and the ngspice binary. A
-# later run with the same key takes the stored output instead of running again, so benches whose netlist files hold
-# different sets of cells still share a run that uses the same cells. The store is the project's build/simcache, or
-# the folder that HARCC6_CACHE names: .ci/run makes a new one in /tmp for each run and removes it at the end, and
-# signoff's fault copies inherit it. HARCC6_CACHE=off runs every deck.
-CACHE_FORMAT = "harcc6 ngspice store 2"
-PATH_TOKEN = re.compile(r"/[^\s'\"(){},;=]+")
-SUBCKT_START = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-SUBCKT_END = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
-
-
-def cache_folder():
-    setting = os.environ.get("HARCC6_CACHE", "")
-    if setting.lower() == "off":
-        return None
-    return Path(setting) if setting else Path(__file__).resolve().parents[1] / "build" / "simcache"
-
-
-def _logical_lines(text):
-    """Lines with their '+' continuations joined, comment lines dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def _split_subckts(text):
-    """Lines outside subcircuits, and each subcircuit's definition, of a netlist's text."""
-    top, blocks, current, name = [], [], None, None
-    for line in _logical_lines(text):
-        if current is None:
-            match = SUBCKT_START.match(line)
-            if match:
-                current, name = [line], match.group(1).lower()
-            else:
-                top.append(line)
-        else:
-            current.append(line)
-            if SUBCKT_END.match(line):
-                blocks.append((name, "\n".join(current)))
-                current = None
-    if current is not None:
-        blocks.append((name, "\n".join(current)))
-    return top, blocks
-
-
-def _instanced(lines):
-    """Subcircuit names that the instance lines among these lines call."""
-    names = set()
-    for line in lines:
-        # "w = 1" counts as one parameter, and nothing after a "params:" keyword names the subcircuit
-        words = re.sub(r"\s*=\s*", "=", line.split(";")[0]).split()
-        if words and words[0][0] in "xX":
-            lowered = [word.lower() for word in words]
-            if "params:" in lowered:
-                words = words[:lowered.index("params:")]
-            plain = [word for word in words[1:] if "=" not in word]
-            if plain:
-                names.add(plain[-1].lower())
-    return names
-
-
-def deck_key(text, folder):
-    kit = pdk_root().resolve()
-    files, stamps = {}, []
-
-    def visit(body):
-        for token in PATH_TOKEN.findall(body):
-            if not os.path.isfile(token):
-                continue
-            path = Path(token).resolve()
-            if kit in path.parents:
-                stat = path.stat()
-                stamps.append(f"{path}:{stat.st_size}:{stat.st_mtime_ns}")
-            elif path not in files:
-                files[path] = path.read_text(errors="replace")
-                visit(files[path])
-
-    visit(text)
-    top, definitions = _split_subckts(text)
-    for body in files.values():
-        more_top, more_blocks = _split_subckts(body)
-        top += more_top
-        definitions += more_blocks
-    by_name = {}
-    for name, block in definitions:
-        by_name.setdefault(name, []).append(block)
-    reached, waiting = set(), _instanced(top)
-    while waiting:
-        name = waiting.pop()
-        if name in reached or name not in by_name:
-            continue
-        reached.add(name)
-        for block in by_name[name]:
-            waiting |= _instanced(block.splitlines()[1:])
-    binary = Path(shutil.which("ngspice") or "ngspice").resolve()
-    stat = binary.stat()
-    parts = [CACHE_FORMAT, f"{binary}:{stat.st_size}:{stat.st_mtime_ns}", KIT,
-             (Path(folder) / ".spiceinit").read_text(),
-             PATH_TOKEN.sub(lambda match: "<file>" if os.path.isfile(match.group(0)) else match.group(0),
-                            "\n".join(top)),
-             *sorted(set(stamps)), *(block for name in sorted(reached) for block in by_name[name])]
-    return hashlib.sha256("\n\0".join(parts).encode()).hexdigest()
-
-
-def _run_stored(text, folder, name):
-    """_run_once through the store: the first run of a key holds its lock while it runs, and a second run of that key
-    waits for it and copies its output."""
-    store = cache_folder()
-    if store is None:
-        return _run_once(text, folder, name)
-    key = deck_key(text, folder)
-    entry = store / key[:2] / key
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    with open(entry.parent / f"{key}.lock", "a") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            record = entry / "record.json"
-            if record.is_file():
-                stored = json.loads(record.read_text())
-                for item in entry.iterdir():
-                    if item.name != "record.json":
-                        shutil.copyfile(item, folder / item.name)
-                progress(f"{folder.name}: the same deck ran in {stored['folder']}; its output is used")
-                return stored["code"], stored["bad"], stored["operating_point"]
-            before = {item.name: item.stat().st_mtime_ns for item in folder.iterdir() if item.is_file()}
-            code, bad, operating_point = _run_once(text, folder, name)
-            if code < 0:
-                # ended by a signal (killed from outside), which says nothing of the deck: not stored
-                return code, bad, operating_point
-            staging = entry.parent / f"{key}.part"
-            shutil.rmtree(staging, ignore_errors=True)
-            staging.mkdir()
-            # only what this run wrote: the deck, the log and the deck's own output files
-            for item in folder.iterdir():
-                if item.is_file() and before.get(item.name) != item.stat().st_mtime_ns:
-                    shutil.copyfile(item, staging / item.name)
-            (staging / "record.json").write_text(json.dumps(
-                {"code": code, "bad": bad, "operating_point": operating_point, "folder": str(folder)}))
-            staging.rename(entry)
-            return code, bad, operating_point
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
 def run_deck(name, text, folder, retries=OPERATING_POINT_RETRIES):
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
     attempts = [text] + [with_option(text, option) for option in retries]
     for attempt, deck in enumerate(attempts):
-        code, bad, operating_point = _run_stored(deck, folder, name)
+        code, bad, operating_point = _run_once(deck, folder, name)
         if code == 0 and not bad:
             (folder / "retries").write_text(f"{attempt}\n")
             return folder

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import corner
+from benches import corner
 
 PERIOD = 4e-9
 

@@ -410,7 +410,7 @@ def test_header_vdd(tmp_path):
 
 
 def test_pump_gain_is_measured_at_the_table_code():
-    from model import corner
+    from benches import corner
 
     assert set(corner.rtl_icp_table()) == {fit.PFD_PUMP_CODE}
     assert fit.pfd_code_pins(2) == "0 high 0" and fit.pfd_code_pins(3) == "high high 0"
@@ -429,5 +429,5 @@ def test_tank_plan_takes_the_estimate_and_its_neighbours():
 
 
 def test_tank_points_are_the_loop_bench_points():
-    from model import corner
+    from benches import corner
     assert tuple(corner.VCO_TUNE_POINTS) == fit.TANK_TUNE_POINTS

@@ -120,7 +120,7 @@ def test_input_offset_needs_edges():
 
 
 def test_band_estimate_is_the_vco_bench_one_with_spur_errors():
-    from benches import vco
+    from sim import vco
 
     ends = {0: 6.5e9, 15: 5.5e9}
     assert spur.band_estimate(ends, 6.0e9) == vco.band_estimate(ends, 6.0e9)

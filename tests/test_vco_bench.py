@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import vco  # noqa: E402
-from benches.vco import VcoBenchError  # noqa: E402
+from sim import vco  # noqa: E402
+from sim.vco import VcoBenchError  # noqa: E402
 
 
 def tone(frequency, amplitude, span=20e-9, points_per_cycle=60, growth=None):

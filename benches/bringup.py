@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import corner  # noqa: E402
+from benches import corner  # noqa: E402
 
 from sim import runbench  # noqa: E402
 

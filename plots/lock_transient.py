@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import corner  # noqa: E402
+from benches import corner  # noqa: E402
 
 from sim import measure  # noqa: E402
 

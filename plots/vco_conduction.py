@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import vco as vcobench  # noqa: E402
+from sim import vco as vcobench  # noqa: E402
 from sim import ngspice  # noqa: E402
 
 CELLS = ["bias", "ldo", "vco", "coil", "vcobuf", "pkdet"]

@@ -380,7 +380,7 @@ def edge_time(time, wave, near):
 
 def end_bands(header, netlist, folder, jobs=None):
     """Trim code and the band that the end bands' estimate names for the target."""
-    from benches import vco as vcobench
+    from sim import vco as vcobench
 
     details = {}
     ends = vcobench.measure_vco(header, netlist, folder / "vco_ends", [0, 15], [0.6], jobs, details=details)
@@ -390,7 +390,7 @@ def end_bands(header, netlist, folder, jobs=None):
 
 def fit_vco(header, netlist, folder, jobs=None, start=None):
     """Tuning curve of the band nearest the target; start is end_bands' answer where it has been run."""
-    from benches import vco as vcobench
+    from sim import vco as vcobench
 
     target = RATIO * REFERENCE_HZ
     trim, ends, guess = start or end_bands(header, netlist, folder, jobs)
@@ -445,7 +445,7 @@ def step_params(header, netlist, folder, fit, jobs=None):
     """Model parameters for the phase-step comparison: the tank from the loop's own VCO fit, pump, filter and PFD
     from their block runs at this corner, and the pump code of the transistor run in every band. Start-up
     figures come from the tt file, because the step is applied in lock."""
-    from benches import vco as vcobench
+    from sim import vco as vcobench
     from model import fit as fitting
 
     vdd = fitting.header_vdd(Path(header))

@@ -1,0 +1,653 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from sim import ngspice
+from sim.measure import crossings, local_slope
+
+BANDS = list(range(16))
+ENDS = (0.3, 0.9)
+WINDOW = (0.4, 0.8)
+VTUNES = [0.3, 0.4, 0.8, 0.9]
+KVCO_POINTS = [0.3, 0.4, 0.6, 0.8, 0.9]
+CENTRE_HZ = 6.0e9
+
+TRIM_BAND = 8
+TRIM_VTUNE = 0.6
+TOP_CODE = 31
+AMP_OK_V = 0.70
+TRIM_MARGIN = 2
+TRIM_ROUNDS = 5
+PUSH_VDDL = (0.975, 1.025)
+
+# Lowest passing trim code found at each sign-off corner (process, temperature, supply). The search tests this code
+# and the one below it first and stops there when the first passes and the second fails; a stale entry costs one
+# round before the search over the whole range.
+LIKELY_LOWEST = {("tt", 27.0, 1.2): 16, ("ss", 125.0, 1.14): 23, ("ff", -40.0, 1.26): 10,
+                 ("sf", 27.0, 1.2): 19, ("fs", 27.0, 1.2): 14}
+
+# varactor load on vtune at 0.6 V, small signal at tt (0.28 pF at 0.3 V, 0.10 pF at 0.9 V)
+VTUNE_LOAD_F = 0.15e-12
+
+# 43 steps a cycle at 6.46 GHz, the highest frequency the rows visit
+MAX_STEP = 3.6e-12
+KICK_A = 2e-3
+
+# trim runs, judged on amplitude against the detector threshold
+STOP = 32e-9
+SAVE_FROM = 19e-9
+MEASURE = 6e-9
+SETTLE_TOLERANCE = 0.02
+TOP_RERUN = 2
+
+# frequency runs, judged on frequency
+# After the kick the amplitude overshoots and the regulator's output dips by about 25 mV, and both recover over
+# about 15 ns. A run that fails the frequency test over its last two windows is carried on to the trim run's length.
+SHORT_STOP = 22e-9
+SHORT_SAVE_FROM = 13.5e-9
+SHORT_MEASURE = 4e-9
+FREQUENCY_TOLERANCE = 2e-4
+AMPLITUDE_TOLERANCE = 0.05
+# The rows need each frequency to a few percent of the 66 MHz band step, and Kvco is not taken from these runs, so
+# their runs are judged on frequency alone.
+ROWS_FREQUENCY_TOLERANCE = 5e-4
+ROWS_AMPLITUDE_TOLERANCE = None
+SHORT = dict(stop=SHORT_STOP, save_from=SHORT_SAVE_FROM, window=SHORT_MEASURE)
+LONG = dict(stop=STOP, save_from=SAVE_FROM, window=MEASURE)
+# The rows' runs are shorter. At 16 ns the frequency is within 6e-4 of its value at 30 ns and moves by less than
+# 3e-4 between 3 ns windows (ss, band 0 at 0.9 V). At ff the high bands at the kept code still fall by up to 2e-3
+# between those windows while the amplitude builds, and move by less than 2e-4 between 19-22 and 22-25 ns, so the
+# rows repeat them at 25 ns.
+ROWS_SHORT = dict(stop=16e-9, save_from=9.5e-9, window=3e-9)
+ROWS_REPEAT = dict(stop=25e-9, save_from=18.5e-9, window=3e-9)
+# Each frequency run pauses at the short stop, writes its waveform and goes on to the repeat's stop only when ngspice's
+# own copy of the settling test fails, so a slow point costs the extra nanoseconds and not a second run from the
+# operating point. ngspice's test is tighter by the margin, so that a run which Python would repeat goes on.
+EXTEND_MARGIN = 0.9
+
+# start with no kick: 7 fC across the tank (the pulse is 60 ps long), 10 mV on its 0.7 pF differential capacitance
+START_KICK_A = 0.117e-3
+START_STOP = 60e-9
+START_WINDOW = 1e-9
+START_SETTLED = 0.9
+START_CODES = (0, TOP_CODE)
+
+# drain currents of the auxiliary and the main pair, saved by every run
+PAIR_CURRENTS = ("@n.xvco.xm3.nsg13_lv_nmos[ids]", "@n.xvco.xm4.nsg13_lv_nmos[ids]",
+                 "@n.xvco.xm1.nsg13_lv_nmos[ids]", "@n.xvco.xm2.nsg13_lv_nmos[ids]")
+
+
+class VcoBenchError(ValueError):
+    pass
+
+
+# decks
+
+def extension_control(saved, at, window, frequency_tolerance=None, amplitude_tolerance=None, margin=EXTEND_MARGIN):
+    """Control lines that pause the transient at `at`, write out.txt, and carry on to the stop time, writing
+    out_long.txt, only when the last two windows fail the settling test. The test is settled_oscillation's, on the
+    same points, with each tolerance cut by the margin."""
+    tests = []
+    if frequency_tolerance is not None:
+        tests += ["let extend = extend + (count_last lt 10) + (count_before lt 10)",
+                  f"let extend = extend + (abs(f_last - f_before) gt {margin * frequency_tolerance:g} * abs(f_last))"]
+    if amplitude_tolerance is not None:
+        tests += ["let amp_before = 0.5 * (vecmax(d1 * inbefore - 10 * (1 - inbefore))"
+                  " - vecmin(d1 * inbefore + 10 * (1 - inbefore)))",
+                  f"let extend = extend + (abs(amp_last - amp_before) gt {margin * amplitude_tolerance:g} * amp_last)"]
+    tests = "\n".join(tests)
+    return f"""stop when time > {at:g}
+{{tran}}
+wrdata out.txt {saved}
+let vdiff = v(outp) - v(outn)
+let points = length(time)
+let tend = time[points - 1]
+let d0 = vdiff[0, points - 2]
+let d1 = vdiff[1, points - 1]
+let t0 = time[0, points - 2]
+let t1 = time[1, points - 1]
+let rise = (d0 le 0) * (d1 gt 0)
+let edge = t0 - d0 * (t1 - t0) / (rise * (d1 - d0) + 1 - rise)
+let last = rise * (t0 ge tend - {window:g})
+let before = rise * (t0 ge tend - {2 * window:g}) * (t1 lt tend - {window:g})
+let count_last = mean(last) * length(last)
+let count_before = mean(before) * length(before)
+let f_last = (count_last - 1) / (vecmax(edge * last) - vecmin(edge * last + 1 - last) + 1e-18)
+let f_before = (count_before - 1) / (vecmax(edge * before) - vecmin(edge * before + 1 - before) + 1e-18)
+let inlast = t1 ge tend - {window:g}
+let inbefore = (t1 ge tend - {2 * window:g}) * (t1 lt tend - {window:g})
+let amp_last = 0.5 * (vecmax(d1 * inlast - 10 * (1 - inlast)) - vecmin(d1 * inlast + 10 * (1 - inlast)))
+let extend = amp_last lt 0.05
+{tests}
+if extend gt 0
+  delete all
+  resume
+  wrdata out_long.txt {saved}
+end"""
+
+
+def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from=SAVE_FROM, extra_save="", kick=KICK_A,
+             extend=None):
+    bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
+    trims = "\n".join(f"vt{k} t{k} 0 {{{'vdd' if (trim >> k) & 1 else 0}}}" for k in range(5))
+    if vddl is None:
+        supply = "xldol vdd 0 en vref vddl ldo"
+    else:
+        supply = f"vddl vddl 0 {vddl}"
+    # the pair currents come last, so that extra_save keeps its columns after the first seven vectors
+    saved = " ".join(["v(outp) v(outn) i(vmeas) v(vcosup) v(vbm) v(vba) v(vbv)", extra_save, *PAIR_CURRENTS]).replace("  ", " ")
+    operating_point = "\n".join([f"let op_aux_a = {PAIR_CURRENTS[0]} + {PAIR_CURRENTS[1]}",
+                                  f"let op_main_a = {PAIR_CURRENTS[2]} + {PAIR_CURRENTS[3]}",
+                                  'echo "op_aux_a = $&op_aux_a"', 'echo "op_main_a = $&op_main_a"'])
+    transient = f"tran {MAX_STEP} {stop} {save_from} {MAX_STEP}"
+    if extend is None:
+        transient += f"\nwrdata out.txt {saved}"
+    else:
+        transient = extension_control(saved, **extend).replace("{tran}", transient)
+    return f"""vco bench band {band} vtune {vtune} trim {trim}
+* The bias ladder leaves a singular matrix in the first gmin steps at 125 C without a shunt to ground.
+.option rshunt=1e12
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{trims}
+{bits}
+
+* bias and both regulators
+xbias vdd 0 en t0 t1 t2 t3 t4 vref ibcp ibpk vamp vbm vba vbv vmid vlo vhi 0 bias
+xmcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ; stands in for the pump's input diode
+{supply}
+xldoo vdd 0 en vref vddo ldo
+
+* vco, its supply measured alone
+vmeas vddl vcosup 0
+xvco vcosup 0 outp outn vtune vbm vba vbv b0 b1 b2 b3 vco
+
+* loop filter output as seen from vtune
+vtsrc vtsrc 0 {vtune}
+rtune vtsrc vtune 6k
+ctune vtune 0 0.2p
+
+* real loads: feedback and output buffers, peak detector
+xbufl vddl 0 outp outn cklp ckln vcobuf
+xbufo vddo 0 outp outn ckop ckon vcobuf
+xpk vdd 0 outp outn vamp ibpk ampok pkdet
+ccklp cklp 0 20f ; prediv and odiv clock inputs, a coupling mim in series with the clocked tails
+cckln ckln 0 20f
+cckop ckop 0 20f
+cckon ckon 0 20f
+cok ampok 0 2f
+
+* The kick sets the tank near its running amplitude. The logic starts the VCO at the top code and trims it while it
+* runs, so a slow or hard start from noise near the trim code is not the case to measure here.
+ikick outp outn pwl(0 0 100p 0 110p {kick:g} 160p {kick:g} 170p 0)
+.save {saved}
+
+.control
+set num_threads=1
+op
+{operating_point}
+{transient}
+.endc
+.end
+"""
+
+
+# measurements
+
+def oscillation_windows(t, outp, outn, window=MEASURE):
+    """Frequency (Hz) and differential peak amplitude over the last window and over the window before it,
+    as (f_last, amp_last, f_before, amp_before); a frequency is None where the window holds fewer than 10 cycles."""
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
+    if t.ndim != 1 or t.shape != diff.shape or t.size < 4:
+        raise VcoBenchError("waveform must be vectors of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(diff))):
+        raise VcoBenchError("waveform holds a value that is not finite")
+    if t[-1] - t[0] < 2 * window:
+        raise VcoBenchError(f"waveform spans {t[-1] - t[0]:.3e} s, less than two windows")
+    last = t >= t[-1] - window
+    before = (t >= t[-1] - 2 * window) & ~last
+    figures = []
+    for part in (last, before):
+        edges = crossings(t[part], diff[part], 0.0, "rise")
+        frequency = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 10 else None
+        figures += [frequency, 0.5 * float(diff[part].max() - diff[part].min())]
+    return tuple(figures)
+
+
+def settled_oscillation(t, outp, outn, window=MEASURE, tolerance=SETTLE_TOLERANCE, frequency_tolerance=None):
+    """Frequency (Hz) and differential peak amplitude over the last window, after checking the amplitude and the
+    frequency, each where its tolerance is given, against the window before it."""
+    frequency, amplitude, previous_hz, previous = oscillation_windows(t, outp, outn, window)
+    if amplitude < 0.05:
+        raise VcoBenchError(f"no oscillation (differential amplitude {amplitude:.3f} V)")
+    if tolerance is not None and abs(amplitude - previous) > tolerance * amplitude:
+        raise VcoBenchError(f"amplitude still moving: {previous:.3f} then {amplitude:.3f} V")
+    if frequency is None:
+        raise VcoBenchError("fewer than 10 cycles in the window")
+    if frequency_tolerance is not None:
+        if previous_hz is None:
+            raise VcoBenchError("fewer than 10 cycles in the window before")
+        if abs(frequency - previous_hz) > frequency_tolerance * frequency:
+            raise VcoBenchError(f"frequency still moving: {previous_hz / 1e9:.5f} then {frequency / 1e9:.5f} GHz")
+    return frequency, amplitude
+
+
+def start_figures(t, outp, outn, window=START_WINDOW, settled=START_SETTLED, last=MEASURE,
+                  tolerance=SETTLE_TOLERANCE):
+    """A start from a small imbalance, as (started, start time in s, final differential peak amplitude in V). The
+    tank has started when the amplitude over the last `last` seconds is above 0.05 V and within tolerance of the
+    stretch before it; the start time is the end of the first `window` whose amplitude reaches `settled` of the
+    final one."""
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
+    final, _, before = oscillation_windows(t, outp, outn, last)[1:]
+    if final < 0.05 or abs(final - before) > tolerance * final:
+        return False, None, final
+    edges = np.arange(t[0] + window, t[-1] + 0.5 * window, window)
+    for end in edges:
+        part = (t > end - window) & (t <= end)
+        if part.sum() >= 2 and 0.5 * (diff[part].max() - diff[part].min()) >= settled * final:
+            return True, float(end - t[0]), final
+    raise VcoBenchError("the amplitude never reaches its own final value")
+
+
+def band_overlaps(table, low, high, step_at=None):
+    """Overlap of each pair of adjacent bands over low..high volts, as % of their band step, taken as the mean
+    of the steps at the step_at points (default low and high). table[band][vtune] holds Hz; band order may run
+    either way in frequency."""
+    step_at = (low, high) if step_at is None else tuple(step_at)
+    bands = sorted(table)
+    if len(bands) < 2:
+        raise VcoBenchError("need two bands for an overlap")
+    result = {}
+    for upper, lower in zip(bands[:-1], bands[1:]):
+        a, b = table[upper], table[lower]
+        for row in (a, b):
+            for point in (low, high) + step_at:
+                if point not in row:
+                    raise VcoBenchError(f"band table lacks vtune {point}")
+        step = float(np.mean([a[point] - b[point] for point in step_at]))
+        if step == 0:
+            raise VcoBenchError(f"bands {upper} and {lower} have no step")
+        if step > 0:
+            overlap = b[high] - a[low]
+        else:
+            overlap = a[high] - b[low]
+        result[(upper, lower)] = 100.0 * overlap / abs(step)
+    return result
+
+
+def kvco_table(table, points=KVCO_POINTS):
+    """Local slope in Hz/V of every band at each point."""
+    slopes = {}
+    for band, row in table.items():
+        vtune = np.array(sorted(row))
+        hz = np.array([row[v] for v in vtune])
+        slopes[band] = dict(zip(points, local_slope(vtune, hz, points)))
+    return slopes
+
+
+def window_slopes(table, low=WINDOW[0], high=WINDOW[1]):
+    """Slope in Hz/V of every band between low and high volts."""
+    slopes = {}
+    for band, row in table.items():
+        if low not in row or high not in row:
+            raise VcoBenchError(f"band {band} lacks vtune {low} or {high}")
+        slopes[band] = (row[high] - row[low]) / (high - low)
+    return slopes
+
+
+def nearest_band(table, target, low=WINDOW[0], high=WINDOW[1]):
+    """Band whose frequency at the middle of low..high volts, interpolated from its ends, is nearest target."""
+    if not table:
+        raise VcoBenchError("empty band table")
+    middle = {}
+    for band, row in table.items():
+        if low not in row or high not in row:
+            raise VcoBenchError(f"band {band} lacks vtune {low} or {high}")
+        middle[band] = 0.5 * (row[low] + row[high])
+    return min(middle, key=lambda band: (abs(middle[band] - target), band))
+
+
+def band_estimate(ends, target):
+    """Band nearest target from {band: Hz} of the two end bands at one vtune. The bank is binary weighted, so 1/f^2
+    is close to linear in the band code."""
+    if len(ends) != 2:
+        raise VcoBenchError("need the two end bands")
+    low, high = min(ends), max(ends)
+    if low == high or ends[low] <= 0 or ends[high] <= 0:
+        raise VcoBenchError("need two distinct end bands with positive frequencies")
+    inverse_low, inverse_high = ends[low] ** -2, ends[high] ** -2
+    if inverse_low == inverse_high:
+        raise VcoBenchError("end bands have one frequency")
+    estimate = low + (target ** -2 - inverse_low) / (inverse_high - inverse_low) * (high - low)
+    return int(np.clip(round(estimate), low, high))
+
+
+# runs
+
+def _measure(folder, window=MEASURE, tolerance=SETTLE_TOLERANCE, frequency_tolerance=None, required=True,
+             table="out.txt"):
+    data = ngspice.read_table(Path(folder) / table)
+    if data.shape[1] < 14:
+        raise VcoBenchError(f"{folder}: expected 7 saved vectors")
+    t = data[:, 0]
+    last = t >= t[-1] - window
+    settled, problem = True, None
+    try:
+        frequency, amplitude = settled_oscillation(t, data[:, 1], data[:, 3], window, tolerance, frequency_tolerance)
+    except VcoBenchError as error:
+        if required:
+            raise VcoBenchError(f"{folder}: {error}") from None
+        amplitude = oscillation_windows(t, data[:, 1], data[:, 3], window)[1]
+        frequency, settled, problem = None, False, str(error)
+    previous = oscillation_windows(t, data[:, 1], data[:, 3], window)[3]
+    current = np.mean(data[last, 5])
+    supply = float(np.mean(data[last, 7]))
+    peak = max(data[last, 1].max(), data[last, 3].max())
+    run = dict(hz=frequency, amp=amplitude, amp_before=previous, settled=settled, problem=problem,
+               power_w=current * supply, vddl=supply, vco_a=float(current), peak_v=float(peak), folder=str(folder),
+               vbm=float(np.mean(data[last, 9])), vba=float(np.mean(data[last, 11])),
+               vbv=float(np.mean(data[last, 13])))
+    run.update(pair_currents(folder, data, window))
+    return run
+
+
+def pair_currents(folder, data, window):
+    """Auxiliary and main pair currents in A: at the operating point the run started from (echoed by the deck) and
+    averaged over the last window (the last four saved vectors). Empty for a run that saved neither."""
+    log = Path(folder) / "ngspice.log"
+    found = dict(re.findall(r"^(op_aux_a|op_main_a) = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M)
+                 if log.is_file() else [])
+    if data.shape[1] < 14 + 8 or len(found) < 2:
+        return {}
+    t = data[:, 0]
+    last = t >= t[-1] - window
+    columns = data[last][:, -7::2]
+    steady = [float(np.trapezoid(column, t[last]) / (t[last][-1] - t[last][0])) for column in columns.T]
+    return dict(aux_start_a=float(found["op_aux_a"]), main_start_a=float(found["op_main_a"]),
+                aux_a=steady[0] + steady[1], main_a=steady[2] + steady[3])
+
+
+def aux_figures(run):
+    """The auxiliary pair's steady current as a share of the VCO current, and as a fraction of its current at the
+    operating point the run started from."""
+    if "aux_a" not in run:
+        raise VcoBenchError(f"{run.get('folder')}: the run saved no pair currents")
+    if run["vco_a"] <= 0 or run["aux_start_a"] <= 0:
+        raise VcoBenchError(f"{run.get('folder')}: no VCO or auxiliary current to compare with")
+    return 100.0 * run["aux_a"] / run["vco_a"], run["aux_a"] / run["aux_start_a"]
+
+
+def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENCY_TOLERANCE,
+                   amplitude_tolerance=AMPLITUDE_TOLERANCE, repeat=LONG, short=SHORT):
+    """Settled runs by name, for cases {name: dict(band, vtune, trim[, vddl])}: a short run each, carried on to the
+    repeat's length (the trim run's by default) where its frequency has not settled, and repeated from the start
+    where it was not carried on. Returns the runs and the count simulated."""
+    if not cases:
+        return {}, 0
+    extend = dict(at=short["stop"], window=short["window"], frequency_tolerance=tolerance,
+                  amplitude_tolerance=amplitude_tolerance)
+    decks = {name: vco_deck(header, netlist, stop=repeat["stop"], save_from=short["save_from"], extend=extend, **case)
+             for name, case in cases.items()}
+    folders = ngspice.run_decks(decks, folder, jobs)
+    runs, slow = {}, []
+    for name in cases:
+        run = _measure(folders[name], short["window"], amplitude_tolerance, tolerance, required=False)
+        if run["settled"]:
+            runs[name] = run
+        elif (Path(folders[name]) / "out_long.txt").is_file():
+            runs[name] = _measure(folders[name], repeat["window"], amplitude_tolerance, tolerance,
+                                  table="out_long.txt")
+            runs[name]["long"] = True
+        else:
+            slow.append(name)
+    if slow:
+        decks = {f"{name}_long": vco_deck(header, netlist, stop=repeat["stop"], save_from=repeat["save_from"],
+                                          **cases[name]) for name in slow}
+        folders = ngspice.run_decks(decks, folder, jobs)
+        for name in slow:
+            runs[name] = _measure(folders[f"{name}_long"], repeat["window"], amplitude_tolerance, tolerance)
+            runs[name]["long"] = True
+    return runs, len(cases) + len(slow)
+
+
+def trim_search(passes, codes=TOP_CODE + 1, rounds=TRIM_ROUNDS, estimate=None, likely=None, extra=()):
+    """Lowest passing code, for a pass that rises with the code, testing two codes a round.
+    passes(list of codes) returns {code: bool}. Where likely is given, the first round tests it and the code below
+    it, with the codes in extra beside them, and the search ends there when likely passes and the code below fails.
+    Otherwise the top code is tested first and must pass. estimate(low, high), where given, names the likeliest
+    lowest passing code above the failing code low and at or below the passing code high; each round then tests it
+    and the code below it."""
+    top = codes - 1
+    middle = codes // 2 - 1
+    known = {}
+
+    def ask(trial):
+        result = passes(trial)
+        known.update(result)
+        return result
+
+    def bracket():
+        passing = [code for code, ok in known.items() if ok]
+        high = min(passing) if passing else top
+        failing = [code for code, ok in known.items() if not ok and code < high]
+        return (max(failing) if failing else -1), high
+
+    if likely is not None and 0 < likely <= top:
+        ask(sorted({likely - 1, likely, *(code for code in extra if 0 <= code <= top)}))
+        if bracket() == (likely - 1, likely) and known[likely]:
+            return likely
+    first = ask([top, middle])
+    if not first[top]:
+        raise VcoBenchError(f"the top code {top} does not reach the amplitude threshold")
+    low, high = bracket()
+    trusted = estimate is not None
+    for _ in range(rounds):
+        if high - low <= 1:
+            return high
+        width = high - low
+        if trusted:
+            guess = estimate(low, high)
+            trial = {guess - 1, guess}
+        else:
+            step = (high - low) / 3
+            trial = {round(low + step), round(low + 2 * step)}
+        trial = sorted({min(high - 1, max(low + 1, code)) for code in trial})
+        ask(trial)
+        low, high = bracket()
+        # an estimate that did not halve the bracket is not used again
+        trusted = trusted and 2 * (high - low) <= width
+    if high - low > 1:
+        raise VcoBenchError(f"trim search left codes {low + 1}..{high} open after {rounds} rounds")
+    return high
+
+
+def corner_of(header):
+    """(process, temperature, supply) of a corner header, or None where the file does not give all three."""
+    try:
+        text = Path(header).read_text(errors="replace")
+    except OSError:
+        return None
+    process = re.search(r"cornerMOSlv\.lib\s+mos_(\w+)", text)
+    temp = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", text, re.M)
+    vdd = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not (process and temp and vdd):
+        return None
+    return process.group(1), float(temp.group(1)), float(vdd.group(1))
+
+
+def likely_lowest(header):
+    corner = corner_of(header)
+    if corner is None:
+        return None
+    for (process, temp, vdd), code in LIKELY_LOWEST.items():
+        if corner[0] == process and abs(corner[1] - temp) < 0.5 and abs(corner[2] - vdd) < 1e-3:
+            return code
+    return None
+
+
+def search_trim(header, netlist, folder, jobs=None, keep=False):
+    """Trim code as the logic's TRIM sets it in the reset band: the lowest code whose amplitude clears the
+    detector threshold, plus the margin. With keep, the first round runs the code that its likely codes would keep
+    beside them. Returns the code (None when the search fails), every run by code and the reason for a failure."""
+    results = {}
+    likely = likely_lowest(header)
+    extra = [min(likely + TRIM_MARGIN, TOP_CODE)] if keep and likely is not None else []
+
+    def passes(codes):
+        decks = {f"trim{code}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code)
+                 for code in codes if code not in results}
+        folders = ngspice.run_decks(decks, folder, jobs) if decks else {}
+        for code in codes:
+            if code not in results:
+                results[code] = _measure(folders[f"trim{code}"], required=False)
+        top = results.get(TOP_CODE)
+        again = [TOP_CODE] if TOP_CODE in codes and not top["settled"] and top["amp"] >= 0.05 and not top.get("long") \
+            else []
+        # a code still moving above the threshold is run again at twice the length before it is judged
+        again += [code for code in codes if code != TOP_CODE and not results[code]["settled"]
+                  and results[code]["amp"] >= AMP_OK_V and not results[code].get("long")]
+        results.update(codes_again(header, netlist, folder, again, jobs))
+        return {code: results[code]["settled"] and results[code]["amp"] >= AMP_OK_V for code in codes}
+
+    def estimate(low, high):
+        # straight line through the settled amplitudes at the bracket's ends, or through the passing end and the
+        # top code while nothing has failed yet, else the middle
+        middle = (low + high + 1) // 2
+        first, second = (results.get(low), results.get(high)) if low >= 0 else (results.get(high), results.get(TOP_CODE))
+        spans = (low, high) if low >= 0 else (high, TOP_CODE)
+        if first is None or second is None or not (first["settled"] and second["settled"]) or spans[0] == spans[1]:
+            return middle
+        slope = (second["amp"] - first["amp"]) / (spans[1] - spans[0])
+        if slope <= 0:
+            return middle
+        code = spans[0] + (AMP_OK_V - first["amp"]) / slope
+        return int(np.ceil(code)) if np.isfinite(code) and low < code <= high else middle
+
+    try:
+        lowest = trim_search(passes, estimate=estimate, likely=likely, extra=extra)
+    except VcoBenchError as error:
+        return None, results, top_code_failure(results.get(TOP_CODE)) or str(error)
+    open_codes = undecided_codes(results, lowest)
+    if open_codes:
+        amplitudes = [results[code]["amp"] for code in open_codes]
+        return None, results, (f"codes {', '.join(map(str, open_codes))} are still moving at the end of their runs "
+                               f"with {min(amplitudes):.3f} to {max(amplitudes):.3f} V in the last window, so the lowest "
+                               f"passing code is not known")
+    return min(lowest + TRIM_MARGIN, TOP_CODE), results, None
+
+
+def undecided_codes(results, lowest):
+    """Codes below the lowest passing one that failed only for want of settling, above the threshold."""
+    return sorted(code for code, run in results.items()
+                  if code < lowest and not run["settled"] and run["amp"] >= AMP_OK_V)
+
+
+def codes_again(header, netlist, folder, codes, jobs=None):
+    """Trim codes' runs at twice the length, for amplitudes that were still moving, by code."""
+    if not codes:
+        return {}
+    stop = TOP_RERUN * STOP
+    decks = {f"trim{code}_long": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code, stop=stop,
+                                          save_from=stop - (STOP - SAVE_FROM)) for code in codes}
+    folders = ngspice.run_decks(decks, folder, jobs)
+    runs = {}
+    for code in codes:
+        runs[code] = _measure(folders[f"trim{code}_long"], required=False)
+        runs[code]["long"] = True
+    return runs
+
+
+def top_code_failure(run):
+    """Why the top code fails the detector threshold, or None when it passes or was not run."""
+    if run is None:
+        return None
+    if not run["settled"]:
+        return f"the top code's amplitude is not settled ({run['problem']})"
+    if run["amp"] < AMP_OK_V:
+        return f"the top code reaches {run['amp']:.3f} V differential peak against the {AMP_OK_V:.2f} V threshold"
+    return None
+
+
+def find_trim(header, netlist, folder, jobs=None, keep=False):
+    code, results, failure = search_trim(header, netlist, folder, jobs, keep)
+    if code is None:
+        raise VcoBenchError(f"trim search failed: {failure}")
+    return code, results
+
+
+def _point(band, vtune):
+    return f"b{band}_v{vtune:.2f}"
+
+
+def band_runs(header, netlist, folder, points, trim, jobs=None, known=None, tolerance=FREQUENCY_TOLERANCE,
+              amplitude_tolerance=AMPLITUDE_TOLERANCE, repeat=LONG, short=SHORT):
+    """Settled runs by (band, vtune) at one trim code, reusing the known ones. Returns the runs and the count
+    simulated."""
+    runs = dict(known or {})
+    cases = {_point(band, vtune): dict(band=band, vtune=vtune, trim=trim) for band, vtune in points
+             if (band, vtune) not in runs}
+    simulated, count = frequency_runs(header, netlist, folder, cases, jobs, tolerance, amplitude_tolerance, repeat,
+                                      short)
+    for band, vtune in points:
+        if (band, vtune) not in runs:
+            runs[(band, vtune)] = simulated[_point(band, vtune)]
+    return runs, count
+
+
+def settled_trials(trials, code):
+    """The trim search's run at this code as a known point of the band table, when it settled."""
+    run = trials.get(code)
+    return {(TRIM_BAND, TRIM_VTUNE): run} if run is not None and run["settled"] else {}
+
+
+def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, details=None,
+                tolerance=ROWS_FREQUENCY_TOLERANCE):
+    """f(band, vtune) in Hz as table[band][vtune], with the trim code found first unless given. A run counts as
+    settled once its frequency moves by less than tolerance (relative) between its last two windows. The default
+    is the rows' criterion, because with the aux pair's limiter the 32 ns runs still creep by about 2e-4, which
+    moves a local Kvco over 0.1 V by a few percent."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    trials = {}
+    if trim is None:
+        # the kept code's trim run stands for the trim point where the table asks for it
+        trim, trials = find_trim(header, netlist, folder, jobs, TRIM_BAND in bands and TRIM_VTUNE in vtunes)
+        if details is not None:
+            details.update(trials=trials)
+    points = [(band, vtune) for band in bands for vtune in vtunes]
+    runs, simulated = band_runs(header, netlist, folder, points, trim, jobs, settled_trials(trials, trim),
+                                tolerance=tolerance)
+    if details is not None:
+        details.update(trim=trim, runs=runs, simulated=simulated)
+    return {band: {vtune: runs[(band, vtune)]["hz"] for vtune in vtunes} for band in bands}
+
+
+def start_runs(header, netlist, folder, jobs=None, codes=START_CODES):
+    """Starts with no kick, only 10 mV across the tank, at band 8 and 0.6 V: {code: (started, seconds, volts)}."""
+    decks = {f"start{code}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code, stop=START_STOP, save_from=0,
+                                      kick=START_KICK_A) for code in codes}
+    folders = ngspice.run_decks(decks, folder, jobs)
+    result = {}
+    for code in codes:
+        data = ngspice.read_table(folders[f"start{code}"] / "out.txt")
+        try:
+            result[code] = start_figures(data[:, 0], data[:, 1], data[:, 3])
+        except VcoBenchError as error:
+            raise VcoBenchError(f"start run at code {code}: {error}") from None
+    return result
+
+
+def end_bands(table, low=WINDOW[0], high=WINDOW[1]):
+    """The band lowest at the low end of the window and the band highest at its high end, from table[band][vtune]."""
+    if not table or any(low not in row or high not in row for row in table.values()):
+        raise VcoBenchError(f"every band needs both {low} and {high} V")
+    lowest = min(table, key=lambda band: table[band][low])
+    highest = max(table, key=lambda band: table[band][high])
+    return lowest, highest

@@ -45,7 +45,7 @@ logic:
 	$(PYTHON) tests/logic/reset_test.py build/logic/reset
 
 model: deps
-	$(PYTHON) sim/runbench.py --command "$(PYTHON) benches/corner.py model" --corner $(CORNER) --folder build/model/$(CORNER)
+	$(PYTHON) sim/runbench.py --command "$(PYTHON) benches/model_bench.py" --corner $(CORNER) --folder build/model/$(CORNER)
 
 crossings:
 	$(PYTHON) sim/crossings.py --jobs 4

@@ -3,7 +3,6 @@ import argparse
 import concurrent.futures
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sim import measure, ngspice  # noqa: E402
+from sim import measure, ngspice, rtl  # noqa: E402
 
 RATIO = 24
 
@@ -39,7 +38,7 @@ STEP_TEMPLATE = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 def codes(band, trim=TRIM_CODE, icp=None):
     if icp is None:
-        icp = rtl_icp_table()[band]
+        icp = rtl.icp_table()[band]
     levels = {}
     for bit in range(4):
         levels[f"b{bit}"] = LOGIC_HIGH * ((band >> bit) & 1)
@@ -426,21 +425,6 @@ def fit_vco(header, netlist, folder, jobs=None, start=None):
     }
 
 
-def rtl_icp_table(path=ROOT / "rtl" / "pll_ctrl.sv"):
-    """The pump code of each band as pll_ctrl's ICP_TABLE default gives it, band 0 first."""
-    match = re.search(r"ICP_TABLE\s*=\s*\{([^}]*)\}", path.read_text())
-    if match is None:
-        raise RuntimeError(f"no ICP_TABLE default in {path}")
-    fields = [field.strip() for field in match.group(1).split(",")]
-    repeat = re.fullmatch(r"(\d+)\s*\{\s*3'd(\d)\s*", fields[0]) if len(fields) == 1 else None
-    if repeat:
-        return [int(repeat.group(2))] * int(repeat.group(1))
-    codes = [int(re.fullmatch(r"3'd(\d)", field).group(1)) for field in fields]
-    if len(codes) != 16:
-        raise RuntimeError(f"ICP_TABLE in {path} has {len(codes)} entries")
-    return codes[::-1]
-
-
 def step_params(header, netlist, folder, fit, jobs=None):
     """Model parameters for the phase-step comparison: the tank from the loop's own VCO fit, pump, filter and PFD
     from their block runs at this corner, and the pump code of the transistor run in every band. Start-up
@@ -456,7 +440,7 @@ def step_params(header, netlist, folder, fit, jobs=None):
     pump, lf, reset = fitting.loop_block_figures({name: runs[f"step_{name}"] for name in ("cp", "lf", "pfd")}, vdd)
     tank = fitting.fit_tank({(band, vtune): hz for band, vtune, hz in fit["points"]})
     params = json.loads(STEP_TEMPLATE.read_text())
-    params.update(corner=os.environ.get("SIGNOFF_CORNER", "unknown"), icp_table=rtl_icp_table(),
+    params.update(corner=os.environ.get("SIGNOFF_CORNER", "unknown"), icp_table=rtl.icp_table(),
                   cp={"icp_unit_a": pump["icp_unit_a"], "mismatch": pump["mismatch"]},
                   lf={name: lf[name] for name in ("r1", "c1", "c2", "r3", "c3")}, pfd={"reset_s": reset})
     params["vco"].update({name: tank[name] for name in ("l_h", "c_fixed_f", "c_lsb_f", "c_var_f")})
@@ -567,59 +551,15 @@ def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
     return 0
 
 
-def model_bench(header, netlist, folder, jobs=None):
-    from benches import supply as supplybench
-    from model import budget as noise, fit as fitting, model as realmodel
-
-    params = fitting.fit(header, netlist, folder / "fit", jobs)
-    print("# pump codes that centre each band's bandwidth at this corner: "
-          + " ".join(str(code) for code in params["icp_table"]))
-    params["icp_table"] = rtl_icp_table()
-    print("# the model runs pll_ctrl's own table: " + " ".join(str(code) for code in params["icp_table"]))
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    plot = ROOT / "doc" / "plots" / "phase_noise.png" if corner == "tt" and os.environ.get("HARCC6_PLOTS") else None
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        model_run = pool.submit(realmodel.run_model, params, folder / "model")
-        noise_run = pool.submit(noise.budget, header, netlist, folder / "budget", params, jobs, plot=plot)
-        supply_run = pool.submit(supplybench.supply_jitter, header, netlist, folder / "supply", params, jobs)
-        model_figures, noise_figures, supply_figures = model_run.result(), noise_run.result(), supply_run.result()
-
-    print("# bw_mhz and pm_deg: the linear loop with the gains fitted at this corner, at the lock point of each"
-          " reference in the model's sweep; bw_mhz is printed at both ends of the sweep")
-    print(f"bw_mhz = {model_figures['bw_mhz_low']:.3f}")
-    print(f"bw_mhz = {model_figures['bw_mhz_high']:.3f}")
-    print(f"pm_deg = {model_figures['pm_deg']:.2f}")
-    print("# lock_us and assert_failures: real-number model from reset over the reference sweep, both output modes")
-    print(f"lock_us = {model_figures['lock_us']:.3f}")
-    print(f"assert_failures = {int(model_figures['assert_failures'])}")
-    print(f"model_cases = {int(model_figures['cases'])}")
-    print("# jitter_ps and vco_fom_db: an estimate from ISF and .noise sensitivities, not a noise simulation")
-    for name, value in sorted(noise_figures["sources"].items()):
-        print(f"jitter_{name}_ps = {value:.4f}")
-    print(f"jitter_ps = {noise_figures['jitter_ps']:.4f}")
-    print(f"vco_pn_dbc_1mhz = {noise_figures['vco_pn_dbc_1mhz']:.2f}")
-    print(f"vco_fom_db = {noise_figures['vco_fom_db']:.2f}")
-    print("# supply_dj_ps: transistor supply bench, each path's sensitivity through the fitted loop")
-    for name in ("vco", "feedback", "output", "bias"):
-        print(f"dj_{name}_ps = {supply_figures[f'dj_{name}_ps']:.4f}")
-    print(f"supply_dj_ps = {supply_figures['supply_dj_ps']:.4f}")
-    summary = {"corner": corner, "params": params, "model": model_figures, "budget": noise_figures,
-               "supply": supply_figures}
-    (folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=str))
-    return 0
-
-
 def main():
     parser = argparse.ArgumentParser(description="harcc6 corner bench")
-    parser.add_argument("bench", choices=["loop", "power", "settling", "model"])
+    parser.add_argument("bench", choices=["loop", "power", "settling"])
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
     arguments = parser.parse_args()
     header = ngspice.corner_header()
     netlist = ngspice.corner_netlist()
     folder = ngspice.run_folder()
     behavioural = [name for name in arguments.behavioural.split(",") if name]
-    if arguments.bench == "model":
-        raise SystemExit(model_bench(header, netlist, folder))
     raise SystemExit(run_bench(arguments.bench, header, netlist, folder, behavioural))
 
 

@@ -410,9 +410,9 @@ def test_header_vdd(tmp_path):
 
 
 def test_pump_gain_is_measured_at_the_table_code():
-    from benches import corner
+    from sim import rtl
 
-    assert set(corner.rtl_icp_table()) == {fit.PFD_PUMP_CODE}
+    assert set(rtl.icp_table()) == {fit.PFD_PUMP_CODE}
     assert fit.pfd_code_pins(2) == "0 high 0" and fit.pfd_code_pins(3) == "high high 0"
 
 

@@ -8,7 +8,7 @@ module pll_ctrl #(
   parameter logic [47:0] ICP_TABLE = {16{3'd2}},  // pump code per band, band 0 in the low bits
   parameter int unsigned WINDOW = 128,            // count window, also the expected count
   parameter int unsigned SETTLE_CYCLES = 4,       // code change to count start
-  parameter int unsigned LDO_CYCLES = 188,        // 1.5 us
+  parameter int unsigned LDO_CYCLES = 250,        // 2.0 us, 1.52 us the slowest regulator start measured
   parameter int unsigned START_CYCLES = 250,      // 2 us
   parameter int unsigned TRIM_STEP_CYCLES = 50,   // 0.4 us a trim step
   parameter int unsigned CLOSE_STEP_CYCLES = 250, // 2 us

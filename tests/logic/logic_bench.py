@@ -14,6 +14,8 @@ from model import model  # noqa: E402
 
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 RELEASE_US = model.RESET_US
+# pll_ctrl's LDO state, 250 clk cycles at 125 MHz
+LDO_STATE_US = 2.0
 LOCK_LIMIT_US = 20.0
 VMID = 0.6
 
@@ -228,7 +230,7 @@ def case_cal_fail_amplitude(params):
         check_clean(checks, run)
         checks.require("fail_at_us" in run.figures, "cal_fail never rose with no amplitude")
         if "fail_at_us" in run.figures:
-            checks.require(run["fail_at_us"] - RELEASE_US <= 1.5 + 2.0 + 0.5,
+            checks.require(run["fail_at_us"] - RELEASE_US <= LDO_STATE_US + 2.0 + 0.5,
                            f"cal_fail {run['fail_at_us'] - RELEASE_US:.2f} us after release, later than LDO plus"
                            " the 2 us START limit")
         checks.require(run.first("cp_en", 1) is None, "pump came on with no amplitude")

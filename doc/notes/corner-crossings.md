@@ -30,6 +30,6 @@ The VCO starts by itself at both codes at every crossing, but at the slow and co
 
 The output path fails at the slow and cold crossing. With the resized obuf the duty bench now gives an output there, but its duty is 55.8 to 56.3 %, outside 47 to 53 % (the first run gave no output at all); the mode bench still gives no output there and stops on a measurement out of interval. The mode bench's shortest pulse misses 150 ps at every crossing that runs (117 ps, 81 ps and 9.9 ps; the first run gave 54, 42 and 50 ps), as at tt. These are open with duty_low, duty_high and odiv-mode-change in signoff/pending, and doc/notes/odiv-converter.md records the attempts.
 
-The regulator's start-up at the fast, hot, low-supply crossing now takes 1.52 us (1.50 us in the first run), past the architecture's 1.5 us allocation for the LDO state, and the bias block's vref takes 1.51 us there. The logic's LDO state counts a fixed 1.5 us, so at this crossing the regulator is 20 ns short of its final value when the state ends. It is listed in signoff/pending under corner-crossings.
+The regulator's start-up at the fast, hot, low-supply crossing now takes 1.52 us (1.50 us in the first run), past the architecture's 1.5 us allocation for the LDO state, and the bias block's vref takes 1.51 us there. The logic's LDO state counted a fixed 1.5 us, so at this crossing the regulator was 20 ns short of its final value when the state ended. pll_ctrl now holds the LDO state for 250 clk cycles (2.0 us at 125 MHz, 1.96 us at the top of the reference range), 0.44 us past the slowest start measured here. That moves every lock from reset 0.5 us later against the 20 us limit (the model bench's lock_us prints it).
 
 The loop filter's precharge leaves vtune 5.0 mV short of vmid 2 us after pre at the slow and cold crossing, at the edge of the 5 mV aim. BAND lasts 4.5 us, so vtune is 2.8 mV short when the loop closes there.

@@ -127,49 +127,74 @@ if extend gt 0
 end"""
 
 
-def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from=SAVE_FROM, extra_save="", kick=KICK_A,
-             extend=None):
-    bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
-    trims = "\n".join(f"vt{k} t{k} 0 {{{'vdd' if (trim >> k) & 1 else 0}}}" for k in range(5))
-    if vddl is None:
-        supply = "xldol vdd 0 en vref vddl ldo"
-    else:
-        supply = f"vddl vddl 0 {vddl}"
-    # the pair currents come last, so that extra_save keeps its columns after the first seven vectors
-    saved = " ".join(["v(outp) v(outn) i(vmeas) v(vcosup) v(vbm) v(vba) v(vbv)", extra_save, *PAIR_CURRENTS]).replace("  ", " ")
-    operating_point = "\n".join([f"let op_aux_a = {PAIR_CURRENTS[0]} + {PAIR_CURRENTS[1]}",
-                                  f"let op_main_a = {PAIR_CURRENTS[2]} + {PAIR_CURRENTS[3]}",
-                                  'echo "op_aux_a = $&op_aux_a"', 'echo "op_main_a = $&op_main_a"'])
-    transient = f"tran {MAX_STEP} {stop} {save_from} {MAX_STEP}"
-    if extend is None:
-        transient += f"\nwrdata out.txt {saved}"
-    else:
-        transient = extension_control(saved, **extend).replace("{tran}", transient)
-    return f"""vco bench band {band} vtune {vtune} trim {trim}
-* The bias ladder leaves a singular matrix in the first gmin steps at 125 C without a shunt to ground.
-.option rshunt=1e12
-.include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
+# Regulator output network as in blocks/ldo.sp: three groups of 16 mims, each behind its own rppd, and two mims
+# and the wire straight on vout.
+def _regulator_network(node):
+    lines = []
+    for group in (1, 2, 3):
+        lines.append(f"xrz{group}{node} {node} cz{group}{node} 0 rppd w=10u l=0.53u b=0")
+        lines += [f"xco{group}_{index}{node} cz{group}{node} 0 cap_cmim w=75u l=75u" for index in range(16)]
+    lines += [f"xcd{index}{node} {node} 0 cap_cmim w=75u l=75u" for index in range(2)]
+    lines.append(f"cw{node} {node} 0 50f")
+    return "\n".join(lines)
 
-vsup vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-{trims}
-{bits}
 
-* bias and both regulators
+# filter capacitors and wire of the bias block's outputs, as in blocks/bias.sp
+BIAS_FILTERS = {"vbm": (4, "70u", "10f"), "vba": (2, "82u", "10f"), "vbv": (2, "82u", "10f"), "vamp": (1, "20u", None)}
+LINES = ("vddl", "vddo", "vbm", "vba", "vbv", "vamp")
+
+
+def _line_source(node, lines):
+    volts, ohms = lines[node], lines[f"{node}_ohm"]
+    current = lines.get(f"{node}_a", 0.0)
+    return f"vth{node} th{node} 0 {volts + ohms * current:.7g}\nrth{node} th{node} {node} {ohms:.6g}"
+
+
+def _bias_filter(node):
+    count, side, wire = BIAS_FILTERS[node]
+    lines = [f"xcf{index}{node} {node} 0 cap_cmim w={side} l={side}" for index in range(count)]
+    if wire:
+        lines.append(f"cw{node} {node} 0 {wire}")
+    return "\n".join(lines)
+
+
+def _full_blocks(supply):
+    return f"""* bias and both regulators
 xbias vdd 0 en t0 t1 t2 t3 t4 vref ibcp ibpk vamp vbm vba vbv vmid vlo vhi 0 bias
 xmcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ; stands in for the pump's input diode
 {supply}
-xldoo vdd 0 en vref vddo ldo
+xldoo vdd 0 en vref vddo ldo"""
 
-* vco, its supply measured alone
+
+def _light_blocks(lines, vddl):
+    supply = f"vddl vddl 0 {vddl}" if vddl is not None else f"{_line_source('vddl', lines)}\n{_regulator_network('vddl')}"
+    bias = "\n".join(f"{_line_source(node, lines)}\n{_bias_filter(node)}" for node in ("vbm", "vba", "vbv", "vamp"))
+    return f"""* bias and both regulators at their operating point, behind their output resistance and network
+{supply}
+{_line_source('vddo', lines)}
+{_regulator_network('vddo')}
+{bias}
+* the peak detector's bias current from its own mirror device in the bias block
+vpg pg 0 {lines['pg']:.7g}
+xmpk ibpk pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10"""
+
+
+def tuning_source(vtune, steps=None):
+    """The loop filter's output voltage: vtune, or a piecewise-linear list of (time, volts) corners."""
+    if not steps:
+        return f"vtsrc vtsrc 0 {vtune}"
+    corners = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in steps)
+    return f"vtsrc vtsrc 0 pwl(0 {vtune} {corners})"
+
+
+def _tank(vtune, kick, steps=None, drive=None):
+    if drive is None:
+        drive = f"* loop filter output as seen from vtune\n{tuning_source(vtune, steps)}\nrtune vtsrc vtune 6k\nctune vtune 0 0.2p"
+    return f"""* vco, its supply measured alone
 vmeas vddl vcosup 0
 xvco vcosup 0 outp outn vtune vbm vba vbv b0 b1 b2 b3 vco
 
-* loop filter output as seen from vtune
-vtsrc vtsrc 0 {vtune}
-rtune vtsrc vtune 6k
-ctune vtune 0 0.2p
+{drive}
 
 * real loads: feedback and output buffers, peak detector
 xbufl vddl 0 outp outn cklp ckln vcobuf
@@ -183,7 +208,50 @@ cok ampok 0 2f
 
 * The kick sets the tank near its running amplitude. The logic starts the VCO at the top code and trims it while it
 * runs, so a slow or hard start from noise near the trim code is not the case to measure here.
-ikick outp outn pwl(0 0 100p 0 110p {kick:g} 160p {kick:g} 170p 0)
+ikick outp outn pwl(0 0 100p 0 110p {kick:g} 160p {kick:g} 170p 0)"""
+
+
+def _controls(band, trim):
+    bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else 0}}}" for k in range(4))
+    trims = "\n".join(f"vt{k} t{k} 0 {{{'vdd' if (trim >> k) & 1 else 0}}}" for k in range(5))
+    return f"vsup vdd 0 {{vdd}}\nven en 0 {{vdd}}\n{trims}\n{bits}"
+
+
+def _preamble(title, header, netlist):
+    return f"""{title}
+* The bias ladder leaves a singular matrix in the first gmin steps at 125 C without a shunt to ground.
+.option rshunt=1e12
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}"""
+
+
+def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from=SAVE_FROM, extra_save="", kick=KICK_A,
+             extend=None, lines=None, steps=None):
+    """Transient of the VCO with its loads. With lines (operating_point's answer for this trim code) the bias block
+    and the regulators are replaced by their DC outputs behind their output resistance and network; steps moves
+    vtune during the run (tuning_source)."""
+    if lines is None:
+        blocks = _full_blocks("xldol vdd 0 en vref vddl ldo" if vddl is None else f"vddl vddl 0 {vddl}")
+    else:
+        blocks = _light_blocks(lines, vddl)
+    # the pair currents come last, so that extra_save keeps its columns after the first seven vectors
+    saved = " ".join(["v(outp) v(outn) i(vmeas) v(vcosup) v(vbm) v(vba) v(vbv)", extra_save, *PAIR_CURRENTS]).replace("  ", " ")
+    operating_point = "\n".join([f"let op_aux_a = {PAIR_CURRENTS[0]} + {PAIR_CURRENTS[1]}",
+                                  f"let op_main_a = {PAIR_CURRENTS[2]} + {PAIR_CURRENTS[3]}",
+                                  'echo "op_aux_a = $&op_aux_a"', 'echo "op_main_a = $&op_main_a"'])
+    transient = f"tran {MAX_STEP} {stop} {save_from} {MAX_STEP}"
+    if extend is None:
+        transient += f"\nwrdata out.txt {saved}"
+    else:
+        transient = extension_control(saved, **extend).replace("{tran}", transient)
+    kind = "" if lines is None else " light"
+    return f"""{_preamble(f"vco bench{kind} band {band} vtune {vtune} trim {trim}", header, netlist)}
+
+{_controls(band, trim)}
+
+{blocks}
+
+{_tank(vtune, kick, steps)}
 .save {saved}
 
 .control
@@ -194,6 +262,126 @@ op
 .endc
 .end
 """
+
+
+def operating_deck(header, netlist, band, vtune, trim):
+    """The full deck at its operating point, echoing every line that the light deck replaces (its voltage, the
+    regulators' load current, the peak detector mirror's gate) and printing each line's output resistance."""
+    supply = "xldol vdd 0 en vref vddl_reg ldo\nvregvddl vddl_reg vddl 0\n"
+    blocks = _full_blocks(supply).replace("xldoo vdd 0 en vref vddo ldo", "xldoo vdd 0 en vref vddo_reg ldo\n"
+                                          "vregvddo vddo_reg vddo 0")
+    probes = "\n".join(f"iprobe{node} {node} 0 0" for node in LINES)
+    values = [f"let line_{node} = v({node})" for node in LINES]
+    values += ["let line_vddl_a = i(vregvddl)", "let line_vddo_a = i(vregvddo)", "let line_pg = v(xbias.pg)"]
+    names = [f"{node}" for node in LINES] + ["vddl_a", "vddo_a", "pg"]
+    echoes = [f'echo "line {name} = $&line_{name}"' for name in names]
+    transfers = [f"tf v({node}) iprobe{node}\nprint all" for node in LINES]
+    return f"""{_preamble(f"vco bench operating point band {band} vtune {vtune} trim {trim}", header, netlist)}
+
+{_controls(band, trim)}
+
+{blocks}
+{probes}
+
+{_tank(vtune, 0)}
+
+.control
+set num_threads=1
+op
+{chr(10).join(values)}
+{chr(10).join(echoes)}
+{chr(10).join(transfers)}
+.endc
+.end
+"""
+
+
+def read_lines(text):
+    """{name: value} from an operating deck's log: every line's volts, its output resistance as name_ohm, the
+    regulators' load currents and the mirror gate."""
+    found = {name: float(value) for name, value in
+             re.findall(r"^line (\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
+    found.update({f"{name}_ohm": float(value) for name, value in
+                  re.findall(r"^output_impedance_at_v\((\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)})
+    wanted = [*LINES, *(f"{node}_ohm" for node in LINES), "vddl_a", "vddo_a", "pg"]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise VcoBenchError(f"operating point lacks {', '.join(missing)}")
+    for name in wanted:
+        if not np.isfinite(found[name]):
+            raise VcoBenchError(f"operating point gives {name} = {found[name]}")
+    for node in LINES:
+        if found[f"{node}_ohm"] <= 0:
+            raise VcoBenchError(f"output resistance of {node} is {found[f'{node}_ohm']:g} ohm")
+    return {name: found[name] for name in wanted}
+
+
+def operating_point(header, netlist, folder, trims, jobs=None, band=TRIM_BAND, vtune=TRIM_VTUNE):
+    """Lines for the light deck at each trim code, {trim: read_lines(...)}, from the full deck's operating point."""
+    decks = {f"op{trim}": operating_deck(header, netlist, band, vtune, trim) for trim in trims}
+    folders = ngspice.run_decks(decks, folder, jobs)
+    return {trim: read_lines((folders[f"op{trim}"] / "ngspice.log").read_text(errors="replace")) for trim in trims}
+
+
+# Small-signal load on vtune, read where the loop filter sees it: below the varactor gates' bias poles and above the
+# loop bandwidth.
+VTUNE_LOAD_HZ = 1e6
+
+
+def vtune_load_deck(header, netlist, band, trim, vtune, frequency=VTUNE_LOAD_HZ):
+    """The full deck at its operating point with vtune driven straight from a source, and an AC run at one frequency
+    that echoes the source's current."""
+    drive = f"* vtune driven alone\nvtsrc vtune 0 dc {vtune} ac 1"
+    return f"""{_preamble(f"vco bench vtune load band {band} vtune {vtune} trim {trim}", header, netlist)}
+
+{_controls(band, trim)}
+
+{_full_blocks("xldol vdd 0 en vref vddl ldo")}
+
+{_tank(vtune, 0, drive=drive)}
+
+.control
+set num_threads=1
+op
+ac lin 1 {frequency:g} {frequency:g}
+let load_hz = real(frequency)
+let load_re = real(i(vtsrc))
+let load_im = imag(i(vtsrc))
+echo "load_hz = $&load_hz"
+echo "load_re = $&load_re"
+echo "load_im = $&load_im"
+.endc
+.end
+"""
+
+
+def load_capacitance(hz, current_re, current_im, volts=1.0):
+    """Capacitance in F of a load driven by an AC source of `volts`, from the source's own current (ngspice's sign:
+    positive from the source's plus node through the source, so a capacitor draws a negative imaginary part)."""
+    values = [hz, current_re, current_im, volts]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise VcoBenchError(f"vtune load needs finite numbers, got {values}")
+    if hz <= 0 or volts == 0:
+        raise VcoBenchError("vtune load needs a positive frequency and a drive")
+    capacitance = -current_im / (2 * np.pi * hz * volts)
+    if capacitance <= 0:
+        raise VcoBenchError(f"vtune load is not capacitive ({current_re:g} {current_im:+g}j A)")
+    return float(capacitance)
+
+
+def read_load(text):
+    found = dict(re.findall(r"^(load_hz|load_re|load_im) = ([-+0-9.eE]+)\s*$", text, re.M))
+    if len(found) < 3:
+        raise VcoBenchError("the vtune load run printed no current")
+    return load_capacitance(float(found["load_hz"]), float(found["load_re"]), float(found["load_im"]))
+
+
+def vtune_load(header, netlist, folder, band, trim, vtune, jobs=None):
+    """Small-signal capacitance in F that the VCO presents on vtune at this band, trim code and voltage, at the
+    corner of the header, with the tank at its operating point (not oscillating)."""
+    name = f"load_b{band}_t{trim}_v{vtune:.3f}"
+    run = ngspice.run_decks({name: vtune_load_deck(header, netlist, band, trim, vtune)}, folder, jobs)[name]
+    return read_load((run / "ngspice.log").read_text(errors="replace"))
 
 
 # measurements

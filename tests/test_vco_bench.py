@@ -568,3 +568,66 @@ def test_ngspice_carries_on_only_an_unsettled_run(tmp_path, source, carried):
     else:
         t, p, n = short[:, 0], short[:, 1], short[:, 3]
         vco.settled_oscillation(t, p, n, 3e-9, 0.05, 5e-4)
+
+
+def test_load_capacitance_from_source_current():
+    # 0.15 pF at 1 MHz draws -j 0.94 uA from a 1 V source, in ngspice's sign
+    current = -2 * np.pi * 1e6 * 0.15e-12
+    assert vco.load_capacitance(1e6, 1e-12, current) == pytest.approx(0.15e-12, rel=1e-9)
+    assert vco.load_capacitance(10e6, 0.0, 10 * current) == pytest.approx(0.15e-12, rel=1e-9)
+    assert vco.load_capacitance(1e6, 0.0, current, volts=2.0) == pytest.approx(0.075e-12, rel=1e-9)
+    assert vco.load_capacitance(1e6, 0.0, current / 2) == pytest.approx(0.075e-12, rel=1e-9)
+
+
+def test_load_capacitance_rejects_inductive_and_garbled():
+    current = -2 * np.pi * 1e6 * 0.15e-12
+    for arguments in ((1e6, 0.0, -current), (0.0, 0.0, current), (-1e6, 0.0, current), (1e6, 0.0, float("nan")),
+                      (1e6, 0.0, None), (1e6, 0.0, "x")):
+        with pytest.raises(VcoBenchError):
+            vco.load_capacitance(*arguments)
+
+
+def test_vtune_load_reads_its_own_log():
+    log = "load_hz = 1.000000e+06\nload_re = 2.1e-12\nload_im = -1.319469e-06\n"
+    assert vco.read_load(log) == pytest.approx(0.21e-12, rel=1e-5)
+    with pytest.raises(VcoBenchError):
+        vco.read_load("load_hz = 1.000000e+06\nload_re = 2.1e-12\n")
+    with pytest.raises(VcoBenchError):
+        vco.read_load("load_hz = 1.000000e+06\nload_re = 2.1e-12\nload_im = 1.3e-06\n")
+
+
+def test_vtune_load_deck_drives_vtune_alone():
+    deck = vco.vtune_load_deck("h.sp", "n.sp", 8, 18, 0.45)
+    assert "vtsrc vtune 0 dc 0.45 ac 1" in deck and "rtune" not in deck and "ctune" not in deck
+    assert "xldol vdd 0 en vref vddl ldo" in deck and "ac lin 1 1e+06 1e+06" in deck
+
+
+def operating_log(**changes):
+    values = dict(vddl=1.0013, vddo=1.0021, vbm=0.3824, vba=1.0002, vbv=1.0001, vamp=0.5001, vddl_a=3.6e-3,
+                  vddo_a=0.9e-3, pg=0.715)
+    ohms = dict(vddl=0.19, vddo=0.46, vbm=2.0e5, vba=1.42e5, vbv=1.42e5, vamp=4.4e4)
+    values.update({key: value for key, value in changes.items() if not key.endswith("_ohm")})
+    ohms.update({key[:-4]: value for key, value in changes.items() if key.endswith("_ohm")})
+    text = "".join(f"line {name} = {value}\n" for name, value in values.items() if value is not None)
+    text += "".join(f"output_impedance_at_v({node}) = {value}\n" for node, value in ohms.items() if value is not None)
+    return text
+
+
+def test_operating_lines_are_read_and_fed_through_their_resistance():
+    lines = vco.read_lines(operating_log())
+    assert lines["vbm"] == 0.3824 and lines["vddl_ohm"] == 0.19 and lines["vba_ohm"] == 1.42e5
+    deck = vco.vco_deck("h.sp", "n.sp", 8, 0.6, 18, lines=lines)
+    # the regulator's source sits above its output by the load current through its own resistance
+    assert f"vthvddl thvddl 0 {1.0013 + 0.19 * 3.6e-3:.7g}" in deck and "rthvddl thvddl vddl 0.19" in deck
+    assert "vthvbm thvbm 0 0.3824" in deck and "rthvbm thvbm vbm 200000" in deck
+    assert "xbias" not in deck and "xldol" not in deck and "xldoo" not in deck
+    assert deck.count("cap_cmim w=75u l=75u") == 2 * 50 and "m=16" not in deck
+    assert "vpg pg 0 0.715" in deck and "xvco vcosup" in deck and "xpk vdd 0 outp outn vamp ibpk" in deck
+    full = vco.vco_deck("h.sp", "n.sp", 8, 0.6, 18)
+    assert "xbias vdd" in full and "xldol vdd 0 en vref vddl ldo" in full and "vthvddl" not in full
+
+
+def test_operating_lines_reject_missing_and_garbled():
+    for changes in (dict(vbm=None), dict(vddl_ohm=None), dict(pg=None), dict(vba_ohm=-5.0), dict(vddl="nan")):
+        with pytest.raises(VcoBenchError):
+            vco.read_lines(operating_log(**changes))

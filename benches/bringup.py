@@ -42,7 +42,10 @@ def main():
                                behavioural, 1) for index, (_, behavioural) in enumerate(stages)]
         for (label, _), future in zip(stages, futures):
             result = future.result()
-            print(f"| {label} | {result['freq_err_ppm']:.2f} | {result['phase_err_ps']:.1f} |"
+            phase = "" if result["phase_err_ps"] is None else f"{result['phase_err_ps']:.1f}"
+            if result["left_range"]:
+                phase += f" (vtune left its range at {result['left_range_us']:.3f} us)"
+            print(f"| {label} | {result['freq_err_ppm']:.2f} | {phase} |"
                   f" {result['start_offset_ps']:.0f} | {Path(result['folder']).relative_to(ROOT)} |", flush=True)
 
 

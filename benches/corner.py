@@ -28,11 +28,14 @@ TRIM_CODE = 24
 LOGIC_HIGH = 1.2
 LOGIC_ALLOCATION_MW = 1.0
 SETTLING_TIME = 1.2e-6
+# the edges and the pump's pulses set the steps; a longer limit only lets the quiet part of each cycle go faster
+SETTLING_MAX_STEP = 200e-12
 FREQUENCY_CYCLES = 20
 PHASE_CYCLES = 10
 STEP_CYCLES = 10
 LOOP_NODES = ("refck", "fb", "vtune")
 VCO_TUNE_POINTS = (0.3, 0.4, 0.6, 0.8, 0.9)
+TUNING_RANGE = (0.3, 0.9)
 STEP_TEMPLATE = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 
@@ -155,7 +158,10 @@ def settling_deck(header, netlist, fit, behavioural, pwl, phase0, stop, enable=T
         f".ic v(vtune)={fit['vlock']:.6f} v(vcp)={fit['vlock']:.6f} v(xvco.deviation)=0",
         filter_initial("xlf", f"{fit['vlock']:.6f}"),
         ".control",
-        f"tran 2p {stop:.6e} 0 40p",
+        f"stop when v(vtune) < {TUNING_RANGE[0]}",
+        f"stop when v(vtune) > {TUNING_RANGE[1]}",
+        f"tran 2p {stop:.6e} 0 {SETTLING_MAX_STEP:.0e}",
+        "rusage totanalysis tranpoints traniter",
         f"wrdata settling.txt {' '.join(f'v({node})' for node in LOOP_NODES)}",
         ".endc",
         ".end",
@@ -184,6 +190,30 @@ def lock_figures(ref, fb, reference_hz):
     return freq_err_ppm, abs(float(np.mean(offsets))) * 1e12
 
 
+def range_error_ppm(fit, vtune):
+    """The behavioural vco's frequency error at the end of the tuning range nearest vtune, where it is held."""
+    edge = min(max(vtune, TUNING_RANGE[0]), TUNING_RANGE[1])
+    offset = edge - fit["v0"]
+    deviation = fit["k0"] + fit["k1"] * offset + fit["k2"] * offset ** 2 + fit["k3"] * offset ** 3
+    return abs((fit["fnom"] + deviation) / REFERENCE_HZ - 1.0) * 1e6
+
+
+def left_range_figures(fit, time, vtune, ref, fb):
+    """Figures of a settling run that stopped when vtune left the tuning range: the frequency error is the larger
+    of the last feedback cycles' own and the vco's at the end of its range, so it can only overstate the error."""
+    figures = {"left_range_us": float(time[-1] * 1e6), "vtune_final_v": float(vtune[-1]),
+               "range_error_ppm": range_error_ppm(fit, float(vtune[-1]))}
+    measured = 0.0
+    last = fb[-(FREQUENCY_CYCLES + 1):]
+    if last.size >= 3:
+        measured = abs((last.size - 1) / (last[-1] - last[0]) / REFERENCE_HZ - 1.0) * 1e6
+    figures["freq_err_ppm"] = max(measured, figures["range_error_ppm"])
+    after = fb[fb > ref[0]] if ref.size else fb[:0]
+    figures["phase_err_ps"] = (abs(float(np.mean(measure.edge_offsets(ref, after[-PHASE_CYCLES:])))) * 1e12
+                               if after.size else None)
+    return figures
+
+
 def settling_run(header, netlist, folder, fit, behavioural=(), jobs=None):
     period = 1.0 / REFERENCE_HZ
     stop = SETTLING_TIME
@@ -202,14 +232,15 @@ def settling_run(header, netlist, folder, fit, behavioural=(), jobs=None):
     run = ngspice.run_decks({"settling": deck}, folder, jobs)["settling"]
     time, signals, ref, fb = loop_edges(run)
     start_offset = measure.edge_offsets(ref, fb[:1])[0]
-    freq_err_ppm, phase_err_ps = lock_figures(ref, fb, REFERENCE_HZ)
-    return {
-        "freq_err_ppm": freq_err_ppm,
-        "phase_err_ps": phase_err_ps,
-        "start_offset_ps": start_offset * 1e12,
-        "vtune_final_v": float(signals["vtune"][-1]),
-        "folder": str(run),
-    }
+    result = {"start_offset_ps": start_offset * 1e12, "vtune_final_v": float(signals["vtune"][-1]),
+              "folder": str(run)}
+    final = signals["vtune"][-1]
+    result["left_range"] = bool(time[-1] < stop - 1e-12 or not TUNING_RANGE[0] <= final <= TUNING_RANGE[1])
+    if result["left_range"]:
+        result.update(left_range_figures(fit, time, signals["vtune"], ref, fb))
+    else:
+        result["freq_err_ppm"], result["phase_err_ps"] = lock_figures(ref, fb, REFERENCE_HZ)
+    return result
 
 
 # transistor run: the whole pll, started in lock, then a phase step
@@ -252,6 +283,7 @@ def transistor_deck(header, netlist, band, trim, pwl, stop, close=None):
         ".control",
         f"save {saved}",
         f"tran 1p {stop:.6e} 0 4p",
+        "rusage totanalysis tranpoints traniter",
         f"wrdata transistor.txt {saved}",
         ".endc",
         ".end",
@@ -293,10 +325,11 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
     anchor = settled[0]
     close = anchor + fb_period / 2
     step_time = anchor + (CLOSE_CYCLES + 0.5) * fb_period
-    # The held run has the step run's length in the power bench too, so that the loop and power benches at one
-    # corner make the same held run and the second takes the first's output (sim/ngspice.py); power is read over
-    # its last cycles.
-    stop = step_time + (STEP_CYCLES + 1.2) * fb_period
+    # the power bench's held run ends a little after its four feedback periods of supply current
+    if step:
+        stop = step_time + (STEP_CYCLES + 1.2) * fb_period
+    else:
+        stop = close + (POWER_CYCLES + 2.2) * fb_period
     before = settled[0] - fb_period * np.arange(1, int(settled[0] / fb_period) + 1)[::-1]
     after = settled[-1] + fb_period * np.arange(1, int((stop - settled[-1]) / fb_period) + 2)
     edges = np.concatenate([before, settled, after]) - refbuf_delay
@@ -320,8 +353,9 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
     per_ref = np.concatenate(counts)
 
     time, signals, ref, fb = transistor_waveforms(runs["transistor_held"])
-    if fb.size < POWER_CYCLES + 1:
-        raise LoopMeasureError(f"only {fb.size} feedback edges in the closed run, {POWER_CYCLES + 1} needed for power")
+    if fb[fb > close].size < POWER_CYCLES + 1:
+        raise LoopMeasureError(f"only {fb[fb > close].size} feedback edges after the close, {POWER_CYCLES + 1}"
+                               " needed for power")
     first, last = fb[-(POWER_CYCLES + 1)], fb[-1]
     window = (time >= first) & (time <= last)
     supply = -np.trapezoid(signals["supply"][window], time[window]) / (last - first)
@@ -333,6 +367,8 @@ def transistor_run(header, netlist, folder, band, trim, jobs=None, step=True):
         "reference_hz": 1.0 / fb_period,
         "refbuf_delay_ps": refbuf_delay * 1e12,
         "fb_rise_ps": fb_rise * 1e12,
+        "close_ns": close * 1e9,
+        "power_window_ns": [first * 1e9, last * 1e9],
         "total_mw": supply * vdd * 1e3,
         "folder": str(runs["transistor_held"]),
     }
@@ -394,8 +430,13 @@ def fit_vco(header, netlist, folder, jobs=None, start=None):
     target = RATIO * REFERENCE_HZ
     trim, ends, guess = start or end_bands(header, netlist, folder, jobs)
     neighbours = [band for band in (guess - 1, guess + 1) if 0 <= band <= 15]
-    table = vcobench.measure_vco(header, netlist, folder / "vco_fit", [guess], VCO_TUNE_POINTS, jobs, trim=trim)
-    table.update(vcobench.measure_vco(header, netlist, folder / "vco_near", neighbours, [0.6], jobs, trim=trim))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        curve = pool.submit(vcobench.measure_vco, header, netlist, folder / "vco_fit", [guess], VCO_TUNE_POINTS, jobs,
+                            trim=trim)
+        near = pool.submit(vcobench.measure_vco, header, netlist, folder / "vco_near", neighbours, [0.6], jobs,
+                           trim=trim)
+        table = curve.result()
+        table.update(near.result())
     band = min(table, key=lambda code: abs(table[code][0.6] - target))
     if band != guess:
         table.update(vcobench.measure_vco(header, netlist, folder / "vco_refit", [band], VCO_TUNE_POINTS, jobs,
@@ -429,12 +470,11 @@ def step_params(header, netlist, folder, fit, jobs=None):
     """Model parameters for the phase-step comparison: the tank from the loop's own VCO fit, pump, filter and PFD
     from their block runs at this corner, and the pump code of the transistor run in every band. Start-up
     figures come from the tt file, because the step is applied in lock."""
-    from sim import vco as vcobench
     from model import fit as fitting
 
     vdd = fitting.header_vdd(Path(header))
     decks = {"step_cp": fitting.cp_deck(header, netlist, vdd),
-             "step_lf": fitting.lf_deck(header, netlist, vcobench.VTUNE_LOAD_F),
+             "step_lf": fitting.lf_deck(header, netlist, fit["cvt"]),
              "step_pfd": fitting.pfd_deck(header, netlist, vdd)}
     runs = ngspice.run_decks(decks, folder, jobs)
     pump, lf, reset = fitting.loop_block_figures({name: runs[f"step_{name}"] for name in ("cp", "lf", "pfd")}, vdd)
@@ -473,79 +513,119 @@ def step_error(transistor_ps, model_ps):
     return float(100 * np.max(np.abs(correction_transistor - correction_model)) / correction_model[-1])
 
 
+def tuning_load(header, netlist, folder, fit, jobs=None):
+    """The varactors' load on vtune at this corner, in the fitted band at the lock point, and where it came from."""
+    from sim import vco as vcobench
+
+    measure_load = getattr(vcobench, "vtune_load", None)
+    if measure_load is None:
+        return vcobench.VTUNE_LOAD_F, "sim/vco.py's constant, since it has no vtune_load yet"
+    load = float(measure_load(header, netlist, folder / "vtune_load", fit["band"], fit["trim"], fit["vlock"], jobs))
+    if not 0 < load < 10e-12:
+        raise LoopMeasureError(f"the varactors' load on vtune comes out at {load:.3e} F")
+    return load, f"measured at this corner in band {fit['band']} at {fit['vlock']:.3f} V"
+
+
+def print_settling(settled):
+    print(f"# freq_err_ppm, phase_err_ps: settling run, behavioural vco and dividers fitted at this corner,"
+          f" every other loop block as transistors, {settled['folder']}; freq_err_ppm is the worst of the last"
+          f" {FREQUENCY_CYCLES} reference cycles and of each half of them")
+    if settled["left_range"]:
+        print(f"# the settling run stopped at {settled['left_range_us']:.3f} us with vtune at"
+              f" {settled['vtune_final_v']:.3f} V, outside the tuning range of {TUNING_RANGE[0]} to"
+              f" {TUNING_RANGE[1]} V, so the loop does not lock; freq_err_ppm is the larger of its last feedback"
+              f" cycles' and the vco's at the end of the range ({settled['range_error_ppm']:.0f} ppm)")
+    print(f"freq_err_ppm = {settled['freq_err_ppm']:.3f}")
+    if settled["phase_err_ps"] is None:
+        print("# phase_err_ps is not given: no feedback edge followed a reference edge before the stop")
+    else:
+        print(f"phase_err_ps = {settled['phase_err_ps']:.3f}")
+    print(f"start_offset_ps = {settled['start_offset_ps']:.1f}")
+
+
+def print_transistor(bench, locked, model_ps, vlock=None):
+    print(f"# vco_per_ref, pull_in_ps, total_mw: transistor run of the whole pll, {locked['folder']}; loop closed"
+          f" at {locked['close_ns']:.2f} ns")
+    if bench == "loop":
+        print(f"vco_per_ref_min = {locked['vco_per_ref_min']}")
+        print(f"vco_per_ref_max = {locked['vco_per_ref_max']}")
+        print("# vco_per_ref counts tank cycles between feedback edges moved by one delay to sit midway between"
+              " tank edges; count_spread is the largest wander of the feedback edges from that point, in tank"
+              " periods (0.5 would make a count ambiguous)")
+        print(f"count_spread = {locked['count_spread']:.3f}")
+        print(f"pull_in_ps = {locked['pull_in_ps']:.2f}")
+        print(f"step_offset_ps = {locked['step_offset_ps']:.2f}")
+        print("# pull_in_ps and step_offset_ps are the step run's offsets less those of the held run;"
+              " raw_pull_in_ps is the step run's own")
+        print(f"raw_pull_in_ps = {locked['raw_pull_in_ps']:.2f}")
+        print("# step_err_pct: the transistor run's correction of the step against the real-number model's,"
+              " largest difference over the cycles in per cent of the model's correction")
+        thresholds = json.loads(STEP_TEMPLATE.read_text())["vtmon"]
+        print("# the model takes tank, pump, filter and pfd from this corner; pkdet, ldo start, the amplitude table"
+              " and vtmon's thresholds stay at tt, because the step is applied in lock, where they do not act"
+              f" (vtune {vlock:.3f} V in lock, vtmon at {thresholds['vlo']} and {thresholds['vhi']} V)")
+        print("# model offsets, ps: " + " ".join(f"{value:.2f}" for value in model_ps))
+        print(f"step_err_pct = {step_error(locked['offsets_ps'], model_ps):.2f}")
+    print(f"# transistor_mw: supply power over the held run's feedback periods from"
+          f" {locked['power_window_ns'][0]:.2f} to {locked['power_window_ns'][1]:.2f} ns, after the close")
+    print(f"transistor_mw = {locked['total_mw']:.3f}")
+    print(f"# total_mw adds the logic's allocation of {LOGIC_ALLOCATION_MW} mW from the power budget,"
+          " because the transistor deck holds no logic and pll_ctrl's own power is not simulated")
+    print(f"total_mw = {locked['total_mw'] + LOGIC_ALLOCATION_MW:.3f}")
+
+
 def run_bench(bench, header, netlist, folder, behavioural, jobs=None):
     summary = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown")}
     start = end_bands(header, netlist, folder, jobs)
     trim, _, guess = start
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        # the transistor runs need only the band and the trim, so they start beside the tuning-curve fit
-        transistor = None
-        if bench in ("loop", "power"):
-            transistor = pool.submit(transistor_run, header, netlist, folder, guess, trim, jobs, step=bench == "loop")
-        if bench == "power":
-            # the supply current hardly depends on where in its band the VCO runs, so no tuning curve is fitted
-            fit = {"band": guess, "trim": trim}
-            print("# band_code: the end bands' estimate, with no tuning curve")
-        else:
-            fit = fit_vco(header, netlist, folder, jobs, start=start)
-            print(f"vtune_lock_v = {fit['vlock']:.4f}")
-            print(f"kvco_lock_mhz_per_v = {fit['kvco_mhz_per_v']:.2f}")
-        summary["fit"] = fit
-        print(f"band_code = {fit['band']}")
-        if transistor is not None and fit["band"] != guess:
-            print(f"# the fit chose band {fit['band']} over the estimate's {guess}, so the transistor runs are made"
-                  " again in it")
-            transistor = pool.submit(transistor_run, header, netlist, folder / f"band{fit['band']}", fit["band"],
-                                     trim, jobs, step=bench == "loop")
+    if bench == "power":
+        # the supply current hardly depends on where in its band the vco runs, so no tuning curve is fitted
+        print("# band_code: the end bands' estimate, with no tuning curve")
+        print(f"band_code = {guess}")
+        summary["fit"] = {"band": guess, "trim": trim}
+        try:
+            locked = transistor_run(header, netlist, folder, guess, trim, jobs, step=False)
+        except (LoopMeasureError, measure.MeasureError) as problem:
+            print(f"# transistor runs give no figure: {problem}")
+            print("# total_mw is not given")
+            locked = None
+        if locked is not None:
+            summary["transistor"] = locked
+            print_transistor(bench, locked, None)
+        (folder / f"{bench}_summary.json").write_text(json.dumps(summary, indent=1))
+        return 0
 
-        settling = None
-        if bench in ("loop", "settling"):
-            settling = pool.submit(settling_run, header, netlist, folder, fit, behavioural, jobs)
-        model_step = pool.submit(model_step_run, header, netlist, folder, fit, jobs) if bench == "loop" else None
+    fit = fit_vco(header, netlist, folder, jobs, start=start)
+    fit["cvt"], load_source = tuning_load(header, netlist, folder, fit, jobs)
+    summary["fit"] = fit
+    print(f"vtune_lock_v = {fit['vlock']:.4f}")
+    print(f"kvco_lock_mhz_per_v = {fit['kvco_mhz_per_v']:.2f}")
+    print(f"band_code = {fit['band']}")
+    print(f"# cvt, the varactors' load on vtune in the settling run and the filter's run: {load_source}")
+    print(f"cvt_pf = {fit['cvt'] * 1e12:.4f}")
 
-        if settling is not None:
-            settled = settling.result()
-            summary["settling"] = settled
-            print(f"# freq_err_ppm, phase_err_ps: settling run, behavioural vco and dividers fitted at this corner,"
-                  f" every other loop block as transistors, {settled['folder']}; freq_err_ppm is the worst of the last"
-                  f" {FREQUENCY_CYCLES} reference cycles and of each half of them")
-            print(f"freq_err_ppm = {settled['freq_err_ppm']:.3f}")
-            print(f"phase_err_ps = {settled['phase_err_ps']:.3f}")
-            print(f"start_offset_ps = {settled['start_offset_ps']:.1f}")
-
-        if transistor is not None:
+    settled = settling_run(header, netlist, folder, fit, behavioural, jobs)
+    summary["settling"] = settled
+    print_settling(settled)
+    if bench == "loop" and settled["left_range"]:
+        print("# vco_per_ref, pull_in_ps, step_err_pct and total_mw are not given: the whole pll's runs and the"
+              " model's step are made only for a loop that stays inside its tuning range")
+    elif bench == "loop":
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            transistor = pool.submit(transistor_run, header, netlist, folder, fit["band"], fit["trim"], jobs)
+            model_step = pool.submit(model_step_run, header, netlist, folder, fit, jobs)
             try:
                 locked = transistor.result()
             except (LoopMeasureError, measure.MeasureError) as problem:
                 print(f"# transistor runs give no figure: {problem}")
-                print("# vco_per_ref, pull_in_ps and total_mw are not given")
+                print("# vco_per_ref, pull_in_ps, step_err_pct and total_mw are not given")
                 locked = None
-        if transistor is not None and locked is not None:
+            model_ps = model_step.result()
+        summary["model_step_ps"] = model_ps
+        if locked is not None:
             summary["transistor"] = locked
-            print(f"# vco_per_ref, pull_in_ps, total_mw: transistor run of the whole pll, {locked['folder']}")
-            if bench == "loop":
-                print(f"vco_per_ref_min = {locked['vco_per_ref_min']}")
-                print(f"vco_per_ref_max = {locked['vco_per_ref_max']}")
-                print("# vco_per_ref counts tank cycles between feedback edges moved by one delay to sit midway between"
-                      " tank edges; count_spread is the largest wander of the feedback edges from that point, in tank"
-                      " periods (0.5 would make a count ambiguous)")
-                print(f"count_spread = {locked['count_spread']:.3f}")
-                print(f"pull_in_ps = {locked['pull_in_ps']:.2f}")
-                print(f"step_offset_ps = {locked['step_offset_ps']:.2f}")
-                print("# pull_in_ps and step_offset_ps are the step run's offsets less those of the held run;"
-                      " raw_pull_in_ps is the step run's own")
-                print(f"raw_pull_in_ps = {locked['raw_pull_in_ps']:.2f}")
-                model_ps = model_step.result()
-                summary["model_step_ps"] = model_ps
-                print("# step_err_pct: the transistor run's correction of the step against the real-number model's,"
-                      " largest difference over the cycles in per cent of the model's correction")
-                print("# model offsets, ps: " + " ".join(f"{value:.2f}" for value in model_ps))
-                print(f"step_err_pct = {step_error(locked['offsets_ps'], model_ps):.2f}")
-            print(f"transistor_mw = {locked['total_mw']:.3f}")
-            print(f"# total_mw adds the logic's allocation of {LOGIC_ALLOCATION_MW} mW from the power budget,"
-                  " because the transistor deck holds no logic and pll_ctrl's own power is not simulated")
-            print(f"total_mw = {locked['total_mw'] + LOGIC_ALLOCATION_MW:.3f}")
+            print_transistor(bench, locked, model_ps, fit["vlock"])
 
     (folder / f"{bench}_summary.json").write_text(json.dumps(summary, indent=1))
     return 0

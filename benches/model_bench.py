@@ -23,8 +23,9 @@ def model_bench(header, netlist, folder, jobs=None):
     plot = ROOT / "doc" / "plots" / "phase_noise.png" if corner == "tt" and os.environ.get("HARCC6_PLOTS") else None
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         model_run = pool.submit(realmodel.run_model, params, folder / "model")
-        noise_run = pool.submit(noise.budget, header, netlist, folder / "budget", params, jobs, plot=plot)
         supply_run = pool.submit(supplybench.supply_jitter, header, netlist, folder / "supply", params, jobs)
+        noise_run = pool.submit(noise.budget, header, netlist, folder / "budget", params, jobs, plot=plot,
+                                supply=supply_run.result)
         model_figures, noise_figures, supply_figures = model_run.result(), noise_run.result(), supply_run.result()
 
     print("# bw_mhz and pm_deg: the linear loop with the gains fitted at this corner, at the lock point of each"
@@ -39,10 +40,19 @@ def model_bench(header, netlist, folder, jobs=None):
     print("# jitter_ps and vco_fom_db: an estimate from ISF and .noise sensitivities, not a noise simulation")
     for name, value in sorted(noise_figures["sources"].items()):
         print(f"jitter_{name}_ps = {value:.4f}")
+    loads = noise_figures["regulator_loads_a"]
+    print(f"# pushing {noise_figures['pushing_hz_per_v'] / 1e6:.1f} MHz/V at 10 MHz and regulator loads besides the vco"
+          f" of {loads['vddl_other'] * 1e3:.2f} mA (vddl) and {loads['vddo'] * 1e3:.2f} mA (vddo) from the supply"
+          f" bench at this corner; varactor load {params['fit']['varactor_load_f'] * 1e12:.3f} pF on vtune at band"
+          f" {params['fit']['varactor_load_point'][0]}, trim {params['fit']['varactor_load_point'][1]}, 0.6 V")
     print(f"jitter_ps = {noise_figures['jitter_ps']:.4f}")
     print(f"vco_pn_dbc_1mhz = {noise_figures['vco_pn_dbc_1mhz']:.2f}")
     print(f"vco_fom_db = {noise_figures['vco_fom_db']:.2f}")
-    print("# supply_dj_ps: transistor supply bench, each path's sensitivity through the fitted loop")
+    print("# supply_dj_ps: transistor supply bench, each path's sensitivity through the fitted loop; the blocks that"
+          " a deck leaves out stand as their supply currents at this corner: vco"
+          f" {params['fit']['vco_supply_a'] * 1e3:.2f} mA (model fit, band {params['fit']['vco_supply_band']}),"
+          f" feedback divider {supply_figures['loads_a']['feedback_a'] * 1e3:.2f} mA, odiv and obuf"
+          f" {supply_figures['loads_a']['output_a'] * 1e3:.2f} mA (loads run)")
     for name in ("vco", "feedback", "output", "bias"):
         print(f"dj_{name}_ps = {supply_figures[f'dj_{name}_ps']:.4f}")
     print(f"supply_dj_ps = {supply_figures['supply_dj_ps']:.4f}")

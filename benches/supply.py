@@ -25,22 +25,18 @@ RIPPLE_PEAK = 10e-3
 RIPPLE_RAMP = 10e-9
 FIT_FROM = 40e-9
 FIT_ORDER = 1
-DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 LOGIC_HIGH = 1.2
 TRIM_MARGIN = 2
 LOCK_WINDOW = (0.4, 0.8)
 TUNE_RANGE = (0.3, 0.9)
-VTUNE_LOAD_F = 0.15e-12
 KICK_A = 2e-3
 
-# whole pll at tt, 20 to 24 ns of a transistor run (band 6, trim 28): stand-ins for the blocks that a deck leaves out
-VCO_LOAD_A = 3.75e-3
-FEEDBACK_LOAD_A = 1.14e-3
-OUTPUT_LOAD_A = 3.51e-3
-# clocked less static current of each path at tt (2.15 less 1.81 mA, 4.54 less 3.18 mA)
-FEEDBACK_START_A = 0.34e-3
-OUTPUT_START_A = 1.36e-3
+# The decks leave blocks out and stand in for their supply current. The vco's comes from the model fit's vco run
+# at the lock band, and each path's from a short run of the path deck without ripple (the buffers metered apart from
+# the dividers behind them), both at this corner.
+LOADS_STOP = 12e-9
+LOADS_FROM = 4e-9
 CLOCK_LOAD_F = 20e-15
 ADC_LOAD_F = 150e-15
 PFD_LOAD_F = 5e-15
@@ -60,6 +56,11 @@ PATH_RUNS = {"path_p": 1, "path_m": -1}
 OUTPUT_ENABLE = 1.5e-9
 DRIVE_PEAK = 0.4
 DRIVE_OHM = 200
+PATH_VECTORS = ["by24", "fb", "o", "out", "vddl", "vddo"]
+METERS = ("fbpath", "fbbuf", "outpath", "outbuf")
+# start sinks of the loads run alone, where the clocked currents are not yet known (tt, band 6, trim 28); they only
+# hold the rails while the clock builds up, before the window that is averaged
+LOADS_START_A = (0.34e-3, 1.36e-3)
 START_LOAD_HOLD = 1.0e-9
 START_LOAD_RAMP = 1.0e-9
 
@@ -274,8 +275,8 @@ def _header(title, header, netlist, hierarchy=False):
     return "\n".join(lines)
 
 
-def vco_deck(header, netlist, point, loop, main_sign, bias_sign):
-    tune_c = max(loop.c3 - VTUNE_LOAD_F, 0.05e-12)
+def vco_deck(header, netlist, point, loop, main_sign, bias_sign, loads, stop=None):
+    tune_c = max(loop.c3 - point['varactor_f'], 0.05e-12)
     return f"""{_header(f"supply ripple through the vco, regulators {main_sign:+d}, bias block {bias_sign:+d}", header, netlist)}
 
 * 10 mV peak at 10 MHz; the bias block has a supply of its own so that its share can be split off
@@ -304,18 +305,18 @@ ctune vtune 0 {tune_c:.4e} ; the filter's c3 less the varactor load
 xbufl vddl 0 tankp tankn fbckp fbckn vcobuf
 cfbckp fbckp 0 {CLOCK_LOAD_F:.0e}
 cfbckn fbckn 0 {CLOCK_LOAD_F:.0e}
-rfbdiv vddl 0 {1.0 / FEEDBACK_LOAD_A:.1f}
+rfbdiv vddl 0 {loads['vddl_v'] / loads['feedback_a']:.1f}
 xbufo vddo 0 tankp tankn ockp ockn vcobuf
 cockp ockp 0 {CLOCK_LOAD_F:.0e}
 cockn ockn 0 {CLOCK_LOAD_F:.0e}
-rodiv vddo 0 {1.0 / OUTPUT_LOAD_A:.1f}
+rodiv vddo 0 {loads['vddo_v'] / loads['output_a']:.1f}
 
 ikick tankp tankn pwl(0 0 100p 0 110p {KICK_A:g} 160p {KICK_A:g} 170p 0)
 .save v(tankp) v(tankn) v(vddl) v(vddo) v(vbm) v(vba) v(vbv)
 
 .control
 set num_threads=1
-tran {VCO_STEP:.3e} {STOP:.3e} {VCO_SAVE_FROM:.3e} {VCO_STEP:.3e}
+tran {VCO_STEP:.3e} {stop or STOP:.3e} {VCO_SAVE_FROM:.3e} {VCO_STEP:.3e}
 let tank = v(tankp) - v(tankn)
 wrdata vco.txt tank v(vddl) v(vddo) v(vbm) v(vba) v(vbv)
 .endc
@@ -328,8 +329,9 @@ def _start_load(rail, path, extra):
 isink{path} {rail} 0 pwl(0 {extra:.4e} {START_LOAD_HOLD:.3e} {extra:.4e} {START_LOAD_HOLD + START_LOAD_RAMP:.3e} 0)"""
 
 
-def path_deck(header, netlist, frequency, sign):
+def path_deck(header, netlist, frequency, sign, loads, stop=None, save_from=PATH_SAVE_FROM):
     ctank = 1.0 / ((2 * math.pi * frequency) ** 2 * 1e-9)
+    saved = "v(xfbdiv.by24) v(fb) v(o) v(out) v(vddl) v(vddo) " + " ".join(f"i(vm{name})" for name in METERS)
     return f"""{_header(f"supply ripple through the feedback and output paths, supply {sign:+d}", header, netlist, hierarchy=True)}
 
 {_ripple('sup', 'vdd', sign)}
@@ -339,7 +341,7 @@ xmcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 xpk ibpk ibpk 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xldol vdd 0 en vref vddl ldo
 xldoo vdd 0 en vref vddo ldo
-rvco vddl 0 {1.0 / VCO_LOAD_A:.1f} ; the vco's supply current
+rvco vddl 0 {loads['vddl_v'] / loads['vco_a']:.1f} ; the vco's supply current
 
 * clean tank-like drive at the lock frequency, 200 ohm a side
 vtp sp 0 sin(1.0 {DRIVE_PEAK} {frequency:.6e})
@@ -351,11 +353,12 @@ ct tp tn {ctank:.4e}
 
 * Each path draws more when clocked than at the operating point, and its regulator would take a few hundred ns
 * to recover from that step. A sink carries the difference until the clock has built up.
-{_start_load('vddl', 'fbpath', FEEDBACK_START_A)}
-{_start_load('vddo', 'outpath', OUTPUT_START_A)}
+{_start_load('vddl', 'fbpath', loads['feedback_start_a'])}
+{_start_load('vddo', 'outpath', loads['output_start_a'])}
 
-* feedback path
-xbufl fbpath 0 tp tn fbckp fbckn vcobuf
+* feedback path, its buffer metered apart
+vmfbbuf fbpath fbbuf 0
+xbufl fbbuf 0 tp tn fbckp fbckn vcobuf
 xfbdiv fbpath vdd 0 fbckp fbckn fb fbdiv
 cfb fb 0 {PFD_LOAD_F:.0e}
 
@@ -363,19 +366,40 @@ cfb fb 0 {PFD_LOAD_F:.0e}
 rmode mode 0 1k
 voen oens 0 pwl(0 0 {OUTPUT_ENABLE:.3e} 0 {OUTPUT_ENABLE + 50e-12:.3e} {LOGIC_HIGH})
 roen oens oen 1k
-xbufo outpath 0 tp tn ockp ockn vcobuf
+vmoutbuf outpath outbuf 0
+xbufo outbuf 0 tp tn ockp ockn vcobuf
 xodiv outpath 0 ockp ockn mode oen o stopped odiv
 xobuf outpath 0 o stopped out obuf
 cadc out 0 {ADC_LOAD_F:.0e}
-.save v(xfbdiv.by24) v(fb) v(o) v(out) v(vddl) v(vddo)
+.save {saved}
 
 .control
 set num_threads=1
-tran {PATH_STEP:.3e} {STOP:.3e} {PATH_SAVE_FROM:.3e} {PATH_STEP:.3e}
-wrdata path.txt v(xfbdiv.by24) v(fb) v(o) v(out) v(vddl) v(vddo)
+tran {PATH_STEP:.3e} {stop or STOP:.3e} {save_from:.3e} {PATH_STEP:.3e}
+wrdata path.txt {saved}
 .endc
 .end
 """
+
+
+def path_loads(folder, vco_a, start=LOADS_FROM):
+    """Supply currents of the paths from a loads run: each path clocked (mean after start) and at the operating
+    point (the first point), the buffers apart, and the rails' mean."""
+    time_axis, signals = _columns(Path(folder) / "path.txt", PATH_VECTORS + [f"i_{name}" for name in METERS])
+    late = time_axis >= start
+    if np.count_nonzero(late) < 10:
+        raise SupplyError(f"{folder}: the loads run holds too few points after {start * 1e9:.0f} ns")
+    clocked = {name: float(np.mean(signals[f"i_{name}"][late])) for name in METERS}
+    static = {name: float(signals[f"i_{name}"][0]) for name in METERS}
+    for name, value in {**clocked, **{f"{key} at the operating point": value for key, value in static.items()}}.items():
+        if not value > 0:
+            raise SupplyError(f"{folder}: path current {name} is {value:.3g} A, not a load")
+    return {"vco_a": float(vco_a), "vddl_v": float(np.mean(signals["vddl"][late])),
+            "vddo_v": float(np.mean(signals["vddo"][late])),
+            "feedback_a": clocked["fbpath"] - clocked["fbbuf"], "output_a": clocked["outpath"] - clocked["outbuf"],
+            "feedback_path_a": clocked["fbpath"], "output_path_a": clocked["outpath"],
+            "feedback_start_a": clocked["fbpath"] - static["fbpath"],
+            "output_start_a": clocked["outpath"] - static["outpath"]}
 
 
 # reading runs
@@ -397,7 +421,7 @@ def _vco_run(folder):
 
 
 def _path_run(folder):
-    time_axis, signals = _columns(folder / "path.txt", ["by24", "fb", "o", "out", "vddl", "vddo"])
+    time_axis, signals = _columns(folder / "path.txt", PATH_VECTORS + [f"i_{name}" for name in METERS])
     # obuf inverts, so the output's rising edge follows odiv's falling one
     run = dict(time=time_axis, signals=signals,
                by24=crossings(time_axis, signals["by24"], 0.5, "rise"),
@@ -465,7 +489,7 @@ def delay_paths(runs, frequency):
     return result
 
 
-def supply_jitter(header, netlist, folder, params, jobs, trim=None):
+def supply_jitter(header, netlist, folder, params, jobs, trim=None, stop=None):
     """Figures of the supply bench; a path that cannot be measured raises SupplyError, with the other figures in
     its partial attribute."""
     folder = Path(folder)
@@ -474,11 +498,19 @@ def supply_jitter(header, netlist, folder, params, jobs, trim=None):
     if trim is not None:
         point["trim"] = int(trim)
     frequency = params["reference_hz"] * params["ratio"]
+    vco_a = _number(params.get("fit"), "vco_supply_a", "fit.")
+    point["varactor_f"] = _number(params.get("fit"), "varactor_load_f", "fit.")
+    started = time.monotonic()
+
+    # the paths' currents at this corner, without ripple
+    guess = dict(vco_a=vco_a, vddl_v=1.0, vddo_v=1.0, feedback_start_a=LOADS_START_A[0],
+                 output_start_a=LOADS_START_A[1])
+    deck = path_deck(header, netlist, frequency, 0, guess, stop=LOADS_STOP, save_from=0)
+    loads = path_loads(ngspice.run_decks({"loads": deck}, folder, jobs)["loads"], vco_a)
 
     # longest runs first, so that two slots finish together
-    decks = {name: path_deck(header, netlist, frequency, sign) for name, sign in PATH_RUNS.items()}
-    decks.update({name: vco_deck(header, netlist, point, loop, *signs) for name, signs in VCO_RUNS.items()})
-    started = time.monotonic()
+    decks = {name: path_deck(header, netlist, frequency, sign, loads, stop) for name, sign in PATH_RUNS.items()}
+    decks.update({name: vco_deck(header, netlist, point, loop, *signs, loads, stop) for name, signs in VCO_RUNS.items()})
     folders = ngspice.run_decks(decks, folder, jobs)
     wall = time.monotonic() - started
 
@@ -519,6 +551,7 @@ def supply_jitter(header, netlist, folder, params, jobs, trim=None):
         "vba_ripple_uv_pp": 2e6 * abs(bias["vba"]),
         "vbv_ripple_uv_pp": 2e6 * abs(bias["vbv"]),
         "feedback_vddl_ripple_mv_pp": 2e3 * abs(delays["vddl"]),
+        "loads_a": {name: value for name, value in loads.items() if name.endswith("_a")},
         "wall_s": wall,
     })
     if "fb" in delays:
@@ -552,7 +585,8 @@ def _print(result):
 
 def main():
     parser = argparse.ArgumentParser(description="supply-induced deterministic jitter through the loop")
-    parser.add_argument("--params", type=Path, default=DEFAULT_PARAMS, help="model parameter file (JSON)")
+    parser.add_argument("--params", type=Path, required=True,
+                        help="params.json of a model fit at the same corner (it holds the vco current and varactor load)")
     parser.add_argument("--folder", type=Path, help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--trim", type=int, help="vco trim code instead of the one the parameters give")
     arguments = parser.parse_args()

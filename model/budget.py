@@ -349,7 +349,7 @@ SETTLE_S = 32e-9
 SETTLE_STEP = 3.3e-12
 STATE_WINDOW = 0.5e-9
 RUN_STEP = 2.5e-12
-KICKS = 14
+KICKS = 7
 KICK_CHARGE = 4e-15
 KICK_WIDTH = 2e-12
 KICK_START = 0.3e-9
@@ -925,12 +925,13 @@ def noise_from_runs(folders, varactors):
 
 # regulator and bias lines at the vco's load
 
+# loads besides the vco on each regulator (tt, band 6, trim 28) when no supply bench ran beside the budget
 VDDL_OTHER_A = 2.2e-3
 VDDO_LOAD_A = 4.0e-3
 LINE_NETS = ("vddl", "vbv", "vbm", "vba")
 
 
-def lines_deck(header, netlist_file, lock, vco_current):
+def lines_deck(header, netlist_file, lock, vco_current, other_a=VDDL_OTHER_A, output_a=VDDO_LOAD_A):
     control = ["op"]
     for index, net in enumerate(LINE_NETS):
         control += [f"noise v({net}) vnoisein dec {SWEEP_PER_DECADE} {SWEEP[0]:g} {BAND_HIGH * 2:g}",
@@ -946,8 +947,8 @@ xmcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xldol vdd 0 en vref vddl ldo
 xldoo vdd 0 en vref vddo ldo
 * vco, its feedback buffer and the feedback divider on vddl, the output path on vddo
-iloadl vddl 0 dc {vco_current + VDDL_OTHER_A:.6e}
-iloado vddo 0 dc {VDDO_LOAD_A:g}
+iloadl vddl 0 dc {vco_current + other_a:.6e}
+iloado vddo 0 dc {output_a:.6e}
 .control
 set num_threads=1
 {chr(10).join(control)}
@@ -1216,10 +1217,26 @@ def group_of(source):
     return "other"
 
 
-def budget(header, netlist, folder, params, jobs, plot=None):
+def supply_inputs(figures):
+    """Pushing (Hz/V) and the regulators' loads besides the vco (A) from the supply bench's figures."""
+    try:
+        pushing = float(figures["vco_pushing_mhz_per_v"]) * 1e6
+        other = float(figures["loads_a"]["feedback_path_a"])
+        output = float(figures["loads_a"]["output_path_a"])
+    except (KeyError, TypeError, ValueError):
+        raise BudgetError("the supply bench gave no pushing or path loads") from None
+    if not all(math.isfinite(value) and value > 0 for value in (pushing, other, output)):
+        raise BudgetError(f"supply bench inputs are not positive: pushing {pushing:g} Hz/V, loads {other:g} and"
+                          f" {output:g} A")
+    return {"pushing_hz_per_v": pushing, "vddl_other_a": other, "vddo_load_a": output}
+
+
+def budget(header, netlist, folder, params, jobs, plot=None, supply=None):
     """Integrated jitter (ps rms, 10 kHz to 50 MHz at the 3 GHz output), the VCO's phase noise at 1 MHz and its
     figure of merit, and the jitter of each source. An estimate from ISF and .noise sensitivities: ngspice has no
-    periodic noise analysis and its devices are silent in transient."""
+    periodic noise analysis and its devices are silent in transient. supply, where given, is called once the
+    budget's own runs are done and returns the supply bench's figures, whose pushing and path loads at the corner
+    then take the place of the limit and the tt loads."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = as_file(header, folder, "header")
@@ -1245,10 +1262,16 @@ def budget(header, netlist, folder, params, jobs, plot=None):
     # kicks, stepped lines, held instants, regulator lines and frozen edges
     decks, starts = isf_decks(header, held, netlist_text, lock, state)
     decks.update(noise_decks(header, netlist, lock, state, varactors))
-    decks["lines"] = lines_deck(header, netlist, lock, state.supply_a)
     frozen, rows = frozen_decks(header, netlist, params, code, first["edges"])
     decks.update(frozen)
     runs = ngspice.run_decks(decks, folder, jobs)
+
+    # regulator lines at the loads of this corner
+    measured = supply_inputs(supply()) if supply is not None else {}
+    other = measured.get("vddl_other_a", VDDL_OTHER_A)
+    output_load = measured.get("vddo_load_a", VDDO_LOAD_A)
+    runs.update(ngspice.run_decks({"lines": lines_deck(header, netlist, lock, state.supply_a, other, output_load)},
+                                  folder, jobs))
 
     isf = isf_from_runs(runs, starts)
     gains = line_gains(runs, isf["f0"])
@@ -1260,7 +1283,9 @@ def budget(header, netlist, folder, params, jobs, plot=None):
         frequency, psd = spectra[net]
         return np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(psd, FLOOR))))
 
-    pushing = params["vco"].get("pushing_hz_per_v", PUSHING_LIMIT)
+    pushing = measured.get("pushing_hz_per_v", params["vco"].get("pushing_hz_per_v", PUSHING_LIMIT))
+    pushing_source = ("supply bench" if "pushing_hz_per_v" in measured else
+                      "parameters" if "pushing_hz_per_v" in params["vco"] else "limit")
     free["ldo_vddl"] = fm_phase_noise(pushing, line_psd("vddl"), offsets)
     vbv_gain = sum(gain * transfer for gain, transfer in feeds.get("vbv", []))
     free["bias_vbv"] = fm_phase_noise(vbv_gain, line_psd("vbv"), offsets)
@@ -1305,7 +1330,8 @@ def budget(header, netlist, folder, params, jobs, plot=None):
         "lock": lock, "loop": loopfilter.summary(loop), "vco_f0_hz": isf["f0"], "vco_amp_v": isf["amp_v"],
         "vco_power_w": isf["power_w"], "isf_gamma_rms": float(np.sqrt(np.mean(gamma ** 2))),
         "isf_gamma": gamma.tolist(), "isf_drift_per_10ns": isf["drift_per_10ns"], "line_gains_hz_per_v": {**gains, "vbv": float(np.ravel(vbv_gain)[0])},
-        "pushing_hz_per_v": pushing, "pushing_from_params": "pushing_hz_per_v" in params["vco"],
+        "pushing_hz_per_v": pushing, "pushing_from_params": pushing_source != "limit",
+        "pushing_source": pushing_source, "regulator_loads_a": {"vddl_other": other, "vddo": output_load},
         "pump_duty": duty, "edges": {chain: {"jitter_fs": math.sqrt(entry["variance"]) * 1e15,
                                               "stages": entry["stages"]} for chain, entry in chains.items()},
         "vco_pn_1mhz_by_source": {name: db(float(np.exp(np.interp(math.log(FOM_OFFSET), np.log(offsets),

@@ -28,13 +28,15 @@ COIL_H = 1.0e-9
 TRIM_CODES = 32
 TOP_CODE = 31
 
-# Tank points: the two end bands at 0.6 V, then the band that their estimate names for the target at five tuning
-# voltages and its two neighbours at 0.6 V, besides the trim search's own point. These are the runs that the loop
-# bench makes at the same corner (model/corner.py, fit_vco), so the run store (sim/ngspice.py) makes each once a
-# corner, and the points lie where the model's sweep over the reference range runs.
-TANK_END_BANDS = (0, 15)
-TANK_END_VTUNE = 0.6
+# Tank points: the trim search's own point, the band that it names for the target at five tuning voltages, and one
+# band two away from that one at 0.6 V on the side away from the trim point's band (both sides where that band is
+# next to it or the same), so that three bands at least four apart set the band step. The model's sweep over 245
+# to 255 MHz stays within them.
 TANK_TUNE_POINTS = (0.3, 0.4, 0.6, 0.8, 0.9)
+TANK_SIDE_VTUNE = 0.6
+TANK_SIDE_BANDS = 2
+# frequency step of one band at 6 GHz, for the choice of the band only
+TANK_BAND_STEP = 0.008
 TANK_TOLERANCE = 2e-3
 TANK_TOP_V = 0.9
 
@@ -124,16 +126,32 @@ def tank_gain(tank, band, vtune):
     return -0.5 * tank_frequency(tank, band, vtune) * slope / total
 
 
-def tank_plan(ends, target=TARGET_HZ):
-    """{band: tuning voltages} after the end bands {band: Hz at TANK_END_VTUNE}: the band nearest target at every
-    tuning point and its neighbours at TANK_END_VTUNE."""
-    from sim import vco as vcobench
+def tank_band(trim_hz, trim_band, target=TARGET_HZ, step=TANK_BAND_STEP, bands=16):
+    """Band nearest target at the trim point's tuning voltage, from that point's frequency and a nominal band step
+    at the target; a higher code adds capacitance."""
+    if isinstance(trim_hz, bool) or not (isinstance(trim_hz, (int, float)) and math.isfinite(trim_hz) and trim_hz > 0):
+        raise FitError(f"trim point frequency {trim_hz!r} is not a positive number")
+    lsb = 2 * step * float(tank_capacitance(TARGET_HZ))
+    trim_c = float(tank_capacitance(trim_hz))
+    return min(range(bands), key=lambda band: (abs(trim_c + (band - trim_band) * lsb - tank_capacitance(target)), band))
 
-    guess = vcobench.band_estimate(ends, target)
-    plan = {guess: TANK_TUNE_POINTS}
-    for band in (guess - 1, guess + 1):
-        if 0 <= band < 16:
-            plan[band] = (TANK_END_VTUNE,)
+
+def tank_plan(trim_hz, trim_band, trim_vtune, target=TARGET_HZ, bands=16):
+    """{band: tuning voltages} still to run after the trim point (trim_band, trim_vtune at trim_hz). Where the band
+    away from the trim band falls off the bank, the one towards it is taken."""
+    nearest = tank_band(trim_hz, trim_band, target)
+    plan = {nearest: TANK_TUNE_POINTS}
+    away = nearest + TANK_SIDE_BANDS * (1 if nearest > trim_band else -1)
+    if abs(nearest - trim_band) >= TANK_SIDE_BANDS and 0 <= away < bands:
+        sides = [away]
+    else:
+        sides = [band for band in (nearest - TANK_SIDE_BANDS, nearest + TANK_SIDE_BANDS) if 0 <= band < bands]
+    for band in sides:
+        plan.setdefault(band, (TANK_SIDE_VTUNE,))
+    for band in list(plan):
+        plan[band] = tuple(vtune for vtune in plan[band] if (band, vtune) != (trim_band, trim_vtune))
+        if not plan[band]:
+            del plan[band]
     return plan
 
 
@@ -784,6 +802,8 @@ def pfd_deck(header, netlist, vdd):
     stop = (len(PFD_ERRORS) + 0.5) * period
     return f"""pfd fit: up and dn at zero phase error, pump charge against phase error
 {_includes(header, netlist)}
+* the bias ladder's resistors leave singular matrices in gmin stepping without a shunt to ground
+.option rshunt=1e12
 vsup vdd 0 {{vdd}}
 
 * identical sources, the feedback delayed by each cycle's error
@@ -793,8 +813,9 @@ vfb fbsrc 0 {clock_pwl(vdd, PFD_ERRORS)}
 rfb fbsrc fb 100
 xpfd vdd 0 ref fb up upb dn dnb pfd
 
-* pump at the table's code as the load, vcp held
-iref vdd ibcp 25u
+* pump at the table's code as the load, vcp held, biased from the bias block as in the pll
+xbias vdd 0 vdd vdd vdd vdd vdd vdd vbg ibcp ibpk vamp vbm vba vbv vmid vlo vhi 0 bias
+xpk ibpk ibpk 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vhigh high 0 {{vdd}}
 xcp vdd 0 up upb dn dnb ibcp {pfd_code_pins()} high vcp cp
 vhold vcp 0 0.6
@@ -932,13 +953,29 @@ def fit(header, netlist, folder, jobs):
         return table, details, None
 
     def band_points(band, vtunes, code):
+        details = {}
+        with slots.take(len(vtunes)) as width:
+            table = vcobench.measure_vco(header, netlist, folder / f"vco_b{band}", [band], list(vtunes), width,
+                                         trim=code, details=details)
+        return table[band], details["runs"]
+
+    def varactor_load(band, code):
         with slots.take(1):
-            return vcobench.measure_vco(header, netlist, folder / f"vco_b{band}", [band], list(vtunes), 1,
-                                        trim=code)[band]
+            return vcobench.vtune_load(header, netlist, folder / "vtune_load", band, code, TANK_SIDE_VTUNE, 1)
+
+    def filter_run(band, code):
+        load = varactor_load(band, code)
+        return load, spice("lf", lf_deck(header, netlist, load))
+
+    # The start and level runs take the light deck, whose bias block and regulators stand at their operating point
+    # at this code behind their output resistance and network; doc/notes/model-bench-runtime.md compares them.
+    def light_lines(code):
+        with slots.take(1):
+            return vcobench.operating_point(header, netlist, folder / "vco_op", [code], 1)[code]
 
     def level_run(code):
         deck = vcobench.vco_deck(header, netlist, trim_band, trim_vtune, code, stop=LEVEL_RUN_STOP,
-                                 save_from=LEVEL_RUN_STOP - 2 * LEVEL_RUN_WINDOW - 1e-9)
+                                 save_from=LEVEL_RUN_STOP - 2 * LEVEL_RUN_WINDOW - 1e-9, lines=light_lines(code))
         t, diff = vco_wave(f"vco_code{code}", deck)
         try:
             return level_amplitude(t, diff, LEVEL_RUN_WINDOW, AMP_TOLERANCE), None
@@ -949,12 +986,11 @@ def fit(header, netlist, folder, jobs):
 
     def start_run():
         deck = vcobench.vco_deck(header, netlist, trim_band, trim_vtune, TOP_CODE, stop=START_STOP, save_from=0,
-                                 kick=START_KICK_A)
+                                 kick=START_KICK_A, lines=light_lines(TOP_CODE))
         return start_figures(*vco_wave("vco_start", deck))
 
     decks = {"pkdet": pkdet_deck(header, netlist), "vtmon": vtmon_deck(header, netlist),
-             "cp": cp_deck(header, netlist, vdd), "lf": lf_deck(header, netlist, vcobench.VTUNE_LOAD_F),
-             "pfd": pfd_deck(header, netlist, vdd), "ldo": ldo_deck(header, netlist)}
+             "cp": cp_deck(header, netlist, vdd), "pfd": pfd_deck(header, netlist, vdd), "ldo": ldo_deck(header, netlist)}
 
     unsettled = {}
     try:
@@ -979,14 +1015,22 @@ def fit(header, netlist, folder, jobs):
                 tank_points, amplitudes = {}, {}
                 level_futures.update({code: pool.submit(guarded(level_run), code)
                                       for code in (*AMP_CODES_UNTRIMMED, TOP_CODE) if code not in level_futures})
-            def measure_points(plan):
-                futures = {(band, vtune): pool.submit(guarded(band_points), band, (vtune,), trim)
-                           for band, vtunes in plan.items() for vtune in vtunes}
-                for (band, vtune), future in futures.items():
-                    tank_points[(band, vtune)] = future.result()[vtune]
+            vco_runs = dict(details.get("runs", {}))
 
-            measure_points({band: (TANK_END_VTUNE,) for band in TANK_END_BANDS})
-            measure_points(tank_plan({band: tank_points[(band, TANK_END_VTUNE)] for band in TANK_END_BANDS}))
+            # a band's tuning points go to one call, which may run them in one deck
+            def measure_points(plan):
+                futures = {band: pool.submit(guarded(band_points), band, vtunes, trim) for band, vtunes in plan.items()}
+                for band, future in futures.items():
+                    table, point_runs = future.result()
+                    tank_points.update({(band, vtune): table[vtune] for vtune in plan[band]})
+                    vco_runs.update(point_runs)
+
+            if not tank_points:
+                measure_points({trim_band: (trim_vtune,)})
+            trim_hz = tank_points[(trim_band, trim_vtune)]
+            lock_band = tank_band(trim_hz, trim_band)
+            filter_future = pool.submit(guarded(filter_run), lock_band, trim)
+            measure_points(tank_plan(trim_hz, trim_band, trim_vtune))
             for code, future in level_futures.items():
                 amplitude, problem = future.result()
                 if problem is None:
@@ -995,12 +1039,16 @@ def fit(header, netlist, folder, jobs):
                     unsettled[code] = problem
             start_amplitude, amp_tau, start_delay = start_future.result()
             runs = {name: future.result() for name, future in block_futures.items()}
+            varactor_f, runs["lf"] = filter_future.result()
     except BaseException:
         if failures:
             raise failures[0] from None
         raise
 
     tank = fit_tank(tank_points)
+    supply_run = vco_runs.get((lock_band, TANK_SIDE_VTUNE))
+    if supply_run is None or not supply_run.get("vco_a", 0) > 0:
+        raise FitError(f"no vco supply current measured at band {lock_band}, {TANK_SIDE_VTUNE} V")
     amplitudes.setdefault(TOP_CODE, start_amplitude)
     pkdet = pkdet_figures(ngspice.read_table(runs["pkdet"] / "pkdet.txt"), vdd)
     vtmon = vtmon_figures(ngspice.read_table(runs["vtmon"] / "vtmon.txt"), vdd)
@@ -1031,7 +1079,8 @@ def fit(header, netlist, folder, jobs):
             "amplitude_codes": {str(code): value for code, value in sorted(amplitudes.items())},
             "amplitude_unsettled": {str(code): problem for code, problem in sorted(unsettled.items())},
             "start_amplitude_v": start_amplitude, "start_kick_a": START_KICK_A,
-            "varactor_load_f": vcobench.VTUNE_LOAD_F, "lf_residual": lf["residual"],
+            "varactor_load_f": varactor_f, "varactor_load_point": [lock_band, trim, TANK_SIDE_VTUNE],
+            "vco_supply_a": supply_run["vco_a"], "vco_supply_band": lock_band, "lf_residual": lf["residual"],
             "cp_linearity": pump["linearity"], "icp_bands": detail,
             "ngspice_cpu_s": cpu_seconds() - cpu_start, "wall_s": time.time() - started,
         },

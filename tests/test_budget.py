@@ -320,3 +320,15 @@ def test_stepped_lines_move_only_nodes_tied_to_them_alone():
     assert budget.line_neighbours(SMALL, "vbm") == ["xvco.gn", "xvco.gp"]
     assert budget.line_neighbours(SMALL, "vddl") == ["xvco.vp"]
     assert budget.line_neighbours(SMALL, "vba") == ["xvco.an", "xvco.ap"]
+
+
+def test_supply_inputs_read_pushing_and_path_loads():
+    figures = {"vco_pushing_mhz_per_v": 12.5, "loads_a": {"feedback_path_a": 2.1e-3, "output_path_a": 4.6e-3}}
+    inputs = budget.supply_inputs(figures)
+    assert inputs == {"pushing_hz_per_v": 12.5e6, "vddl_other_a": 2.1e-3, "vddo_load_a": 4.6e-3}
+    with pytest.raises(budget.BudgetError):
+        budget.supply_inputs({"loads_a": figures["loads_a"]})
+    with pytest.raises(budget.BudgetError):
+        budget.supply_inputs({**figures, "vco_pushing_mhz_per_v": "garbled"})
+    with pytest.raises(budget.BudgetError):
+        budget.supply_inputs({**figures, "loads_a": {"feedback_path_a": 2.1e-3, "output_path_a": float("nan")}})

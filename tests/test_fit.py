@@ -416,18 +416,46 @@ def test_pump_gain_is_measured_at_the_table_code():
     assert fit.pfd_code_pins(2) == "0 high 0" and fit.pfd_code_pins(3) == "high high 0"
 
 
-def test_tank_plan_takes_the_estimate_and_its_neighbours():
-    ends = {band: hz for (band, _), hz in synthetic_points(points={0: (0.6,), 15: (0.6,)}).items()}
-    every = synthetic_points(points={band: (0.6,) for band in range(16)})
-    nearest = min(range(16), key=lambda band: abs(every[(band, 0.6)] - fit.TARGET_HZ))
-    plan = fit.tank_plan(ends)
-    assert plan[nearest] == fit.TANK_TUNE_POINTS
-    assert sorted(plan) == [nearest - 1, nearest, nearest + 1]
-    assert all(plan[band] == (fit.TANK_END_VTUNE,) for band in (nearest - 1, nearest + 1))
-    # the lowest band has no neighbour below it
-    assert sorted(fit.tank_plan(ends, target=every[(0, 0.6)])) == [0, 1]
+def test_tank_band_follows_the_trim_point():
+    # a tank whose band step is near the nominal 0.8 %
+    every = synthetic_points(c_lsb=11.5e-15, points={band: (0.6,) for band in range(16)})
+    for band in (2, 8, 13):
+        assert fit.tank_band(every[(8, 0.6)], 8, target=every[(band, 0.6)]) == band
+        assert fit.tank_band(every[(band, 0.6)], band, target=every[(8, 0.6)]) == 8
+    # a higher code is lower in frequency: a target above the trim point is at a lower code
+    assert fit.tank_band(6.0e9, 8, target=6.0e9 * 1.024) == 5
+    assert fit.tank_band(6.0e9, 8, target=6.0e9 / 1.024) == 11
+    assert fit.tank_band(6.0e9, 8, target=9e9) == 0 and fit.tank_band(6.0e9, 8, target=3e9) == 15
 
 
-def test_tank_points_are_the_loop_bench_points():
-    from benches import corner
-    assert tuple(corner.VCO_TUNE_POINTS) == fit.TANK_TUNE_POINTS
+@pytest.mark.parametrize("value", [None, "6e9", float("nan"), -6e9, 0.0])
+def test_tank_band_rejects_a_garbled_trim_point(value):
+    with pytest.raises(FitError):
+        fit.tank_band(value, 8)
+
+
+def test_tank_plan_takes_the_named_band_and_one_away_from_the_trim_band():
+    # named band 6, two below the trim band: the side band goes below it
+    assert fit.tank_plan(6.0e9, 8, 0.6, target=6.0e9 * 1.016) == {4: (0.6,), 6: fit.TANK_TUNE_POINTS}
+    # named band 11, above the trim band: the side band goes above it
+    assert fit.tank_plan(6.0e9, 8, 0.6, target=6.0e9 / 1.024) == {11: fit.TANK_TUNE_POINTS, 13: (0.6,)}
+    # the trim point itself is not run again, and a band next to the trim band gets both sides
+    assert fit.tank_plan(6.0e9, 8, 0.6, target=6.0e9) == {8: (0.3, 0.4, 0.8, 0.9), 6: (0.6,), 10: (0.6,)}
+    assert fit.tank_plan(6.0e9, 8, 0.6, target=6.0e9 / 1.008) == {9: fit.TANK_TUNE_POINTS, 7: (0.6,), 11: (0.6,)}
+    # at the end of the bank the side band is taken towards the trim band
+    assert fit.tank_plan(6.0e9, 8, 0.6, target=9e9) == {0: fit.TANK_TUNE_POINTS, 2: (0.6,)}
+    assert fit.tank_plan(6.0e9, 8, 0.6, target=6.0e9 * 1.048) == {0: (0.6,), 2: fit.TANK_TUNE_POINTS}
+
+
+def test_tank_fit_of_the_plan_points_recovers_the_tank():
+    every = synthetic_points(points={band: fit.TANK_TUNE_POINTS for band in range(16)})
+    trim_hz = every[(8, 0.6)]
+    plan = fit.tank_plan(trim_hz, 8, 0.6, target=every[(5, 0.6)])
+    points = {(8, 0.6): trim_hz}
+    points.update({(band, vtune): every[(band, vtune)] for band, vtunes in plan.items() for vtune in vtunes})
+    tank = fit.fit_tank(points)
+    assert tank["c_lsb_f"] == pytest.approx(12e-15, rel=1e-6)
+    for band in range(16):
+        assert float(fit.tank_frequency(tank, band, 0.45)) == pytest.approx(
+            1 / (2 * math.pi * math.sqrt(1e-9 * (0.52e-12 + band * 12e-15 + np.polyval(VARACTOR[::-1], 0.45)))),
+            rel=1e-6)

@@ -184,3 +184,43 @@ def test_garbled_parameters_fail():
     params["reference_hz"] = 1e9
     with pytest.raises(supply.SupplyError):
         supply.lock_point(params)
+
+
+# loads run
+
+def loads_table(path, fbpath=2.2e-3, fbbuf=1.0e-3, outpath=4.5e-3, outbuf=1.0e-3, static=(1.8e-3, 3.2e-3)):
+    t = np.linspace(0, 12e-9, 121)
+    clocked = t >= 1e-9
+    columns = [np.zeros_like(t) for _ in supply.PATH_VECTORS]
+    columns[4][:] = 1.0
+    columns[5][:] = 0.99
+    meters = {"fbpath": np.where(clocked, fbpath, static[0]), "fbbuf": np.full_like(t, fbbuf),
+              "outpath": np.where(clocked, outpath, static[1]), "outbuf": np.full_like(t, outbuf)}
+    columns += [meters[name] for name in supply.METERS]
+    rows = np.column_stack([value for column in columns for value in (t, column)])
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "path.txt", rows)
+    return path
+
+
+def test_path_loads_take_the_dividers_apart_from_their_buffers(tmp_path):
+    loads = supply.path_loads(loads_table(tmp_path / "a"), 3.7e-3)
+    assert loads["feedback_a"] == pytest.approx(1.2e-3) and loads["output_a"] == pytest.approx(3.5e-3)
+    assert loads["feedback_start_a"] == pytest.approx(0.4e-3) and loads["output_start_a"] == pytest.approx(1.3e-3)
+    assert loads["vco_a"] == 3.7e-3 and loads["vddo_v"] == pytest.approx(0.99)
+    # the two paths are not swapped
+    other = supply.path_loads(loads_table(tmp_path / "b", fbpath=4.5e-3, outpath=2.2e-3, static=(3.2e-3, 1.8e-3)),
+                              3.7e-3)
+    assert other["feedback_a"] == pytest.approx(3.5e-3) and other["output_a"] == pytest.approx(1.2e-3)
+
+
+def test_path_loads_fail_on_a_missing_short_or_reversed_run(tmp_path):
+    with pytest.raises(RuntimeError):
+        supply.path_loads(tmp_path / "none", 3.7e-3)
+    with pytest.raises(supply.SupplyError):
+        supply.path_loads(loads_table(tmp_path / "a", fbpath=-2.2e-3), 3.7e-3)
+    table = loads_table(tmp_path / "b")
+    rows = np.loadtxt(table / "path.txt")
+    np.savetxt(table / "path.txt", rows[:, :-2])
+    with pytest.raises(supply.SupplyError):
+        supply.path_loads(table, 3.7e-3)

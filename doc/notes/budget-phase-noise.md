@@ -2,7 +2,7 @@
 
 model/budget.py estimates the locked loop's phase noise by source and integrates it from 10 kHz to 50 MHz at the 3 GHz output. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate from simulated sensitivities and device noise.
 
-The VCO runs with the bias block, both regulators, both buffers and the peak detector at the band, vtune and trim code of lock taken from the model parameters. A 32 ns settling run saves every node. Each later run restarts from that state (`.ic` on every node, with a source in series with each coil inductor that holds the inductor's voltage through the operating point and drops to zero at once). Fourteen runs inject 4 fC into the tank over half a period and are compared with an unkicked restart, and the half-period symmetry gives the other half. The noise comes from .noise at 16 instants of the cycle, with every node of the VCO and its loads held at its voltage through a 1 MH inductor and the tank held by sources whose currents give the noise current into it. Harmonic n of the ISF times each device's noise envelope, with the device's PSD near n f0 (at the offset for n = 0), gives its phase noise.
+The VCO runs with the bias block, both regulators, both buffers and the peak detector at the band, vtune and trim code of lock taken from the model parameters. A 32 ns settling run saves every node. Each later run restarts from that state (`.ic` on every node, with a source in series with each coil inductor that holds the inductor's voltage through the operating point and drops to zero at once). Seven runs inject 4 fC into the tank over half a period and are compared with an unkicked restart, and the half-period symmetry gives the other half. The noise comes from .noise at 16 instants of the cycle, with every node of the VCO and its loads held at its voltage through a 1 MH inductor and the tank held by sources whose currents give the noise current into it. Harmonic n of the ISF times each device's noise envelope, with the device's PSD near n f0 (at the offset for n = 0), gives its phase noise.
 
 | source | how it reaches the output |
 |---|---|
@@ -10,7 +10,7 @@ The VCO runs with the bias block, both regulators, both buffers and the peak det
 | varactor bias resistors, low frequency | noise at each varactor gate times Kvco times its share of the varactor width |
 | vbv line | bias block's .noise on vbv, through the vbv-fed share of Kvco and the gate's RC |
 | vbm and vba lines | bias block's .noise, times the frequency shift of a restarted run with the line stepped by 10 mV (and the gate nodes behind its resistors moved with it) |
-| VDDL | regulator's .noise at the VCO's current plus 2.2 mA, times the pushing (the parameters' figure, else the 40 MHz/V limit) |
+| VDDL | regulator's .noise at the VCO's current plus the feedback path's, times the pushing. In the model bench both come from the supply bench at the corner (its pushing at 10 MHz and its loads run); a hand run of budget.py takes the parameters' pushing, else the 40 MHz/V limit, and 2.2 mA |
 | pump | .noise of cp at vcp 0.6 V with up and dn on, scaled by the on-time fraction (pfd reset time times the reference) |
 | R1, R3 | 4kTR through the filter's transfer to vtune |
 | refbuf, pfd, feedback divider | each stage's noise current at its output crossing, integrated over its transition and divided by its charging current |

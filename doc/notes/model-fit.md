@@ -8,14 +8,14 @@ model/fit.py measures every parameter of the loop model at one corner and writes
 
 | parameter | run | derivation |
 |---|---|---|
-| vco c_fixed_f, c_lsb_f, c_var_f | measure_vco of benches/vco.py: the trim search, then bands 0 and 15 at 0.6 V, the band that these two name for 6.0 GHz at 0.3, 0.4, 0.6, 0.8 and 0.9 V and its two neighbours at 0.6 V (the loop bench's own points, so that the run store makes them once a corner, doc/notes/simulation-store.md), plus band 8 at 0.6 V from the search. Until c98bd56 the points were bands 0, 5, 10 and 15 at three of 0.3, 0.45, 0.6, 0.75 and 0.9 V each | least squares of 1/(L (2πf)²) against band and a cubic in vtune, with L = 1.0 nH. The cubic's constant is set so that c_var is zero at 0.9 V. The fit fails if any point is missed by more than 0.2 % in frequency |
+| vco c_fixed_f, c_lsb_f, c_var_f | measure_vco of sim/vco.py: the trim search's point (band 8 at 0.6 V), the band that it names for 6.0 GHz (a nominal band step of 0.8 %) at 0.3, 0.4, 0.6, 0.8 and 0.9 V, and a band two away from that one at 0.6 V, on the side away from band 8 (both sides where the named band is next to band 8). Until the run store was removed the points were the loop bench's (bands 0 and 15 at 0.6 V, the band that these two name at five points and its neighbours), and until c98bd56 bands 0, 5, 10 and 15 at three of 0.3, 0.45, 0.6, 0.75 and 0.9 V each | least squares of 1/(L (2πf)²) against band and a cubic in vtune, with L = 1.0 nH. The cubic's constant is set so that c_var is zero at 0.9 V. The fit fails if any point is missed by more than 0.2 % in frequency |
 | vco amp_v | the trim search's settled runs, plus a 32 ns run at code 0 from the bench's 2 mA kick | linear between the measured codes, held beyond them. A run whose amplitude is still moving is left out and named in a comment line |
 | vco amp_tau_s, start_s | one 26 ns run at the top code from a 0.1 mA, 60 ps kick (about 6 fC) | the envelope a (1 - exp(-(t - start)/τ)) through the measured envelope at 10 % and 90 % of its settled value |
 | pkdet threshold_v, settle_s | pkdet with the bias block, from a 6 GHz tank stand-in through 200 Ω a side: a step from 0 to 0.8 V, a step down to 0.62 V, then a ramp to 0.74 V and back at 1 V/µs | threshold at the middle of the rising and falling trips of amp_ok (hysteresis_v beside it). settle_s is the longest of the two amp_ok delays and the two hold node settling times (5 mV) |
 | vtmon vlo, vhi | vtmon with the bias block, ramps of 5 mV/µs through each threshold from 6 kΩ | middle of each flag's two trips |
 | cp icp_unit_a, mismatch | operating points of the pump with the bias block's ibcp, vcp held at 0.6 V, up alone and down alone at every code | unit current through the origin over the eight codes (the fit fails beyond 15 % from linear), and 2 (up - down)/(up + down) at code 3 |
-| lf r1, c1, c2, r3, c3 | AC of lf.sp with vtmon and the varactors' load (VTUNE_LOAD_F of benches/vco.py, 0.15 pF) on vtune, pre low, 1 A into vcp, 10 kHz to 300 MHz | the pole R3·C3 from the transfer to vtune, then C1, C2 and C3 by linear least squares of the admittance at vcp for each zero time constant, searched over. c3 holds the varactor load, wire and vtmon. The fit fails beyond 2 % |
-| pfd reset_s | pfd loaded by the pump at code 3, both inputs from identical sources with 60 ps edges through 100 Ω, five reference cycles | shortest time with up and dn both above VDD/2, after the first cycle |
+| lf r1, c1, c2, r3, c3 | AC of lf.sp with vtmon and the varactors' load on vtune (sim.vco.vtune_load at the named band, the kept trim code and 0.6 V, at the corner), pre low, 1 A into vcp, 10 kHz to 300 MHz | the pole R3·C3 from the transfer to vtune, then C1, C2 and C3 by linear least squares of the admittance at vcp for each zero time constant, searched over. c3 holds the varactor load, wire and vtmon. The fit fails beyond 2 % |
+| pfd reset_s | pfd loaded by the pump at code 2, biased from the bias block's ibcp, both inputs from identical sources with 60 ps edges through 100 Ω, nine reference cycles | shortest time with up and dn both above VDD/2, after the first cycle |
 | ldo start_s | bias and both regulators from en, 1 mA on VDDL and 5 mA on VDDO | from en at VDD/2 until both outputs stay within 2 % of their final values |
 | icp_table | the fitted tank, filter and pump unit through model/loopfilter.py | see below |
 

@@ -21,11 +21,11 @@ Every figure is half the difference between two runs with the ripple in opposite
 
 | run | circuit | ripple |
 |---|---|---|
-| vco_pp, vco_mm | bias block, both regulators, VCO with its tank and vtune fixture (r3 with c3 less the varactor load), vcobuf on each rail with the divider and odiv clock inputs as 20 fF, resistors for the current of the divider (1.14 mA) and of odiv with obuf (3.51 mA) | both supplies +, both - |
+| vco_pp, vco_mm | bias block, both regulators, VCO with its tank and vtune fixture (r3 with c3 less the varactor load), vcobuf on each rail with the divider and odiv clock inputs as 20 fF, resistors for the current of the divider and of odiv with obuf, from the loads run | both supplies +, both - |
 | vco_pm | the same | regulators +, bias block - |
-| path_p, path_m | bias block, both regulators, a resistor for the VCO's 3.75 mA, a clean 6.0 GHz tank-like drive (0.4 V a side through 200 ohm into 1 nH), the whole feedback divider into 5 fF and the whole output path (divide by 2) into 150 fF | +, - |
+| path_p, path_m | bias block, both regulators, a resistor for the VCO's current (the model fit's VCO run at the named band and the kept trim code), a clean 6.0 GHz tank-like drive (0.4 V a side through 200 ohm into 1 nH), the whole feedback divider into 5 fF and the whole output path (divide by 2) into 150 fF | +, - |
 
-The bias block has a supply of its own in the VCO runs, so (vco_pp less vco_pm) is its share and (vco_pm less vco_mm) the regulators'. The load currents are those of the whole PLL at tt (ldo-psrr.md). The path runs start the regulators at the clocked load with a sink that carries the difference between the clocked and the static current (0.34 mA on VDDL, 1.36 mA on VDDO, measured at tt with the earlier odiv) for the first 2 ns, because a regulator takes 200 to 400 ns to recover from that step. What the sink misses at another corner or with another odiv recovers in the same way in both polarities and cancels in the difference. lvlsh, on the 1.2 V supply, belongs to the feedback path; its share is the difference between the shifts of fb and of div3's output.
+The bias block has a supply of its own in the VCO runs, so (vco_pp less vco_pm) is its share and (vco_pm less vco_mm) the regulators'. The load currents are measured at the corner. A 12 ns loads run of the path deck without ripple, with each vcobuf metered apart from the divider behind it, gives the divider's and odiv's clocked currents (mean from 4 to 12 ns) and each path's clocked less static current. The path runs start the regulators at the clocked load with a sink that carries that difference for the first 2 ns, because a regulator takes 200 to 400 ns to recover from that step. The loads run itself starts with the tt sinks (0.34 mA on VDDL, 1.36 mA on VDDO). What the sink misses at another corner or with another odiv recovers in the same way in both polarities and cancels in the difference. lvlsh, on the 1.2 V supply, belongs to the feedback path; its share is the difference between the shifts of fb and of div3's output.
 
 The ripple is a cosine whose amplitude ramps in over 10 ns, from an operating point at the supply's mean. The regulators still ring for 20 to 40 ns after the ramp (1.3 mV at 20 ns against a steady 0.6 mV peak, longest at ss). A complex amplitude, with a straight line for drift, is therefore fitted to the edge shifts from 40 to 125 ns: the VCO's rising tank crossings (about 500), the feedback edges (21) and the output's rising edges (255). Whole input periods are taken off the path runs' shifts, since a divider may start on another input edge in each run. fit_spread_pct gives the largest change of a fitted amplitude when the polynomial gains an order. The time step is 5 ps (33 steps a VCO cycle) in every run. The two polarities see the same step errors, which cancel in the difference.
 

@@ -10,11 +10,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sim import ngspice  # noqa: E402
-from sim.vco import (BANDS, CENTRE_HZ, ENDS, KVCO_POINTS, MEASURE, PUSH_VDDL, ROWS_AMPLITUDE_TOLERANCE,  # noqa: E402
+from sim.vco import (BANDS, CENTRE_HZ, ENDS, KVCO_POINTS, LIGHT_TRIM, PUSH_VDDL, ROWS_AMPLITUDE_TOLERANCE,  # noqa: E402
                      ROWS_FREQUENCY_TOLERANCE, ROWS_REPEAT, ROWS_SHORT, START_STOP, TOP_CODE, TRIM_BAND, TRIM_VTUNE,
                      VTUNE_LOAD_F, VTUNES, WINDOW, _measure, aux_figures, end_bands, band_overlaps, band_runs,
-                     frequency_runs, kvco_table, nearest_band, search_trim, settled_trials, start_runs, vco_deck,
-                     window_slopes)
+                     frequency_runs, kept_lines, kvco_table, nearest_band, search_trim, settled_trials, start_runs,
+                     vco_deck, window_slopes)
+
+# the light deck's comparison with the full blocks, at the highest band's high end of the lock window
+COMPARE_POINT = (0, WINDOW[1])
 
 
 def print_starts(starts):
@@ -30,7 +33,7 @@ def print_starts(starts):
 def print_aux(run, code):
     share, throttle = aux_figures(run)
     print(f"# auxiliary pair at code {code}, band {TRIM_BAND}, {TRIM_VTUNE} V: trim run, operating point and last"
-          f" {MEASURE * 1e9:.0f} ns")
+          f" {LIGHT_TRIM['window'] * 1e9:.0f} ns")
     print(f"aux_start_ma = {run['aux_start_a'] * 1e3:.3f}")
     print(f"aux_steady_ma = {run['aux_a'] * 1e3:.3f}")
     print(f"vco_current_ma = {run['vco_a'] * 1e3:.3f}")
@@ -43,17 +46,35 @@ def ngspice_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def rows_table(header, netlist, folder, code, jobs, known):
-    """The points that the sign-off rows need: every band at the edges of the lock window, then the ends of the
-    tuning range in the lowest and the highest band. Returns the runs, the count simulated and the two end bands."""
-    points = [(band, vtune) for band in BANDS for vtune in WINDOW]
-    runs, simulated = band_runs(header, netlist, folder, points, code, jobs, known, ROWS_FREQUENCY_TOLERANCE,
-                                ROWS_AMPLITUDE_TOLERANCE, ROWS_REPEAT, ROWS_SHORT)
+def rows_table(header, netlist, folder, code, jobs, known, lines):
+    """The points that the sign-off rows need, on the light deck: every band at the edges of the lock window, then
+    the ends of the tuning range in the lowest and the highest band. The comparison point runs beside them on the
+    full deck. Returns the runs, the full deck's run, the count simulated and the two end bands."""
+    cases = {f"b{band}_v{vtune:.2f}": dict(band=band, vtune=vtune, trim=code, lines=lines)
+             for band in BANDS for vtune in WINDOW if (band, vtune) not in known}
+    band, vtune = COMPARE_POINT
+    cases["compare_full"] = dict(band=band, vtune=vtune, trim=code)
+    found, simulated = frequency_runs(header, netlist, folder, cases, jobs, ROWS_FREQUENCY_TOLERANCE,
+                                      ROWS_AMPLITUDE_TOLERANCE, ROWS_REPEAT, ROWS_SHORT)
+    full = found.pop("compare_full")
+    runs = dict(known)
+    runs.update({(case["band"], case["vtune"]): found[name] for name, case in cases.items() if name in found})
     lowest, highest = end_bands({band: {vtune: runs[(band, vtune)]["hz"] for vtune in WINDOW} for band in BANDS})
     more, count = band_runs(header, netlist, folder, [(lowest, ENDS[0]), (highest, ENDS[1])], code, jobs, runs,
-                            ROWS_FREQUENCY_TOLERANCE, ROWS_AMPLITUDE_TOLERANCE, ROWS_REPEAT, ROWS_SHORT)
+                            ROWS_FREQUENCY_TOLERANCE, ROWS_AMPLITUDE_TOLERANCE, ROWS_REPEAT, ROWS_SHORT, lines)
     runs.update(more)
-    return runs, simulated + count, lowest, highest
+    return runs, full, simulated + count, lowest, highest
+
+
+def print_comparison(light, full):
+    band, vtune = COMPARE_POINT
+    print(f"# band {band} at {vtune} V and the kept code: light deck (bias and regulators at their operating point)"
+          f" against the full blocks")
+    print(f"compare_light_ghz = {light['hz'] / 1e9:.5f}")
+    print(f"compare_full_ghz = {full['hz'] / 1e9:.5f}")
+    print(f"compare_light_amp_v = {light['amp']:.4f}")
+    print(f"compare_full_amp_v = {full['amp']:.4f}")
+    print(f"compare_shift_mhz = {(light['hz'] - full['hz']) / 1e6:.2f}")
 
 
 def main(arguments=None):
@@ -79,27 +100,32 @@ def main(arguments=None):
         return 0
 
     # trim search, else the top code
-    trim, trials, failure = search_trim(header, netlist, folder, jobs, keep=True)
+    trim, trials, failure = search_trim(header, netlist, folder, jobs, keep=not options.rows)
     code = TOP_CODE if trim is None else trim
-    if code not in trials:
+    lines = kept_lines(header, netlist, folder, code, trials, jobs)
+    if code not in trials and not options.rows:
         # the kept code's own run, for its amplitude and the auxiliary pair's figures
         name = f"trim{code}"
-        deck = vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code)
-        trials[code] = _measure(ngspice.run_decks({name: deck}, folder, jobs)[name], required=False)
+        deck = vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code, stop=LIGHT_TRIM["stop"],
+                        save_from=LIGHT_TRIM["save_from"], lines=lines)
+        trials[code] = _measure(ngspice.run_decks({name: deck}, folder, jobs)[name], LIGHT_TRIM["window"],
+                                required=False)
     top = trials.get(TOP_CODE)
     known = settled_trials(trials, code)
 
     if options.rows:
-        runs, simulated, lowest, highest = rows_table(header, netlist, folder, code, jobs, known)
+        runs, full, simulated, lowest, highest = rows_table(header, netlist, folder, code, jobs, known, lines)
         vtunes = list(WINDOW)
         table = {band: {vtune: runs[(band, vtune)]["hz"] for vtune in vtunes} for band in BANDS}
         ends = [runs[(lowest, ENDS[0])]["hz"], runs[(highest, ENDS[1])]["hz"]]
         point = runs[(TRIM_BAND, WINDOW[0])]
-        record = {"lowest_band": lowest, "highest_band": highest, "end_f_hz": ends}
+        record = {"lowest_band": lowest, "highest_band": highest, "end_f_hz": ends,
+                  "compare_point": list(COMPARE_POINT), "compare_light": [runs[COMPARE_POINT]["hz"], runs[COMPARE_POINT]["amp"]],
+                  "compare_full": [full["hz"], full["amp"]]}
     else:
         # band ends and window
         points = [(band, vtune) for band in BANDS for vtune in VTUNES]
-        runs, simulated = band_runs(header, netlist, folder, points, code, jobs, known)
+        runs, simulated = band_runs(header, netlist, folder, points, code, jobs, known, lines=lines)
         vtunes = VTUNES
         table = {band: {vtune: runs[(band, vtune)]["hz"] for vtune in VTUNES} for band in BANDS}
 
@@ -107,10 +133,11 @@ def main(arguments=None):
         # The regulator's output network changes the tank's common-mode current and would add its own shift to a
         # comparison with the regulated run, so both pushing runs use a plain supply.
         centre = nearest_band(table, CENTRE_HZ)
-        more, count = band_runs(header, netlist, folder, [(centre, vtune) for vtune in KVCO_POINTS], code, jobs, runs)
+        more, count = band_runs(header, netlist, folder, [(centre, vtune) for vtune in KVCO_POINTS], code, jobs, runs,
+                                lines=lines)
         runs.update(more)
         simulated += count
-        pushes = {f"push{index}": dict(band=TRIM_BAND, vtune=TRIM_VTUNE, trim=code, vddl=level)
+        pushes = {f"push{index}": dict(band=TRIM_BAND, vtune=TRIM_VTUNE, trim=code, vddl=level, lines=lines)
                   for index, level in enumerate(PUSH_VDDL)}
         pushed, count = frequency_runs(header, netlist, folder, pushes, jobs)
         simulated += count
@@ -162,7 +189,8 @@ def main(arguments=None):
         print(f"# trim search failed: {failure}; every frequency figure is at the top code {TOP_CODE}")
     if options.rows:
         print(f"# f_low_ghz and f_high_ghz from band {lowest} at {ENDS[0]} V and band {highest} at {ENDS[1]} V,"
-              f" the lowest and highest bands of the {WINDOW[0]} to {WINDOW[1]} V table")
+              f" the lowest and highest bands of the {WINDOW[0]} to {WINDOW[1]} V table, on the light deck")
+        print_comparison(runs[COMPARE_POINT], full)
     print(f"f_low_ghz = {min(ends) / 1e9:.4f}")
     print(f"f_high_ghz = {max(ends) / 1e9:.4f}")
     print(f"overlap_pct = {min(overlap.values()):.1f}")
@@ -190,6 +218,8 @@ def main(arguments=None):
     if kept is not None and kept["settled"]:
         print(f"amp_kept_v = {kept['amp']:.3f}")
         print_aux(kept, code)
+    elif kept is None:
+        print(f"# amp_kept_v and the auxiliary pair's figures are not given: the rows make no run at code {code}")
     else:
         print(f"# amp_kept_v and the auxiliary pair's figures are not given: the run at code {code} did not settle")
     if starts:

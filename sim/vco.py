@@ -38,6 +38,7 @@ KICK_A = 2e-3
 STOP = 32e-9
 SAVE_FROM = 19e-9
 MEASURE = 6e-9
+
 SETTLE_TOLERANCE = 0.02
 TOP_RERUN = 2
 
@@ -55,12 +56,16 @@ ROWS_FREQUENCY_TOLERANCE = 5e-4
 ROWS_AMPLITUDE_TOLERANCE = None
 SHORT = dict(stop=SHORT_STOP, save_from=SHORT_SAVE_FROM, window=SHORT_MEASURE)
 LONG = dict(stop=STOP, save_from=SAVE_FROM, window=MEASURE)
-# The rows' runs are shorter. At 16 ns the frequency is within 6e-4 of its value at 30 ns and moves by less than
-# 3e-4 between 3 ns windows (ss, band 0 at 0.9 V). At ff the high bands at the kept code still fall by up to 2e-3
-# between those windows while the amplitude builds, and move by less than 2e-4 between 19-22 and 22-25 ns, so the
-# rows repeat them at 25 ns.
-ROWS_SHORT = dict(stop=16e-9, save_from=9.5e-9, window=3e-9)
-ROWS_REPEAT = dict(stop=25e-9, save_from=18.5e-9, window=3e-9)
+# On the light deck the amplitude of codes 15, 16 and 18 at tt is settled within 0.2 % by 24 ns (build/vco/trim_try_tt),
+# where the full deck's still follows the regulator's recovery at 32 ns.
+LIGHT_TRIM = dict(stop=24e-9, save_from=15e-9, window=4e-9)
+# The rows' runs are shorter. On the light deck at ss every band is within 1 MHz of its value at 40 ns by 22 ns and
+# moves by less than 3e-4 between 3 ns windows there. At 16 ns the bands at 0.4 V are 2.6 MHz low and those at 0.8 V
+# 3.6 MHz low, and a table that takes some points at 16 ns and others at 25 ns moves the overlap by 4 points
+# (build/vco/rows_ss), so every point runs to the same stop. At ff the bands still ring by 1e-3 at 20 ns and go on to
+# the repeat's stop.
+ROWS_SHORT = dict(stop=22e-9, save_from=15.5e-9, window=3e-9)
+ROWS_REPEAT = dict(stop=28e-9, save_from=21.5e-9, window=3e-9)
 # Each frequency run pauses at the short stop, writes its waveform and goes on to the repeat's stop only when ngspice's
 # own copy of the settling test fails, so a slow point costs the extra nanoseconds and not a second run from the
 # operating point. ngspice's test is tighter by the margin, so that a run which Python would repeat goes on.
@@ -139,23 +144,37 @@ def _regulator_network(node):
     return "\n".join(lines)
 
 
-# filter capacitors and wire of the bias block's outputs, as in blocks/bias.sp
-BIAS_FILTERS = {"vbm": (4, "70u", "10f"), "vba": (2, "82u", "10f"), "vbv": (2, "82u", "10f"), "vamp": (1, "20u", None)}
-LINES = ("vddl", "vddo", "vbm", "vba", "vbv", "vamp")
+# output filters of the bias block's lines, as in blocks/bias.sp: the series rppd, then the mims and the wire
+BIAS_FILTERS = {
+    "vbm": ("w=0.5u l=372u", 4, "70u", "10f"),
+    "vba": ("w=0.5u l=279u", 2, "82u", "10f"),
+    "vbv": ("w=0.5u l=279u", 2, "82u", "10f"),
+    "vamp": ("w=1u l=77.54u", 1, "20u", None),
+}
+REGULATED = ("vddl", "vddo")
+LINES = REGULATED + tuple(BIAS_FILTERS)
 
 
-def _line_source(node, lines):
-    volts, ohms = lines[node], lines[f"{node}_ohm"]
-    current = lines.get(f"{node}_a", 0.0)
+# The regulator's load regulation is cancelled from its gate, and at ff its DC output resistance comes out slightly
+# negative (-0.04 ohm at code 10), which in series with the output capacitor would oscillate within picoseconds. The
+# light deck then takes this floor. The difference in vddl is the resistance times the rise of the VCO current as it
+# starts (about 1 mA), tens of microvolts.
+OHMS_FLOOR = 0.01
+
+
+def _regulator_source(node, lines):
+    volts, current = lines[node], lines[f"{node}_a"]
+    ohms = max(lines[f"{node}_ohm"], OHMS_FLOOR)
     return f"vth{node} th{node} 0 {volts + ohms * current:.7g}\nrth{node} th{node} {node} {ohms:.6g}"
 
 
-def _bias_filter(node):
-    count, side, wire = BIAS_FILTERS[node]
-    lines = [f"xcf{index}{node} {node} 0 cap_cmim w={side} l={side}" for index in range(count)]
+def _bias_line(node, lines):
+    size, count, side, wire = BIAS_FILTERS[node]
+    text = [f"vth{node} th{node} 0 {lines[node]:.7g}", f"xrf{node} th{node} {node} 0 rppd {size} b=0"]
+    text += [f"xcf{index}{node} {node} 0 cap_cmim w={side} l={side}" for index in range(count)]
     if wire:
-        lines.append(f"cw{node} {node} 0 {wire}")
-    return "\n".join(lines)
+        text.append(f"cw{node} {node} 0 {wire}")
+    return "\n".join(text)
 
 
 def _full_blocks(supply):
@@ -167,11 +186,11 @@ xldoo vdd 0 en vref vddo ldo"""
 
 
 def _light_blocks(lines, vddl):
-    supply = f"vddl vddl 0 {vddl}" if vddl is not None else f"{_line_source('vddl', lines)}\n{_regulator_network('vddl')}"
-    bias = "\n".join(f"{_line_source(node, lines)}\n{_bias_filter(node)}" for node in ("vbm", "vba", "vbv", "vamp"))
+    supply = f"vddl vddl 0 {vddl}" if vddl is not None else f"{_regulator_source('vddl', lines)}\n{_regulator_network('vddl')}"
+    bias = "\n".join(_bias_line(node, lines) for node in BIAS_FILTERS)
     return f"""* bias and both regulators at their operating point, behind their output resistance and network
 {supply}
-{_line_source('vddo', lines)}
+{_regulator_source('vddo', lines)}
 {_regulator_network('vddo')}
 {bias}
 * the peak detector's bias current from its own mirror device in the bias block
@@ -179,17 +198,35 @@ vpg pg 0 {lines['pg']:.7g}
 xmpk ibpk pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10"""
 
 
+# A tuning step moves vtune through the loop filter's 6k in about 2.5 ns a time constant, so rtune is shorted for
+# the first nanosecond after each step and vtune lands within microvolts. The switch is open (1 Tohm) in every
+# measuring window.
+STEP_EDGE = 10e-12
+STEP_SHORT = 1e-9
+
+
 def tuning_source(vtune, steps=None):
-    """The loop filter's output voltage: vtune, or a piecewise-linear list of (time, volts) corners."""
+    """The loop filter's output voltage: vtune, or vtune stepped to each (time, volts) of steps in turn, with rtune
+    shorted for STEP_SHORT after each step."""
     if not steps:
-        return f"vtsrc vtsrc 0 {vtune}"
-    corners = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in steps)
-    return f"vtsrc vtsrc 0 pwl(0 {vtune} {corners})"
+        return f"vtsrc vtsrc 0 {vtune}\nrtune vtsrc vtune 6k"
+    corners, control = [f"0 {vtune:g}"], ["0 0"]
+    level = vtune
+    for time, volts in steps:
+        corners += [f"{time:.6g} {level:g}", f"{time + STEP_EDGE:.6g} {volts:g}"]
+        control += [f"{time:.6g} 0", f"{time + STEP_EDGE:.6g} 1", f"{time + STEP_SHORT:.6g} 1",
+                    f"{time + STEP_SHORT + STEP_EDGE:.6g} 0"]
+        level = volts
+    return f"""vtsrc vtsrc 0 pwl({' '.join(corners)})
+rtune vtsrc vtune 6k
+vstep step 0 pwl({' '.join(control)})
+sstep vtsrc vtune step 0 tuning_step
+.model tuning_step sw vt=0.5 vh=0 ron=50 roff=1e12"""
 
 
 def _tank(vtune, kick, steps=None, drive=None):
     if drive is None:
-        drive = f"* loop filter output as seen from vtune\n{tuning_source(vtune, steps)}\nrtune vtsrc vtune 6k\nctune vtune 0 0.2p"
+        drive = f"* loop filter output as seen from vtune\n{tuning_source(vtune, steps)}\nctune vtune 0 0.2p"
     return f"""* vco, its supply measured alone
 vmeas vddl vcosup 0
 xvco vcosup 0 outp outn vtune vbm vba vbv b0 b1 b2 b3 vco
@@ -266,16 +303,18 @@ op
 
 def operating_deck(header, netlist, band, vtune, trim):
     """The full deck at its operating point, echoing every line that the light deck replaces (its voltage, the
-    regulators' load current, the peak detector mirror's gate) and printing each line's output resistance."""
+    regulators' load current and output resistance, the peak detector mirror's gate)."""
     supply = "xldol vdd 0 en vref vddl_reg ldo\nvregvddl vddl_reg vddl 0\n"
     blocks = _full_blocks(supply).replace("xldoo vdd 0 en vref vddo ldo", "xldoo vdd 0 en vref vddo_reg ldo\n"
                                           "vregvddo vddo_reg vddo 0")
-    probes = "\n".join(f"iprobe{node} {node} 0 0" for node in LINES)
+    # Both regulators are probed in one AC run at 1 Hz. Neither output moves the other at DC, and the bias lines,
+    # which would move the VCO current, are not probed.
+    probes = "\n".join(f"iprobe{node} {node} 0 dc 0 ac 1" for node in REGULATED)
     values = [f"let line_{node} = v({node})" for node in LINES]
     values += ["let line_vddl_a = i(vregvddl)", "let line_vddo_a = i(vregvddo)", "let line_pg = v(xbias.pg)"]
-    names = [f"{node}" for node in LINES] + ["vddl_a", "vddo_a", "pg"]
-    echoes = [f'echo "line {name} = $&line_{name}"' for name in names]
-    transfers = [f"tf v({node}) iprobe{node}\nprint all" for node in LINES]
+    resistances = [f"let line_{node}_ohm = -real(v({node}))" for node in REGULATED]
+    names = [*LINES, "vddl_a", "vddo_a", "pg"]
+    echo = lambda names: "\n".join(f'echo "line {name} = $&line_{name}"' for name in names)
     return f"""{_preamble(f"vco bench operating point band {band} vtune {vtune} trim {trim}", header, netlist)}
 
 {_controls(band, trim)}
@@ -289,30 +328,29 @@ def operating_deck(header, netlist, band, vtune, trim):
 set num_threads=1
 op
 {chr(10).join(values)}
-{chr(10).join(echoes)}
-{chr(10).join(transfers)}
+{echo(names)}
+ac lin 1 1 1
+{chr(10).join(resistances)}
+{echo(f"{node}_ohm" for node in REGULATED)}
 .endc
 .end
 """
 
 
 def read_lines(text):
-    """{name: value} from an operating deck's log: every line's volts, its output resistance as name_ohm, the
-    regulators' load currents and the mirror gate."""
-    found = {name: float(value) for name, value in
-             re.findall(r"^line (\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
-    found.update({f"{name}_ohm": float(value) for name, value in
-                  re.findall(r"^output_impedance_at_v\((\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)})
-    wanted = [*LINES, *(f"{node}_ohm" for node in LINES), "vddl_a", "vddo_a", "pg"]
+    """{name: value} from an operating deck's log: every line's volts, the regulators' output resistance as
+    name_ohm and load current as name_a, and the mirror gate."""
+    found = {name: float(value) for name, value in re.findall(r"^line (\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
+    wanted = [*LINES, *(f"{node}_ohm" for node in REGULATED), "vddl_a", "vddo_a", "pg"]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise VcoBenchError(f"operating point lacks {', '.join(missing)}")
     for name in wanted:
         if not np.isfinite(found[name]):
             raise VcoBenchError(f"operating point gives {name} = {found[name]}")
-    for node in LINES:
-        if found[f"{node}_ohm"] <= 0:
-            raise VcoBenchError(f"output resistance of {node} is {found[f'{node}_ohm']:g} ohm")
+    for node in REGULATED:
+        if abs(found[f"{node}_ohm"]) > 100:
+            raise VcoBenchError(f"output resistance of {node} is {found[f'{node}_ohm']:g} ohm, not a regulator's")
     return {name: found[name] for name in wanted}
 
 
@@ -574,7 +612,7 @@ def aux_figures(run):
 
 def frequency_runs(header, netlist, folder, cases, jobs=None, tolerance=FREQUENCY_TOLERANCE,
                    amplitude_tolerance=AMPLITUDE_TOLERANCE, repeat=LONG, short=SHORT):
-    """Settled runs by name, for cases {name: dict(band, vtune, trim[, vddl])}: a short run each, carried on to the
+    """Settled runs by name, for cases {name: dict(band, vtune, trim[, vddl, lines])}: a short run each, carried on to the
     repeat's length (the trim run's by default) where its frequency has not settled, and repeated from the start
     where it was not carried on. Returns the runs and the count simulated."""
     if not cases:
@@ -680,28 +718,40 @@ def likely_lowest(header):
     return None
 
 
-def search_trim(header, netlist, folder, jobs=None, keep=False):
+def light_lines(header, netlist, folder, codes, known, jobs=None):
+    """Operating-point lines of the light deck for each code, from known or from a new operating-point run."""
+    missing = sorted(set(codes) - set(known))
+    if missing:
+        known.update(operating_point(header, netlist, folder, missing, jobs))
+    return {code: known[code] for code in codes}
+
+
+def search_trim(header, netlist, folder, jobs=None, keep=False, light=True):
     """Trim code as the logic's TRIM sets it in the reset band: the lowest code whose amplitude clears the
     detector threshold, plus the margin. With keep, the first round runs the code that its likely codes would keep
     beside them. Returns the code (None when the search fails), every run by code and the reason for a failure."""
-    results = {}
+    results, lines = {}, {}
+    trial = LIGHT_TRIM if light else LONG
     likely = likely_lowest(header)
     extra = [min(likely + TRIM_MARGIN, TOP_CODE)] if keep and likely is not None else []
 
     def passes(codes):
-        decks = {f"trim{code}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code)
-                 for code in codes if code not in results}
+        new = [code for code in codes if code not in results]
+        if light and new:
+            light_lines(header, netlist, folder, new, lines, jobs)
+        decks = {f"trim{code}": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code, stop=trial["stop"],
+                                         save_from=trial["save_from"], lines=lines.get(code)) for code in new}
         folders = ngspice.run_decks(decks, folder, jobs) if decks else {}
-        for code in codes:
-            if code not in results:
-                results[code] = _measure(folders[f"trim{code}"], required=False)
+        for code in new:
+            results[code] = _measure(folders[f"trim{code}"], trial["window"], required=False)
+            results[code]["lines"] = lines.get(code)
         top = results.get(TOP_CODE)
         again = [TOP_CODE] if TOP_CODE in codes and not top["settled"] and top["amp"] >= 0.05 and not top.get("long") \
             else []
         # a code still moving above the threshold is run again at twice the length before it is judged
         again += [code for code in codes if code != TOP_CODE and not results[code]["settled"]
                   and results[code]["amp"] >= AMP_OK_V and not results[code].get("long")]
-        results.update(codes_again(header, netlist, folder, again, jobs))
+        results.update(codes_again(header, netlist, folder, again, jobs, lines if light else None))
         return {code: results[code]["settled"] and results[code]["amp"] >= AMP_OK_V for code in codes}
 
     def estimate(low, high):
@@ -737,18 +787,20 @@ def undecided_codes(results, lowest):
                   if code < lowest and not run["settled"] and run["amp"] >= AMP_OK_V)
 
 
-def codes_again(header, netlist, folder, codes, jobs=None):
-    """Trim codes' runs at twice the length, for amplitudes that were still moving, by code."""
+def codes_again(header, netlist, folder, codes, jobs=None, lines=None):
+    """Trim codes' runs at twice the length, for amplitudes that were still moving, by code; light decks where
+    lines holds each code's operating point."""
     if not codes:
         return {}
     stop = TOP_RERUN * STOP
     decks = {f"trim{code}_long": vco_deck(header, netlist, TRIM_BAND, TRIM_VTUNE, code, stop=stop,
-                                          save_from=stop - (STOP - SAVE_FROM)) for code in codes}
+                                          save_from=stop - (STOP - SAVE_FROM), lines=(lines or {}).get(code))
+             for code in codes}
     folders = ngspice.run_decks(decks, folder, jobs)
     runs = {}
     for code in codes:
         runs[code] = _measure(folders[f"trim{code}_long"], required=False)
-        runs[code]["long"] = True
+        runs[code].update(long=True, lines=(lines or {}).get(code))
     return runs
 
 
@@ -763,8 +815,8 @@ def top_code_failure(run):
     return None
 
 
-def find_trim(header, netlist, folder, jobs=None, keep=False):
-    code, results, failure = search_trim(header, netlist, folder, jobs, keep)
+def find_trim(header, netlist, folder, jobs=None, keep=False, light=True):
+    code, results, failure = search_trim(header, netlist, folder, jobs, keep, light)
     if code is None:
         raise VcoBenchError(f"trim search failed: {failure}")
     return code, results
@@ -775,11 +827,11 @@ def _point(band, vtune):
 
 
 def band_runs(header, netlist, folder, points, trim, jobs=None, known=None, tolerance=FREQUENCY_TOLERANCE,
-              amplitude_tolerance=AMPLITUDE_TOLERANCE, repeat=LONG, short=SHORT):
-    """Settled runs by (band, vtune) at one trim code, reusing the known ones. Returns the runs and the count
-    simulated."""
+              amplitude_tolerance=AMPLITUDE_TOLERANCE, repeat=LONG, short=SHORT, lines=None):
+    """Settled runs by (band, vtune) at one trim code, reusing the known ones, on the light deck where lines (the
+    code's operating point) is given. Returns the runs and the count simulated."""
     runs = dict(known or {})
-    cases = {_point(band, vtune): dict(band=band, vtune=vtune, trim=trim) for band, vtune in points
+    cases = {_point(band, vtune): dict(band=band, vtune=vtune, trim=trim, lines=lines) for band, vtune in points
              if (band, vtune) not in runs}
     simulated, count = frequency_runs(header, netlist, folder, cases, jobs, tolerance, amplitude_tolerance, repeat,
                                       short)
@@ -789,6 +841,15 @@ def band_runs(header, netlist, folder, points, trim, jobs=None, known=None, tole
     return runs, count
 
 
+def kept_lines(header, netlist, folder, code, trials, jobs=None):
+    """The light deck's lines at this code: the trim search's where it ran the code on the light deck, else a new
+    operating-point run."""
+    run = trials.get(code) or {}
+    if run.get("lines") is not None:
+        return run["lines"]
+    return operating_point(header, netlist, folder, [code], jobs)[code]
+
+
 def settled_trials(trials, code):
     """The trim search's run at this code as a known point of the band table, when it settled."""
     run = trials.get(code)
@@ -796,22 +857,24 @@ def settled_trials(trials, code):
 
 
 def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, details=None,
-                tolerance=ROWS_FREQUENCY_TOLERANCE):
+                tolerance=ROWS_FREQUENCY_TOLERANCE, light=True):
     """f(band, vtune) in Hz as table[band][vtune], with the trim code found first unless given. A run counts as
     settled once its frequency moves by less than tolerance (relative) between its last two windows. The default
     is the rows' criterion, because with the aux pair's limiter the 32 ns runs still creep by about 2e-4, which
-    moves a local Kvco over 0.1 V by a few percent."""
+    moves a local Kvco over 0.1 V by a few percent. With light, the runs take the light deck at the operating point
+    of the trim code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     trials = {}
     if trim is None:
         # the kept code's trim run stands for the trim point where the table asks for it
-        trim, trials = find_trim(header, netlist, folder, jobs, TRIM_BAND in bands and TRIM_VTUNE in vtunes)
+        trim, trials = find_trim(header, netlist, folder, jobs, TRIM_BAND in bands and TRIM_VTUNE in vtunes, light)
         if details is not None:
             details.update(trials=trials)
     points = [(band, vtune) for band in bands for vtune in vtunes]
+    lines = kept_lines(header, netlist, folder, trim, trials, jobs) if light else None
     runs, simulated = band_runs(header, netlist, folder, points, trim, jobs, settled_trials(trials, trim),
-                                tolerance=tolerance)
+                                tolerance=tolerance, lines=lines)
     if details is not None:
         details.update(trim=trim, runs=runs, simulated=simulated)
     return {band: {vtune: runs[(band, vtune)]["hz"] for vtune in vtunes} for band in bands}

@@ -287,8 +287,13 @@ def fake_trim_runs(monkeypatch, amplitudes, moving=()):
         settled = name not in moving
         return dict(hz=6.0e9, amp=amplitudes(code), settled=settled, problem=None if settled else "amplitude still moving")
 
+    def operating_point(header, netlist, folder, codes, jobs=None):
+        made.extend(f"op{code}" for code in codes)
+        return {code: vco.read_lines(operating_log(vbm=0.3 + 0.002 * code)) for code in codes}
+
     monkeypatch.setattr(vco.ngspice, "run_decks", run_decks)
     monkeypatch.setattr(vco, "_measure", measure)
+    monkeypatch.setattr(vco, "operating_point", operating_point)
     return made
 
 
@@ -489,7 +494,31 @@ def test_search_trim_runs_the_kept_code_beside_the_likely_ones(monkeypatch, tmp_
     monkeypatch.setitem(vco.LIKELY_LOWEST, ("tt", 27.0, 1.2), 20)
     code, trials, failure = vco.search_trim(header, "n.sp", tmp_path, keep=True)
     assert failure is None and code == 22
-    assert sorted(made) == ["trim19", "trim20", "trim22"]
+    assert sorted(made) == ["op19", "op20", "op22", "trim19", "trim20", "trim22"]
+
+
+def test_search_trim_runs_light_decks_at_each_codes_own_operating_point(monkeypatch, tmp_path):
+    made = fake_trim_runs(monkeypatch, lambda code: 0.60 + 0.005 * code)
+    texts = {}
+    original = vco.ngspice.run_decks
+
+    def run_decks(decks, folder, jobs=None):
+        texts.update(decks)
+        return original(decks, folder, jobs)
+
+    monkeypatch.setattr(vco.ngspice, "run_decks", run_decks)
+    code, trials, failure = vco.search_trim("h.sp", "n.sp", tmp_path)
+    assert failure is None and code == 22
+    assert made.count("op31") == 1 and made.count("op15") == 1
+    for name, text in texts.items():
+        trim = int(name[4:].split("_")[0])
+        assert text.startswith(f"vco bench light band 8 vtune 0.6 trim {trim}\n") and "xbias" not in text
+        assert f"vthvbm thvbm 0 {0.3 + 0.002 * trim:.7g}\n" in text
+    made.clear()
+    texts.clear()
+    vco.search_trim("h.sp", "n.sp", tmp_path, light=False)
+    assert not [name for name in made if name.startswith("op")]
+    assert all("xbias vdd" in text for text in texts.values())
 
 
 def bank(code, rising):
@@ -520,7 +549,7 @@ def test_carried_on_runs_are_read_from_their_long_table(monkeypatch, tmp_path):
         made.append(sorted(decks))
         folders = {}
         for name, text in decks.items():
-            assert "stop when time > 1.6e-08" in text and "resume" in text and "tran 3.6e-12 2.5e-08 9.5e-09" in text
+            assert "stop when time > 2.2e-08" in text and "resume" in text and "tran 3.6e-12 2.8e-08 1.55e-08" in text
             folders[name] = Path(folder) / name
             folders[name].mkdir(parents=True, exist_ok=True)
             if name == "slow":
@@ -604,30 +633,31 @@ def test_vtune_load_deck_drives_vtune_alone():
 
 def operating_log(**changes):
     values = dict(vddl=1.0013, vddo=1.0021, vbm=0.3824, vba=1.0002, vbv=1.0001, vamp=0.5001, vddl_a=3.6e-3,
-                  vddo_a=0.9e-3, pg=0.715)
-    ohms = dict(vddl=0.19, vddo=0.46, vbm=2.0e5, vba=1.42e5, vbv=1.42e5, vamp=4.4e4)
-    values.update({key: value for key, value in changes.items() if not key.endswith("_ohm")})
-    ohms.update({key[:-4]: value for key, value in changes.items() if key.endswith("_ohm")})
-    text = "".join(f"line {name} = {value}\n" for name, value in values.items() if value is not None)
-    text += "".join(f"output_impedance_at_v({node}) = {value}\n" for node, value in ohms.items() if value is not None)
-    return text
+                  vddo_a=0.9e-3, pg=0.715, vddl_ohm=0.19, vddo_ohm=0.46)
+    values.update(changes)
+    return "".join(f"line {name} = {value}\n" for name, value in values.items() if value is not None)
 
 
 def test_operating_lines_are_read_and_fed_through_their_resistance():
     lines = vco.read_lines(operating_log())
-    assert lines["vbm"] == 0.3824 and lines["vddl_ohm"] == 0.19 and lines["vba_ohm"] == 1.42e5
+    assert lines["vbm"] == 0.3824 and lines["vddl_ohm"] == 0.19 and lines["vddo_a"] == 0.9e-3
     deck = vco.vco_deck("h.sp", "n.sp", 8, 0.6, 18, lines=lines)
     # the regulator's source sits above its output by the load current through its own resistance
     assert f"vthvddl thvddl 0 {1.0013 + 0.19 * 3.6e-3:.7g}" in deck and "rthvddl thvddl vddl 0.19" in deck
-    assert "vthvbm thvbm 0 0.3824" in deck and "rthvbm thvbm vbm 200000" in deck
+    assert "vthvbm thvbm 0 0.3824\nxrfvbm thvbm vbm 0 rppd w=0.5u l=372u b=0" in deck
+    assert deck.count("cap_cmim w=70u l=70u") == 4 and deck.count("cap_cmim w=82u l=82u") == 4
     assert "xbias" not in deck and "xldol" not in deck and "xldoo" not in deck
     assert deck.count("cap_cmim w=75u l=75u") == 2 * 50 and "m=16" not in deck
     assert "vpg pg 0 0.715" in deck and "xvco vcosup" in deck and "xpk vdd 0 outp outn vamp ibpk" in deck
+    negative = vco.read_lines(operating_log(vddl_ohm=-0.036))
+    deck = vco.vco_deck("h.sp", "n.sp", 8, 0.6, 18, lines=negative)
+    assert f"vthvddl thvddl 0 {1.0013 + 0.01 * 3.6e-3:.7g}" in deck and "rthvddl thvddl vddl 0.01" in deck
     full = vco.vco_deck("h.sp", "n.sp", 8, 0.6, 18)
     assert "xbias vdd" in full and "xldol vdd 0 en vref vddl ldo" in full and "vthvddl" not in full
 
 
 def test_operating_lines_reject_missing_and_garbled():
-    for changes in (dict(vbm=None), dict(vddl_ohm=None), dict(pg=None), dict(vba_ohm=-5.0), dict(vddl="nan")):
+    for changes in (dict(vbm=None), dict(vddl_ohm=None), dict(pg=None), dict(vddo_ohm=-500.0), dict(vddl="nan"),
+                    dict(vddo_a="x")):
         with pytest.raises(VcoBenchError):
             vco.read_lines(operating_log(**changes))

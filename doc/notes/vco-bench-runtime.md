@@ -1,6 +1,6 @@
 # VCO bench: run time
 
-benches/vco.py first finds the trim code as the logic's TRIM does (the lowest code whose amplitude clears the detector's 0.70 V, plus two), at band 8 and vtune 0.6 V, and runs the kept code there if the search did not. The sign-off runs `benches/vco.py --rows`: every band at the edges of the lock window (0.4 and 0.8 V) for band_overlap, then the lowest band at 0.3 V and the highest at 0.9 V for vco_low and vco_high. The whole table (`make vco`) adds 0.3 and 0.9 V in every band, the band nearest 6.0 GHz at five points for its local Kvco, the pushing and the starts with no kick. Every run is a transient of the VCO with the bias block, both regulators, both buffers and the peak detector, started from the operating point with a 2 mA kick. The runs go through sim/ngspice.py, one core slot each.
+benches/vco.py first finds the trim code as the logic's TRIM does (the lowest code whose amplitude clears the detector's 0.70 V, plus two), at band 8 and vtune 0.6 V, and runs the kept code there if the search did not. The sign-off runs `benches/vco.py --rows`: every band at the edges of the lock window (0.4 and 0.8 V) for band_overlap, then the lowest band at 0.3 V and the highest at 0.9 V for vco_low and vco_high. The whole table (`make vco`) adds 0.3 and 0.9 V in every band, the band nearest 6.0 GHz at five points for its local Kvco, the pushing and the starts with no kick. Every run is a transient of the VCO with both buffers and the peak detector, started from the operating point with a 2 mA kick. The trim and frequency runs take the light deck, in which the bias block and both regulators are replaced by their operating point behind their output resistance and network (vco-light-deck.md); the starts with no kick and the comparison point of `--rows` take the full blocks. The runs go through sim/ngspice.py, one core slot each.
 
 At a sign-off corner (process, temperature and supply as in the limits file) the trim search starts from the lowest passing code found there before (16 at tt, 23 at ss, 10 at ff, 19 at sf, 14 at fs). Its first round runs that code, the code below it and, where the caller needs the kept code's run (the bench itself and the model fit), the kept code beside them. When the likely code passes and the one below fails, the search ends there, at the code that the search over the whole range gives. Otherwise it goes on as before, from codes 31 and 15, and the likely round has cost one round. At any other corner the search starts from 31 and 15.
 
@@ -8,10 +8,10 @@ A frequency run pauses at its short stop, writes its waveform, and evaluates the
 
 | run | length | judged on | windows |
 |---|---|---|---|
-| trim | 32 ns, saved from 19 ns | amplitude within 2 % | 6 ns |
-| frequency (rows) | 16 ns, saved from 9.5 ns | frequency within 5e-4 | 3 ns |
+| trim | 24 ns, saved from 15 ns (32 ns and 19 ns on the full deck) | amplitude within 2 % | 4 ns (6 ns) |
+| frequency (rows) | 22 ns, saved from 15.5 ns | frequency within 5e-4 | 3 ns |
 | frequency (whole table, and measure_vco for the loop and spur benches) | 22 ns, saved from 13.5 ns | frequency within 2e-4 (5e-4 in measure_vco), amplitude within 5 % | 4 ns |
-| the same run carried on where it failed | to 25 ns (rows), 32 ns (whole table) | the same test | 3 ns, 6 ns |
+| the same run carried on where it failed | to 28 ns (rows), 32 ns (whole table) | the same test | 3 ns, 6 ns |
 | start with no kick (whole table, `--start`) | 60 ns, saved from 0 | amplitude within 2 % over the last 6 ns | 1 ns |
 
 The time step is at most 3.6 ps, 43 steps a cycle at 6.46 GHz.

@@ -11,6 +11,7 @@ from benches import spur  # noqa: E402
 from benches.spur import SpurError  # noqa: E402
 
 F0 = 250e6
+PUMP = dict(vlock=0.6, code=2, vddl=1.0, bias=None)
 
 
 def ripple(first=1e-3, second=0.4e-3, drift=2e3, cycles=12, points=3001):
@@ -67,11 +68,77 @@ def test_zero_crossing_uses_closest_points():
 
 
 def test_vtune_load_sets_capacitor():
-    deck = spur.lock_deck("header.spice", "cells.spice", 0.0, 0.6, False, load=0.3e-12)
+    deck = spur.lock_deck("header.spice", "cells.spice", 0.0, 0.6, False, 0.3e-12, 2)
     assert "Xload vtune 0 cap_cmim w=14.14u l=14.14u" in deck
     assert "Vanchor anchor 0 0.6000" in deck
-    held = spur.lock_deck("header.spice", "cells.spice", 10e-12, 0.55, True)
+    held = spur.lock_deck("header.spice", "cells.spice", 10e-12, 0.55, True, 0.0, 2)
     assert "Vhold vcp 0 0.5500" in held and "Xlf" not in held
+
+
+def test_ripple_deck_needs_a_load():
+    with pytest.raises(SpurError):
+        spur.lock_deck("header.spice", "cells.spice", 0.0, 0.6, False, 0.0, 2)
+
+
+@pytest.mark.parametrize("code, bits", [(2, "low high low"), (3, "high high low"), (4, "low low high"),
+                                        (1, "high low low")])
+def test_pump_code_sets_the_bits(code, bits):
+    deck = spur.lock_deck("header.spice", "cells.spice", 0.0, 0.6, True, 0.0, code)
+    assert f"Xcp vdd 0 up upb dn dnb ibcp {bits} high vcp cp" in deck
+
+
+@pytest.mark.parametrize("code", [-1, 8])
+def test_pump_code_out_of_range_raises(code):
+    with pytest.raises(SpurError):
+        spur.lock_deck("header.spice", "cells.spice", 0.0, 0.6, True, 0.0, code)
+
+
+def test_pump_code_follows_the_table(monkeypatch):
+    from sim import rtl
+
+    table = [2] * 16
+    table[5] = 4
+    monkeypatch.setattr(rtl, "icp_table", lambda: table)
+    assert spur.pump_code(5) == 4
+    assert spur.pump_code(6) == 2
+    with pytest.raises(SpurError):
+        spur.pump_code(16)
+
+
+def test_pump_code_of_the_logic():
+    from sim import rtl
+
+    assert [spur.pump_code(band) for band in range(16)] == rtl.icp_table()
+
+
+def test_deck_steps():
+    deck = spur.lock_deck("header.spice", "cells.spice", 0.0, 0.6, True, 0.0, 2)
+    stop = spur.SEARCH_CYCLES / spur.REFERENCE_HZ
+    assert f"tran {spur.STEP:.3g} {stop:.6g} 0 {spur.MAX_STEP:.3g}" in deck
+    assert spur.SEARCH_MEASURED % 2 == 0 and spur.RIPPLE_MEASURED % 2 == 0
+    assert spur.SEARCH_MEASURED < spur.SEARCH_CYCLES and spur.RIPPLE_MEASURED < spur.RIPPLE_CYCLES
+
+
+def header_file(tmp_path, process, temp, vdd):
+    path = tmp_path / "header.spice"
+    path.write_text(f".lib /kit/cornerMOSlv.lib mos_{process}\n.temp {temp}\n.param vdd={vdd}\n")
+    return path
+
+
+def test_likely_band_by_corner(tmp_path):
+    assert spur.likely_band(header_file(tmp_path, "ss", 125, 1.14)) == 3
+    assert spur.likely_band(header_file(tmp_path, "ff", -40, 1.26)) == 9
+    assert spur.likely_band(header_file(tmp_path, "tt", 125, 1.2)) is None
+    assert spur.likely_band(tmp_path / "missing.spice") is None
+
+
+def test_next_band_moves_towards_the_target():
+    row = {0.5: 5.98e9, 0.7: 6.02e9}
+    assert spur.next_band(6, row, 6.1e9) == 5
+    assert spur.next_band(6, row, 5.9e9) == 7
+    assert spur.next_band(6, row, 6.1e9, falling=False) == 7
+    assert spur.next_band(0, row, 6.1e9) is None
+    assert spur.next_band(15, row, 5.9e9) is None
 
 
 @pytest.mark.parametrize("t, v", [
@@ -172,18 +239,130 @@ def test_outer_point_is_beyond_the_nearer_inner_point():
         spur.outer_point({vtune: 6e9 + vtune for vtune in spur.TUNE_POINTS}, 7e9)
 
 
-@pytest.mark.parametrize("zero, outer", [(120e-12, False), (60e-12, True), (170e-12, True)])
-def test_lock_skew_runs_the_outer_pair_only_when_needed(monkeypatch, tmp_path, zero, outer):
-    asked = []
-
-    def charge_at(header, netlist, folder, skews, vlock, jobs):
+def linear_charge(asked, zero, gain=130e-6 * 4e-9, bend=0.0):
+    def charge_at(header, netlist, folder, skews, pump, jobs):
         asked.append(tuple(skews))
-        return [(skew, 130e-6 * (skew - zero) * 4e-9, skew - 3e-12) for skew in skews]
+        return [(skew, gain * (skew - zero) + bend * (skew - zero) ** 2, skew - 3e-12) for skew in skews]
+    return charge_at
 
-    monkeypatch.setattr(spur, "charge_at", charge_at)
-    lock = spur.lock_skew("h.sp", "n.sp", tmp_path, 0.6, 1)
+
+@pytest.mark.parametrize("zero, count", [(134e-12, 2), (126e-12, 2), (60e-12, 4), (170e-12, 3)])
+def test_lock_skew_extends_the_search_only_when_needed(monkeypatch, tmp_path, zero, count):
+    asked = []
+    monkeypatch.setattr(spur, "charge_at", linear_charge(asked, zero))
+    lock = spur.lock_skew("h.sp", "n.sp", tmp_path, PUMP, 1)
     assert asked[0] == spur.FIRST_SKEWS
-    assert (spur.OUTER_SKEWS in asked) == outer
+    assert sum(len(trial) for trial in asked) == count
     assert lock["skew"] == pytest.approx(zero, abs=1e-15)
     assert lock["gain"] == pytest.approx(130e-6 * 4e-9)
     assert lock["offset"] == pytest.approx(zero - 3e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("zero", [100e-12, 127e-12, 135e-12, 143e-12, 160e-12])
+def test_lock_skew_brackets_the_zero_between_runs(monkeypatch, tmp_path, zero):
+    asked = []
+    # the bend of the tt runs, 2.4e-3 of the slope per ps
+    monkeypatch.setattr(spur, "charge_at", linear_charge(asked, zero, bend=-130e-6 * 4e-9 * 2.4e-3 / 1e-12))
+    lock = spur.lock_skew("h.sp", "n.sp", tmp_path, PUMP, 1)
+    skews = sorted(skew for trial in asked for skew in trial)
+    assert len(skews) <= 4
+    below = [skew for skew in skews if skew < zero]
+    above = [skew for skew in skews if skew > zero]
+    assert below and above
+    assert max(below) <= lock["skew"] <= min(above)
+    assert lock["skew"] == pytest.approx(zero, abs=0.25e-12)
+
+
+def test_lock_skew_of_inverted_pump_sign(monkeypatch, tmp_path):
+    asked = []
+    monkeypatch.setattr(spur, "charge_at", linear_charge(asked, 118e-12, gain=-130e-6 * 4e-9))
+    lock = spur.lock_skew("h.sp", "n.sp", tmp_path, PUMP, 1)
+    assert lock["skew"] == pytest.approx(118e-12, abs=1e-15)
+    assert lock["gain"] < 0
+
+
+def test_lock_skew_without_a_sign_change_raises(monkeypatch, tmp_path):
+    def charge_at(header, netlist, folder, skews, pump, jobs):
+        return [(skew, 1e-15 + 1e-6 * skew, 0.0) for skew in skews]
+
+    monkeypatch.setattr(spur, "charge_at", charge_at)
+    with pytest.raises(SpurError):
+        spur.lock_skew("h.sp", "n.sp", tmp_path, PUMP, 1)
+
+
+def test_bracket_takes_the_narrowest_sign_change():
+    runs = [(140e-12, 2e-15), (90e-12, -4e-15), (125e-12, 0.1e-15), (120e-12, -0.5e-15)]
+    assert spur.bracket(runs) == ((120e-12, -0.5e-15), (125e-12, 0.1e-15))
+    assert spur.bracket(list(reversed(runs))) == ((120e-12, -0.5e-15), (125e-12, 0.1e-15))
+    assert spur.bracket([(90e-12, 1e-15), (140e-12, 2e-15)]) is None
+
+
+def test_spread_of_a_bracket():
+    assert spur.spread(((90e-12, -4e-15), (140e-12, 1e-15))) == pytest.approx(40e-12 * 10e-12)
+    assert spur.spread(((90e-12, 4e-15), (140e-12, -1e-15))) == pytest.approx(40e-12 * 10e-12)
+
+
+def test_next_skew_stays_inside_the_bracket():
+    runs = [(90e-12, -4e-15), (140e-12, 1e-18)]
+    assert spur.next_skew(runs) == pytest.approx(140e-12 - spur.NUDGE)
+    runs = [(90e-12, -4e-15), (140e-12, 1e-15)]
+    assert spur.next_skew(runs) == pytest.approx(130e-12)
+
+
+def test_next_skew_past_an_unbracketed_zero():
+    below = [(125e-12, -2e-15), (145e-12, -1e-15)]
+    assert spur.next_skew(below) == pytest.approx(165e-12 + spur.OVERSHOOT)
+    above = [(125e-12, 1e-15), (145e-12, 3e-15)]
+    assert spur.next_skew(above) == pytest.approx(115e-12 - spur.OVERSHOOT)
+    assert spur.next_skew(list(reversed(above))) == pytest.approx(115e-12 - spur.OVERSHOOT)
+    far = [(125e-12, -2e-15), (145e-12, -1.99e-15)]
+    assert spur.next_skew(far) == spur.SKEW_LIMIT
+
+
+def test_next_skew_takes_the_two_runs_nearest_zero():
+    # a bent curve: the bracket's secant would land at 138.3 ps again, the nearest pair at 137 ps
+    runs = [(90e-12, -4.7e-15), (140e-12, 0.3e-15), (138e-12, 0.1e-15)]
+    assert spur.next_skew(runs) == pytest.approx(137e-12)
+    assert spur.next_skew(list(reversed(runs))) == pytest.approx(137e-12)
+    with pytest.raises(SpurError):
+        spur.next_skew([(90e-12, 1e-15), (140e-12, 1e-15)])
+
+
+def bias_log(pg="0.512", vmid="0.6012", ohm="31200"):
+    return f"Circuit: pfd\nbias pg = {pg}\nbias vmid = {vmid}\nbias vmid_ohm = {ohm}\nDone\n"
+
+
+def test_read_bias_of_a_log():
+    assert spur.read_bias(bias_log()) == dict(pg=0.512, vmid=0.6012, vmid_ohm=31200.0)
+    assert spur.read_bias(bias_log(pg="5.12e-01"))["pg"] == pytest.approx(0.512)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    bias_log().replace("bias vmid_ohm = 31200\n", ""),
+    bias_log(ohm="-31200"),
+    bias_log(pg="nan"),
+    bias_log(vmid="7.5"),
+])
+def test_read_bias_of_a_garbled_log_raises(text):
+    with pytest.raises(SpurError):
+        spur.read_bias(text)
+
+
+def test_light_deck_holds_the_mirror_and_the_ladder():
+    bias = dict(pg=0.512, vmid=0.6012, vmid_ohm=31200.0)
+    deck = spur.lock_deck("header.spice", "cells.spice", 0.0, 0.6, False, 0.15e-12, 2, 0.98, bias)
+    assert "Xbias" not in deck
+    assert "Vpg pg 0 0.512\n" in deck
+    assert "Xmirror ibcp pg vdd vdd sg13_lv_pmos" in deck and "m=48" in deck
+    assert "Vladder ladder 0 0.6012\nRladder ladder vmid 31200\n" in deck
+    assert "Vlow vddl 0 0.9800" in deck and "Vfb fbsrc 0 pulse(0 0.9800 " in deck
+    full = spur.lock_deck("header.spice", "cells.spice", 0.0, 0.6, False, 0.15e-12, 2, 0.98)
+    assert "Xbias vdd 0 " in full and "Vpg" not in full
+
+
+def test_bias_deck_probes_vmid():
+    deck = spur.bias_deck("header.spice", "cells.spice", 0.6, 0.15e-12, 2, 1.0)
+    assert "Xbias vdd 0 " in deck and "Xlf vdd 0 vcp vtune vmid low lf" in deck
+    assert "Iprobe vmid 0 dc 0 ac 1" in deck and "Vhold" not in deck and "tran" not in deck
+    assert deck.index("op\n") < deck.index("ac lin 1 1 1")

@@ -532,7 +532,7 @@ def print_settling(settled):
           f" {FREQUENCY_CYCLES} reference cycles and of each half of them")
     if settled["left_range"]:
         print(f"# the settling run stopped at {settled['left_range_us']:.3f} us with vtune at"
-              f" {settled['vtune_final_v']:.3f} V, outside the tuning range of {TUNING_RANGE[0]} to"
+              f" {settled['vtune_final_v']:.4f} V, outside the tuning range of {TUNING_RANGE[0]} to"
               f" {TUNING_RANGE[1]} V, so the loop does not lock; freq_err_ppm is the larger of its last feedback"
               f" cycles' and the vco's at the end of the range ({settled['range_error_ppm']:.0f} ppm)")
     print(f"freq_err_ppm = {settled['freq_err_ppm']:.3f}")
@@ -544,8 +544,8 @@ def print_settling(settled):
 
 
 def print_transistor(bench, locked, model_ps, vlock=None):
-    print(f"# vco_per_ref, pull_in_ps, total_mw: transistor run of the whole pll, {locked['folder']}; loop closed"
-          f" at {locked['close_ns']:.2f} ns")
+    names = "vco_per_ref, pull_in_ps, total_mw" if bench == "loop" else "total_mw"
+    print(f"# {names}: transistor run of the whole pll, {locked['folder']}; loop closed at {locked['close_ns']:.2f} ns")
     if bench == "loop":
         print(f"vco_per_ref_min = {locked['vco_per_ref_min']}")
         print(f"vco_per_ref_max = {locked['vco_per_ref_max']}")

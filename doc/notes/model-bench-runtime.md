@@ -78,3 +78,18 @@ jitter_ps rose because the VDDL share now takes the pushing that the supply benc
 The supply bench's loads at ss were 4.47 mA for the VCO (3.75 mA before), 0.97 mA for the divider (1.14 mA) and 6.01 mA for odiv with obuf (3.51 mA). dj_output moved by 0.001 ps and dj_vco by 0.04 ps, within the VCO fit's spread of 27 %.
 
 The fault run at tt gave pm_deg 45.10 (bandwidth 1.610 to 2.025 MHz, r1 fitted at 7.04 kΩ), so the phase margin row fails there. Its jitter_ps was 1.58 ps, with the narrower loop.
+
+At tt the bench on 9c523dc as committed (build/model/after_tt, with sim/vco.py of 8886712) took 65.6 CPU-minutes and 37 minutes of wall time: the supply bench 31.6 minutes of its runs' wall time (the two path runs each failed their first operating point and passed on the first retry), the trim search and tank points 15.8 (4 and 6 runs of the full length), the budget 9.6, the block runs 5.8, the light start and level runs 1.1 and the varactor load 0.8. The same bench with the later sim/vco.py (fault_tt) spent 4.0 minutes on the trim search and tank points. Against the sign-off run of d0bd550 at tt:
+
+| figure | d0bd550 | after_tt |
+|---|---|---|
+| bw_mhz | 2.78 to 3.56 | 2.641 to 3.578 |
+| pm_deg | 62.1 | 62.03 |
+| lock_us | 11.2 | 11.688 |
+| jitter_ps | 0.29 | 0.965 (pushing 262.7 MHz/V, jitter_ldo_vddl_ps 0.932) |
+| vco_fom_db | -178.1 | -178.18 |
+| supply_dj_ps (dj_vco, dj_output) | 1.81 | 1.760 (0.668, 0.691) |
+
+The loads at tt were 3.61 mA for the VCO, 1.16 mA for the divider and 6.88 mA for odiv with obuf.
+
+The bench stays well above the 10 CPU-minutes a corner that the architecture allows. The supply bench alone is 26 to 32 minutes, and its runs cannot be shortened at the same accuracy (above).

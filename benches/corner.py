@@ -28,8 +28,8 @@ TRIM_CODE = 24
 LOGIC_HIGH = 1.2
 LOGIC_ALLOCATION_MW = 1.0
 SETTLING_TIME = 1.2e-6
-# the edges and the pump's pulses set the steps; a longer limit only lets the quiet part of each cycle go faster
-SETTLING_MAX_STEP = 200e-12
+# 200 ps moved freq_err_ppm at ss from 19.16 to 16.66 (doc/notes/loop-bench-runtime.md)
+SETTLING_MAX_STEP = 40e-12
 FREQUENCY_CYCLES = 20
 PHASE_CYCLES = 10
 STEP_CYCLES = 10

@@ -79,11 +79,9 @@ let tstop = tsettle + 9 * tcycle
 
 * clocked less static current of the path (4 to 5 ns against the operating point), and the time of a step of
 * that size that would draw the same charge up to 5 ns; the second pass measures with the sink in place, because
-* without it vddo sags about 10 mV and the path draws about 0.1 mA less, and the first pass only sizes the sink
-set tmax = 10p
+* without it vddo sags about 10 mV and the path draws about 0.1 mA less
 repeat 2
-  tran $tmax 5n 0 $tmax
-  set tmax = 5p
+  tran 10p 5n 0 10p
   meas tran ibuf1 avg i(vibuf) from=4n to=5n
   meas tran idiv1 avg i(vidiv) from=4n to=5n
   meas tran iout1 avg i(viout) from=4n to=5n

@@ -30,9 +30,11 @@ SEARCH_MEASURED = 4
 RIPPLE_CYCLES = 6
 RIPPLE_MEASURED = 4
 
-# At code 2 the zero of the net charge lies near 134 ps at tt. A first pair that brackets it is close enough for
-# the chord, and one that does not is followed by the secant's zero, carried a little past it.
+# At code 2 the zero of the net charge lies between 121 and 147 ps at the sign-off corners. The first pair lies
+# 8 ps either side of the corner's likely zero, close enough for the chord, and a pair that misses the zero is
+# followed by the secant's zero, carried a little past it.
 FIRST_SKEWS = (125e-12, 145e-12)
+FIRST_SPAN = 8e-12
 SEARCH_ROUNDS = 4
 SKEW_LIMIT = 300e-12
 OVERSHOOT = 2e-12
@@ -49,11 +51,12 @@ END_VTUNE = 0.6
 # the bank adds capacitance as the band code rises
 FALLING_BANDS = True
 
-# Band that the end bands' estimate named at each sign-off corner (process, temperature, supply). The bench runs
-# it first and moves on only where it misses the target inside the window, as it does after the estimate; at any
-# other corner the end bands are run.
-LIKELY_BAND = {("tt", 27.0, 1.2): 6, ("ss", 125.0, 1.14): 3, ("ff", -40.0, 1.26): 9,
-               ("sf", 27.0, 1.2): 6, ("fs", 27.0, 1.2): 5}
+# Band that the end bands' estimate named at each sign-off corner (process, temperature, supply), the pair of tuning
+# points that bracketed the target there, and the skew of zero net charge at code 2. The bench runs that pair first
+# and goes on as after the estimate where it misses; at any other corner the end bands are run.
+LIKELY_LOCK = {("tt", 27.0, 1.2): (6, (0.5, 0.7), 133.7e-12), ("ss", 125.0, 1.14): (3, (0.4, 0.5), 146.6e-12),
+               ("ff", -40.0, 1.26): (9, (0.5, 0.7), 121.2e-12), ("sf", 27.0, 1.2): (6, (0.5, 0.7), 139.1e-12),
+               ("fs", 27.0, 1.2): (5, (0.5, 0.7), 132.8e-12)}
 
 
 class SpurError(ValueError):
@@ -154,15 +157,16 @@ def band_estimate(ends, target):
         raise SpurError(str(problem)) from None
 
 
-def likely_band(header):
+def likely_lock(header):
+    """(band, tuning points, skew of zero charge) of LIKELY_LOCK at the header's corner, or None."""
     from sim import vco as vcobench
 
     corner = vcobench.corner_of(header)
     if corner is None:
         return None
-    for (process, temp, vdd), band in LIKELY_BAND.items():
+    for (process, temp, vdd), likely in LIKELY_LOCK.items():
         if corner[0] == process and abs(corner[1] - temp) < 0.5 and abs(corner[2] - vdd) < 1e-3:
-            return band
+            return likely
     return None
 
 
@@ -205,20 +209,23 @@ def vco_lock(header, netlist, folder, jobs):
     except vcobench.VcoBenchError as problem:
         raise SpurError(str(problem)) from None
 
-    band = likely_band(header)
+    likely = likely_lock(header)
     falling = FALLING_BANDS
-    if band is None:
+    if likely is None:
         ends = vcobench.measure_vco(header, netlist, folder / "vco_ends", [0, BANDS - 1], [END_VTUNE], jobs,
                                     trim=trim)
         ends = {code: row[END_VTUNE] for code, row in ends.items()}
         falling = ends[BANDS - 1] < ends[0]
-        band = band_estimate(ends, target)
+        band, points = band_estimate(ends, target), INNER_POINTS
+    else:
+        band, points = likely[:2]
 
     found = None
     for attempt in range(3):
         run = folder / f"vco_lock{attempt}"
         details = {}
-        row = vcobench.measure_vco(header, netlist, run, [band], INNER_POINTS, jobs, trim=trim, details=details)[band]
+        row = vcobench.measure_vco(header, netlist, run, [band], list(points), jobs, trim=trim,
+                                   details=details)[band]
         supplies = [point["vddl"] for point in details["runs"].values()]
         found = lock_point(row, target)
         if found is None:
@@ -229,7 +236,7 @@ def vco_lock(header, netlist, folder, jobs):
             found = lock_point(row, target)
         if found is not None:
             break
-        band = next_band(band, row, target, falling)
+        band, points = next_band(band, row, target, falling), INNER_POINTS
         if band is None:
             break
     if found is None:
@@ -447,9 +454,16 @@ def next_skew(runs):
     return min(max(estimate, low + NUDGE), high - NUDGE)
 
 
-def lock_skew(header, netlist, folder, pump, jobs):
+def first_skews(header):
+    likely = likely_lock(header)
+    if likely is None:
+        return FIRST_SKEWS
+    return likely[2] - FIRST_SPAN, likely[2] + FIRST_SPAN
+
+
+def lock_skew(header, netlist, folder, pump, jobs, first=FIRST_SKEWS):
     """Source skew of zero net pump charge, the pfd input offset there, and the pump's charge gain (A)."""
-    runs = charge_at(header, netlist, folder / "search0", FIRST_SKEWS, pump, jobs)
+    runs = charge_at(header, netlist, folder / "search0", first, pump, jobs)
     for step in range(1, SEARCH_ROUNDS + 1):
         pair = bracket(runs)
         if pair is not None and spread(pair) <= BRACKET_SPREAD:
@@ -483,7 +497,7 @@ def main(arguments=None):
     pump = dict(vlock=vco["vlock"], code=code, vddl=vco["vddl"], bias=None)
     if not options.full_bias:
         pump["bias"] = bias_point(header, netlist, folder, vco["vlock"], load, code, vco["vddl"], jobs)
-    lock = lock_skew(header, netlist, folder, pump, jobs)
+    lock = lock_skew(header, netlist, folder, pump, jobs, first_skews(header))
     deck = lock_deck(header, netlist, lock["skew"], hold=False, load=load, **pump)
     run = ngspice.run_decks({"ripple": deck}, folder, jobs)["ripple"]
     table = ngspice.read_table(run / "ripple.txt")

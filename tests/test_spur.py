@@ -125,11 +125,22 @@ def header_file(tmp_path, process, temp, vdd):
     return path
 
 
-def test_likely_band_by_corner(tmp_path):
-    assert spur.likely_band(header_file(tmp_path, "ss", 125, 1.14)) == 3
-    assert spur.likely_band(header_file(tmp_path, "ff", -40, 1.26)) == 9
-    assert spur.likely_band(header_file(tmp_path, "tt", 125, 1.2)) is None
-    assert spur.likely_band(tmp_path / "missing.spice") is None
+def test_likely_lock_by_corner(tmp_path):
+    assert spur.likely_lock(header_file(tmp_path, "ss", 125, 1.14))[:2] == (3, (0.4, 0.5))
+    assert spur.likely_lock(header_file(tmp_path, "tt", 27, 1.2))[:2] == (6, (0.5, 0.7))
+    assert spur.likely_lock(header_file(tmp_path, "tt", 125, 1.2)) is None
+    assert spur.likely_lock(tmp_path / "missing.spice") is None
+    for band, points, zero in spur.LIKELY_LOCK.values():
+        assert 0 <= band < spur.BANDS and set(points) <= set(spur.TUNE_POINTS) and points[0] < points[1]
+        assert 50e-12 < zero < 250e-12
+
+
+def test_first_skews_by_corner(tmp_path):
+    low, high = spur.first_skews(header_file(tmp_path, "ff", -40, 1.26))
+    assert low == pytest.approx(121.2e-12 - spur.FIRST_SPAN) and high == pytest.approx(121.2e-12 + spur.FIRST_SPAN)
+    assert spur.first_skews(header_file(tmp_path, "ff", 27, 1.26)) == spur.FIRST_SKEWS
+    # a first pair that brackets its zero always leaves the chord within the spread
+    assert spur.FIRST_SPAN ** 2 < spur.BRACKET_SPREAD
 
 
 def test_next_band_moves_towards_the_target():
@@ -250,7 +261,7 @@ def linear_charge(asked, zero, gain=130e-6 * 4e-9, bend=0.0):
 def test_lock_skew_extends_the_search_only_when_needed(monkeypatch, tmp_path, zero, count):
     asked = []
     monkeypatch.setattr(spur, "charge_at", linear_charge(asked, zero))
-    lock = spur.lock_skew("h.sp", "n.sp", tmp_path, PUMP, 1)
+    lock = spur.lock_skew("h.sp", "n.sp", tmp_path, PUMP, 1, spur.FIRST_SKEWS)
     assert asked[0] == spur.FIRST_SKEWS
     assert sum(len(trial) for trial in asked) == count
     assert lock["skew"] == pytest.approx(zero, abs=1e-15)
@@ -366,3 +377,61 @@ def test_bias_deck_probes_vmid():
     assert "Xbias vdd 0 " in deck and "Xlf vdd 0 vcp vtune vmid low lf" in deck
     assert "Iprobe vmid 0 dc 0 ac 1" in deck and "Vhold" not in deck and "tran" not in deck
     assert deck.index("op\n") < deck.index("ac lin 1 1 1")
+
+
+def fake_vco(monkeypatch, lock_vtune, band_step=40e6, kvco=220e6, lock_band=6, vddl=0.99):
+    from sim import vco
+
+    calls = []
+
+    def frequency(band, vtune):
+        return 6.0e9 - band_step * (band - lock_band) + kvco * (vtune - lock_vtune)
+
+    def measure_vco(header, netlist, folder, bands, vtunes, jobs=None, trim=None, details=None, **options):
+        calls.append((tuple(bands), tuple(vtunes)))
+        if details is not None:
+            details["runs"] = {(band, vtune): dict(vddl=vddl) for band in bands for vtune in vtunes}
+        return {band: {vtune: frequency(band, vtune) for vtune in vtunes} for band in bands}
+
+    monkeypatch.setattr(vco, "find_trim", lambda header, netlist, folder, jobs=None: (18, {}))
+    monkeypatch.setattr(vco, "measure_vco", measure_vco)
+    return calls
+
+
+def test_vco_lock_runs_the_likely_pair(monkeypatch, tmp_path):
+    calls = fake_vco(monkeypatch, 0.58)
+    lock = spur.vco_lock(header_file(tmp_path, "tt", 27, 1.2), "n.sp", tmp_path, 1)
+    assert calls == [((6,), (0.5, 0.7))]
+    assert lock["band"] == 6 and lock["trim"] == 18
+    assert lock["kvco"] == pytest.approx(220e6) and lock["vlock"] == pytest.approx(0.58)
+    assert lock["vddl"] == pytest.approx(0.99)
+
+
+def test_vco_lock_adds_the_outer_point_where_the_pair_misses(monkeypatch, tmp_path):
+    calls = fake_vco(monkeypatch, 0.45)
+    lock = spur.vco_lock(header_file(tmp_path, "tt", 27, 1.2), "n.sp", tmp_path, 1)
+    assert calls == [((6,), (0.5, 0.7)), ((6,), (0.4,))]
+    assert lock["vlock"] == pytest.approx(0.45)
+
+
+def test_vco_lock_moves_to_the_next_band(monkeypatch, tmp_path):
+    # the lock lies in band 5 at 0.6 V, above band 6's reach over 0.4 to 0.8 V
+    calls = fake_vco(monkeypatch, 0.6, band_step=120e6, lock_band=5)
+    lock = spur.vco_lock(header_file(tmp_path, "tt", 27, 1.2), "n.sp", tmp_path, 1)
+    assert calls[-1] == ((5,), spur.INNER_POINTS)
+    assert lock["band"] == 5 and lock["vlock"] == pytest.approx(0.6)
+
+
+def test_vco_lock_runs_the_end_bands_at_another_corner(monkeypatch, tmp_path):
+    calls = fake_vco(monkeypatch, 0.62, band_step=40e6, lock_band=7)
+    lock = spur.vco_lock(header_file(tmp_path, "tt", 85, 1.2), "n.sp", tmp_path, 1)
+    assert calls[0] == ((0, spur.BANDS - 1), (spur.END_VTUNE,))
+    assert calls[1][1] == spur.INNER_POINTS
+    # 1/f^2 is not linear in this made-up bank, so the estimate names band 6 and its lock lies at 0.438 V
+    assert lock["band"] == 6 and lock["vlock"] == pytest.approx(0.62 - 40e6 / 220e6)
+
+
+def test_vco_lock_rejects_a_supply_out_of_range(monkeypatch, tmp_path):
+    fake_vco(monkeypatch, 0.58, vddl=0.0)
+    with pytest.raises(SpurError):
+        spur.vco_lock(header_file(tmp_path, "tt", 27, 1.2), "n.sp", tmp_path, 1)

@@ -38,7 +38,7 @@ vco: deps
 	$(PYTHON) sim/runbench.py --command "python3 benches/vco.py" --corner $(CORNER) --folder build/bench/vco/$(CORNER)
 
 duty:
-	$(PYTHON) sim/runbench.py benches/duty.sp --corner $(CORNER)
+	$(PYTHON) sim/runbench.py --command "python3 benches/duty.py" --corner $(CORNER) --folder build/bench/duty/$(CORNER)
 
 logic:
 	$(PYTHON) tests/logic/logic_bench.py --folder build/logic/bench

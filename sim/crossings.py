@@ -34,7 +34,7 @@ BENCHES = {
     "prediv": "benches/prediv_speed.sp",
     "fbdiv": "benches/fbdiv.sp",
     "odiv": "benches/odiv_mode.sp",
-    "duty": "benches/duty.sp",
+    "duty": "python3 benches/duty.py",
     "vco": "python3 benches/vco.py --start",
 }
 

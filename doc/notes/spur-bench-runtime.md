@@ -51,11 +51,11 @@ Schematic, benches/spur.py through sim/runbench.py with HARCC6_JOBS=2, on a mach
 |---|---|---|---|---|---|---|---|---|
 | tt | -92.5 dBc | -95.10 dBc | 6, 0.590 V, 226 MHz/V | 0.163 pF | 2 | 1302 s (build/spur/before_tt), 15.3 min with the store | 194 s in 12 runs | build/spur/after_tt |
 | ss | -92.6 dBc | -96.37 dBc | 3, 0.489 V, 212 MHz/V | 0.226 pF | 2 | 11.2 min with the store | 196 s in 12 runs | build/spur/final_ss |
-| ff | -92.8 dBc | -93.40 dBc | 9, 0.673 V, 232 MHz/V | 0.112 pF | 3 | 9.4 min with the store | 293 s in 13 runs | build/spur/after_ff |
+| ff | -92.8 dBc | -93.40 dBc | 9, 0.673 V, 232 MHz/V | 0.112 pF | 2 | 9.4 min with the store | 271 s in 12 runs | build/spur/final_ff |
 | sf | -92.5 dBc | -96.40 dBc | 6, 0.501 V, 222 MHz/V | 0.217 pF | 2 | 20.7 min | 203 s in 12 runs | build/spur/after_sf |
 | fs | -92.7 dBc | -96.51 dBc | 5, 0.538 V, 226 MHz/V | 0.230 pF | 2 | 14.3 min | 239 s in 12 runs | build/spur/after_fs |
 
-The runs at tt, sf, fs and ff were made before the first skew pair and the tuning pair came from the corner, so ff ran three skew runs and ss (build/spur/after_ss, 260 s, -96.38 dBc) the 0.5 and 0.7 V points and 0.4 V after them. build/spur/final_ss is the committed bench. The same light VCO run took 22 to 42 s depending on how busy the machine was, which accounts for most of the spread between corners. At tt the 194 s were 119 s of VCO runs (two trim runs of 27 and 25 s, two band runs of 24 and 22 s, four operating points of 5 to 6 s, the load's 5 s), 8 s for the bias point, 41 s for two held runs and 25 s for the ripple.
+The runs at tt, sf and fs were made before the first skew pair and the tuning pair came from the corner, which changes neither their runs nor their figures there. Before that change ff ran three skew runs (build/spur/after_ff, 293 s, -93.40 dBc) and ss the 0.5 and 0.7 V points and 0.4 V after them (build/spur/after_ss, 260 s, -96.38 dBc). build/spur/final_ss and final_ff are the committed bench. At ff both band runs fail the frequency test at 22 ns and are carried on to 32 ns (41 and 43 s), so the VCO runs take 174 s of the 271 s there and the corner stays above 240 s. The same light VCO run took 22 to 42 s depending on how busy the machine was, which accounts for most of the spread between corners. At tt the 194 s were 119 s of VCO runs (two trim runs of 27 and 25 s, two band runs of 24 and 22 s, four operating points of 5 to 6 s, the load's 5 s), 8 s for the bias point, 41 s for two held runs and 25 s for the ripple.
 
 The figure fell by 0.6 to 3.9 dB, with the pump's lower current at code 2 and the measured load (0.11 to 0.23 pF against 0.15 pF).
 

@@ -55,7 +55,7 @@ Schematic, benches/spur.py through sim/runbench.py with HARCC6_JOBS=2, on a mach
 | sf | -92.5 dBc | -96.40 dBc | 6, 0.501 V, 222 MHz/V | 0.217 pF | 2 | 20.7 min | 203 s in 12 runs | build/spur/after_sf |
 | fs | -92.7 dBc | -96.51 dBc | 5, 0.538 V, 226 MHz/V | 0.230 pF | 2 | 14.3 min | 239 s in 12 runs | build/spur/after_fs |
 
-The runs at tt, sf and fs were made before the first skew pair and the tuning pair came from the corner, which changes neither their runs nor their figures there. Before that change ff ran three skew runs (build/spur/after_ff, 293 s, -93.40 dBc) and ss the 0.5 and 0.7 V points and 0.4 V after them (build/spur/after_ss, 260 s, -96.38 dBc). build/spur/final_ss and final_ff are the committed bench. At ff both band runs fail the frequency test at 22 ns and are carried on to 32 ns (41 and 43 s), so the VCO runs take 174 s of the 271 s there and the corner stays above 240 s. The same light VCO run took 22 to 42 s depending on how busy the machine was, which accounts for most of the spread between corners. At tt the 194 s were 119 s of VCO runs (two trim runs of 27 and 25 s, two band runs of 24 and 22 s, four operating points of 5 to 6 s, the load's 5 s), 8 s for the bias point, 41 s for two held runs and 25 s for the ripple.
+The runs at tt, sf and fs were made before the first skew pair and the tuning pair came from the corner, and were not made again with the committed bench. There it moves only the first skew pair (by up to 6 ps), and the chord's zero stays within 0.25 ps of the charge's zero either way. Before that change ff ran three skew runs (build/spur/after_ff, 293 s, -93.40 dBc) and ss the 0.5 and 0.7 V points and 0.4 V after them (build/spur/after_ss, 260 s, -96.38 dBc). build/spur/final_ss and final_ff are the committed bench. At ff both band runs fail the frequency test at 22 ns and are carried on to 32 ns (41 and 43 s), so the VCO runs take 174 s of the 271 s there and the corner stays above 240 s. The same light VCO run took 22 to 42 s depending on how busy the machine was, which accounts for most of the spread between corners. At tt the 194 s were 119 s of VCO runs (two trim runs of 27 and 25 s, two band runs of 24 and 22 s, four operating points of 5 to 6 s, the load's 5 s), 8 s for the bias point, 41 s for two held runs and 25 s for the ripple.
 
 The figure fell by 0.6 to 3.9 dB, with the pump's lower current at code 2 and the measured load (0.11 to 0.23 pF against 0.15 pF).
 

@@ -19,7 +19,7 @@ Findings on the plan
      - high
      - With C3 = 1.5 pF behind 4.4 kΩ the pump node sees poles at 3.9 and 94 MHz, and the margin falls to 45° (41.6° at loop gain ×1.5), with the bandwidth at ×1.5 reaching 4.5 MHz.
      - The filter is solved as one network with the measured vtune load: R1 14 kΩ, C1 25 pF, C2 1.0 pF, R3 6 kΩ, C3 0.2 pF.
-     - model/loopfilter.py with its tests; the filter was solved again with the measured varactor load (0.10 to 0.28 pF, benches/vco.py small-signal): 2.42 MHz and 63° at the plan's 180 MHz/V; with the slope measured at lock in the tt fit (262 MHz/V, model/corner.py) it gives 3.53 MHz and 63°. The model bench fits the pump's gain near lock (1.23 to 1.37 times its settled current at code 2, because the current overshoots in each short pulse, doc/notes/model-pump-gain.md), and with pll_ctrl's table at code 2 in every band it gives 2.78 to 3.56 MHz at tt, 2.19 to 2.85 MHz at ss and 3.13 to 3.80 MHz at ff, with at least 62.1° (sign-off run of d0bd550, the tank fitted on the loop bench's VCO points; 2.68 to 3.69, 1.75 to 3.14 and 3.45 to 3.93 MHz with the earlier spread points in the run of a1e16e0, doc/notes/model-fit.md). Code 1 would take ss under 1.5 MHz and code 3 takes ff past 4 MHz.
+     - model/loopfilter.py with its tests; the filter was solved again with the measured varactor load (0.10 to 0.28 pF, benches/vco.py small-signal): 2.42 MHz and 63° at the plan's 180 MHz/V; with the slope measured at lock in the tt fit (262 MHz/V, benches/corner.py) it gives 3.53 MHz and 63°. The model bench fits the pump's gain near lock (1.23 to 1.37 times its settled current at code 2, because the current overshoots in each short pulse, doc/notes/model-pump-gain.md), and with pll_ctrl's table at code 2 in every band it gives 2.78 to 3.56 MHz at tt, 2.19 to 2.85 MHz at ss and 3.13 to 3.80 MHz at ff, with at least 62.1° (sign-off run of d0bd550, the tank fitted on the loop bench's VCO points; 2.68 to 3.69, 1.75 to 3.14 and 3.45 to 3.93 MHz with the earlier spread points in the run of a1e16e0, doc/notes/model-fit.md). Code 1 would take ss under 1.5 MHz and code 3 takes ff past 4 MHz.
    * - R2
      - high
      - The band search can keep a band whose range misses the target, and with the loop railed the count still reads W, so lock is declared and lol never rises.
@@ -64,7 +64,7 @@ Findings on the plan
      - medium
      - A MOS varactor's slope falls at the ends of its range, so at the low end the bandwidth drops under 1.5 MHz.
      - Kvco is taken as the local slope at five vtune points, and lock is held inside 0.4 to 0.8 V.
-     - model/corner.py fits the locked band at 0.3, 0.4, 0.6, 0.8 and 0.9 V and prints the local slopes; benches/vco.py gives the slope range over every band. At tt band 6 the local slope is 180, 206, 235, 143 and 107 MHz/V at 0.3, 0.4, 0.6, 0.8 and 0.9 V, and 263 MHz/V from the cubic at the lock point of 0.549 V (loop bench's fit at tt in `make loop`, schematic).
+     - benches/corner.py fits the locked band at 0.3, 0.4, 0.6, 0.8 and 0.9 V and prints the local slopes; benches/vco.py gives the slope range over every band. At tt band 6 the local slope is 180, 206, 235, 143 and 107 MHz/V at 0.3, 0.4, 0.6, 0.8 and 0.9 V, and 263 MHz/V from the cubic at the lock point of 0.549 V (loop bench's fit at tt in `make loop`, schematic).
 
 Findings on the current-mode front
 ----------------------------------
@@ -138,3 +138,48 @@ Cases from the second reading
      - pd is a register bit clocked by the reference, so power-down cannot be written with the reference stopped.
      - pd becomes a direct input that gates the enables asynchronously, combined with the register bit.
      - Not built yet. The rule is in the logic's description in the pending list (logic), and the case is listed there.
+
+Findings on the corners
+-----------------------
+
+The loop was read again once it locked at tt, ss and ff: the output path with short runs at ss, and every sign-off bench for what it runs and what it costs. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R17
+     - high
+     - Duty bench at ss with mismatch: 3 of 12 samples give no output. odiv's latches never saturate (74 % of vcobuf's swing reaches their clock), so their offset is a DC shift that buffers 1 and 2 amplify until pseudo-differential buffer 3 stops switching.
+     - Remove the offset before any stage can clip, and clock the latches at vcobuf's full swing.
+     - Open (duty_low, duty_high in signoff/pending). The duty bench now takes VDDO from a regulator and the clock from a tank-like source at the corner (doc/notes/duty-input.md); 2 samples still give no output at ss.
+   * - R18
+     - high
+     - Duty at ss spans 36.7 to 58.0 %: no feedback sees out, so slicing, a width ratio and obuf's taper set the duty.
+     - A continuous duty-cycle loop from out's mean to the first CMOS stage's trip point, held through stops and mode changes.
+     - Open, with R17.
+   * - R19
+     - high
+     - Supply-induced jitter at ss 3.41 ps against 2 ps: obuf's five stages at a fanout of 1.6 give 0.85 ps/mV of the output edge, and the VCO adds 1.47 ps through its main-pair gate coupling to VDDL.
+     - A shorter obuf once the duty loop holds the duty, odiv's biases from the bias block, and less gate coupling in the VCO.
+     - Open (supply_jitter in signoff/pending).
+   * - R20
+     - medium
+     - Mode change: the output latch does not settle in one VCO period, the coupled first CMOS stage sags over a ÷4 low phase, the selects switch mid-phase, and at ss the ÷4 stack misses edges; the mode bench's 200-crossing test lets lost pulses through.
+     - ÷4 from a second current-mode ÷2, the select and stop retimed so that a change only lengthens a low phase, and the bench counts out's edges against the divider's.
+     - Open (odiv-mode-change in signoff/pending).
+   * - R21
+     - high
+     - After calibration band 6 moves about 80 MHz from -40 to 125 C, as wide as its lock window, and the trim kept at 27 C gives 0.634 V at -40 C against the 0.70 V threshold.
+     - A gate bias that tracks the main pair's threshold, and a varactor bias or tuning reserve that covers the tank's drift, with frozen-code runs and a model case.
+     - Open (temperature-drift, corner-crossings in signoff/pending).
+   * - R22
+     - high
+     - The sign-off took 503 CPU-minutes and 80 minutes on 8 cores with a store of ngspice runs shared between benches and with the fault copies, and several bench inputs were tt values or defaults at every corner.
+     - The store removed, so every bench and every fault copy makes its own runs. VCO runs on a light deck that takes the bias block and regulators from the bench's own operating point behind their output network; the settling run stops when vtune leaves 0.3 to 0.9 V; shorter spur runs; the model's tank on its own points. Pushing, regulator and path loads, the varactor load, the pump code and the pump bias measured at the corner.
+     - doc/notes/signoff-time.md (CPU-minutes by bench and corner before and after, and the time per step of each kind of run). The sign-off run of `.ci/run` on a fresh clone of d72d581 took 5020 s and 528.8 CPU-minutes, with all three faults caught; both stand in signoff/pending (ci-cpu-time) while they miss 60 minutes.

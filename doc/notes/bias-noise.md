@@ -54,7 +54,7 @@ The earlier block gave -30.8 dB from dac to vbm and -43.0 dB from the supply to 
 
 The trim buffer adds about 80 uA to the bias block's current (193 uA before, tt).
 
-Jitter and supply-induced jitter are estimates, as the model bench makes them. At tt they come from the model bench itself (python3 model/corner.py model through sim/runbench.py, build/biasnoise/model_tt), run before the last start-up changes (XCU, XMB0 and XMN79) and the wire loads of hold, holdb, ob, vs and vrr, which move no operating point and no filter. At ss and ff they come from the bench's own budget and supply functions on this netlist, called from a scratch script with the parameter files of the earlier netlist's model runs (build/biasnoise/bs_ss and bs_ff2, before those wire loads). At ff the script set rshunt=1e10 in the supply bench's decks, since with its own 1e12 the path decks found no operating point on the current netlist, with the earlier bias block as well. The earlier figures are those model runs.
+Jitter and supply-induced jitter are estimates, as the model bench makes them. At tt they come from the model bench itself (python3 benches/model_bench.py through sim/runbench.py, build/biasnoise/model_tt), run before the last start-up changes (XCU, XMB0 and XMN79) and the wire loads of hold, holdb, ob, vs and vrr, which move no operating point and no filter. At ss and ff they come from the bench's own budget and supply functions on this netlist, called from a scratch script with the parameter files of the earlier netlist's model runs (build/biasnoise/bs_ss and bs_ff2, before those wire loads). At ff the script set rshunt=1e10 in the supply bench's decks, since with its own 1e12 the path decks found no operating point on the current netlist, with the earlier bias block as well. The earlier figures are those model runs.
 
 | figure | limit | earlier, tt | tt | earlier, ss | ss | earlier, ff | ff |
 |---|---|---|---|---|---|---|---|

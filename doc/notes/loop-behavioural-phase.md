@@ -10,4 +10,4 @@ The deviation node is held at zero with .ic through the operating point, in the 
 
 ## Run
 
-model/corner.py settling runs at tt with the behavioural refbuf, pfd and cp, then with all three as transistors.
+benches/corner.py settling runs at tt with the behavioural refbuf, pfd and cp, then with all three as transistors.

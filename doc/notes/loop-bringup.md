@@ -4,7 +4,7 @@ The loop was first closed with the reference buffer, PFD and pump behavioural (m
 
 ## Results
 
-`make bringup CORNER=tt` (model/bringup.py), schematic, tt. Four settling runs side by side, 1 to 4 minutes each.
+`make bringup CORNER=tt` (benches/bringup.py), schematic, tt. Four settling runs side by side, 1 to 4 minutes each.
 
 | stage | freq_err_ppm | phase_err_ps | start offset (ps) |
 |---|---|---|---|

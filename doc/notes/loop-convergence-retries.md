@@ -10,4 +10,4 @@ sim/ngspice.py reruns a deck whose operating point failed, up to three times, ea
 
 ## Run
 
-Settling decks of model/corner.py at tt, and op-only variants of the same deck with reltol, rshunt and gmin changed one at a time.
+Settling decks of benches/corner.py at tt, and op-only variants of the same deck with reltol, rshunt and gmin changed one at a time.

@@ -16,7 +16,7 @@ The count now moves every feedback edge by one delay, chosen so that the edges s
 
 ## Results
 
-Loop bench by hand (`python3 sim/runbench.py --command "python3 model/corner.py loop"`, schematic). The first two columns re-count the sign-off run of 1c9a733 (build/signoff/harcc6/spec/loop/CORNER) from its saved waveforms, the other columns come from the runs named.
+Loop bench by hand (`python3 sim/runbench.py --command "python3 benches/corner.py loop"`, schematic). The first two columns re-count the sign-off run of 1c9a733 (build/signoff/harcc6/spec/loop/CORNER) from its saved waveforms, the other columns come from the runs named.
 
 | corner | 1c9a733, plain count | 1c9a733, centred count from the same cycles | fewest, most, centred, closing after 24 ns | count_spread | run |
 |---|---|---|---|---|---|

@@ -8,7 +8,7 @@ With the pump's up and down exchanged (tests/faults/pll_up_down_swapped.patch), 
 
 ## Fix
 
-model/corner.py `lock_figures` takes the worst of the window's average and the averages of its two halves of 10 cycles, tested in tests/test_corner.py with a feedback that runs 1 % slow and then 1 % fast.
+benches/corner.py `lock_figures` takes the worst of the window's average and the averages of its two halves of 10 cycles, tested in tests/test_corner.py with a feedback that runs 1 % slow and then 1 % fast.
 
 ## Results
 

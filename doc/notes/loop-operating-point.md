@@ -10,4 +10,4 @@ The transistor run holds both buffered clocks (xpll.vcoclk and xpll.outclk) low 
 
 ## Run
 
-Hand runs of the probe deck of model/corner.py at tt, first with all instances of blocks/pll.sp, then with the groups bias and LDOs, plus VCO and monitors, plus vcobuf and fbdiv, plus the reference path, plus the output path.
+Hand runs of the probe deck of benches/corner.py at tt, first with all instances of blocks/pll.sp, then with the groups bias and LDOs, plus VCO and monitors, plus vcobuf and fbdiv, plus the reference path, plus the output path.

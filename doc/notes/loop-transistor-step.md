@@ -14,7 +14,7 @@ The step run is compared with a second run that is the same in every respect but
 
 ## Results
 
-model/corner.py transistor run at tt, band 6, trim 29, schematic, run by hand with the corner bench's code; the loop bench in the sign-off run of .ci/run gave the same figures.
+benches/corner.py transistor run at tt, band 6, trim 29, schematic, run by hand with the corner bench's code; the loop bench in the sign-off run of .ci/run gave the same figures.
 
 | figure | value |
 |---|---|

@@ -25,7 +25,7 @@ When the trim search fails, the tank is fitted at the top code and amp_v comes f
 
 At a sign-off corner the trim search usually ends after its first round (doc/notes/vco-bench-runtime.md), so amp_v is linear between code 0, the lowest passing code and the code below it, the kept code, and the top code from the 26 ns start run. The search over the whole range also measured codes between those and the top code itself, which moved amp_v at tt by at most 0.4 % (code 17) and the top code by 0.4 % (0.8394 V from the start run against 0.8425 V from a trim run).
 
-On the model bench at tt (`python3 model/corner.py model`, build/citime/model_tt_after, against the sign-off run of 1c9a733) the trim search took 3 runs instead of 5, and one tank point (band 5 at 0.45 V) moved by 44 kHz because its run now pauses one time step past 22 ns. bw_mhz went from 3.219 to 3.218 MHz at the high end of the sweep, jitter_ps from 1.8989 to 1.8995 ps and supply_dj_ps from 4.8581 to 4.8579 ps. pm_deg (61.37°), lock_us (13.020 µs), assert_failures (0) and vco_fom_db (-176.87 dB) did not move.
+On the model bench at tt (`python3 benches/model_bench.py`, build/citime/model_tt_after, against the sign-off run of 1c9a733) the trim search took 3 runs instead of 5, and one tank point (band 5 at 0.45 V) moved by 44 kHz because its run now pauses one time step past 22 ns. bw_mhz went from 3.219 to 3.218 MHz at the high end of the sweep, jitter_ps from 1.8989 to 1.8995 ps and supply_dj_ps from 4.8581 to 4.8579 ps. pm_deg (61.37°), lock_us (13.020 µs), assert_failures (0) and vco_fom_db (-176.87 dB) did not move.
 
 ## Cause
 

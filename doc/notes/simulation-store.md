@@ -34,3 +34,7 @@ Its run folders showed where the time goes. Each of the VCO, model, spur, loop a
 At tt the power bench ran the whole loop's probe and held runs first and the loop bench took them. The figures are those of the hand runs with the same code (model bench at tt, ss and ff, power at tt) to the last printed digit. Against the 66 minutes of the model bench at tt in the stopped run, the store and the shared tank points saved 18; the loop bench at tt fell from 56 minutes by hand to 24.
 
 The sign-off still misses both aims on this machine: 80 minutes of wall time against 60, and 503 CPU-minutes against about 200. What is left is in the runs that no other bench makes: the supply bench in the model bench, the settling and whole-loop runs of the loop bench and of the up/down fault, and the VCO bench's 34 band runs a corner.
+
+## Removed
+
+The store was later removed, because a run that one bench makes must not stand in for another bench's run or for a fault copy's. sim/ngspice.py now runs every deck, `.ci/run` sets no store, the power bench's held run has its own length again and the model bench fits the tank on its own points. doc/notes/signoff-time.md gives the CPU time without the store.

@@ -517,10 +517,8 @@ def tuning_load(header, netlist, folder, fit, jobs=None):
     """The varactors' load on vtune at this corner, in the fitted band at the lock point, and where it came from."""
     from sim import vco as vcobench
 
-    measure_load = getattr(vcobench, "vtune_load", None)
-    if measure_load is None:
-        return vcobench.VTUNE_LOAD_F, "sim/vco.py's constant, since it has no vtune_load yet"
-    load = float(measure_load(header, netlist, folder / "vtune_load", fit["band"], fit["trim"], fit["vlock"], jobs))
+    load = float(vcobench.vtune_load(header, netlist, folder / "vtune_load", fit["band"], fit["trim"], fit["vlock"],
+                                     jobs))
     if not 0 < load < 10e-12:
         raise LoopMeasureError(f"the varactors' load on vtune comes out at {load:.3e} F")
     return load, f"measured at this corner in band {fit['band']} at {fit['vlock']:.3f} V"

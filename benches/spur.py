@@ -161,13 +161,7 @@ def likely_lock(header):
     """(band, tuning points, skew of zero charge) of LIKELY_LOCK at the header's corner, or None."""
     from sim import vco as vcobench
 
-    corner = vcobench.corner_of(header)
-    if corner is None:
-        return None
-    for (process, temp, vdd), likely in LIKELY_LOCK.items():
-        if corner[0] == process and abs(corner[1] - temp) < 0.5 and abs(corner[2] - vdd) < 1e-3:
-            return likely
-    return None
+    return vcobench.corner_entry(header, LIKELY_LOCK)
 
 
 def outer_point(row, target, points=TUNE_POINTS):
@@ -370,7 +364,7 @@ def bias_deck(header, netlist, vlock, load, code, vddl):
     """The ripple run's deck with the whole bias block at its operating point, echoing the mirror gate and vmid,
     and vmid's output resistance from an AC probe at 1 Hz."""
     deck = lock_deck(header, netlist, 0.0, vlock, True, load, code, vddl)
-    netlist_part = deck[:deck.index(f"Vhold vcp 0")]
+    netlist_part = deck[:deck.index("Vhold vcp 0")]
     return "\n".join([
         netlist_part.rstrip("\n"),
         *filter_lines(vlock, load),

@@ -198,35 +198,14 @@ vpg pg 0 {lines['pg']:.7g}
 xmpk ibpk pg vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10"""
 
 
-# A tuning step moves vtune through the loop filter's 6k in about 2.5 ns a time constant, so rtune is shorted for
-# the first nanosecond after each step and vtune lands within microvolts. The switch is open (1 Tohm) in every
-# measuring window.
-STEP_EDGE = 10e-12
-STEP_SHORT = 1e-9
+def tuning_source(vtune):
+    """The loop filter's output voltage behind its 6k."""
+    return f"vtsrc vtsrc 0 {vtune}\nrtune vtsrc vtune 6k"
 
 
-def tuning_source(vtune, steps=None):
-    """The loop filter's output voltage: vtune, or vtune stepped to each (time, volts) of steps in turn, with rtune
-    shorted for STEP_SHORT after each step."""
-    if not steps:
-        return f"vtsrc vtsrc 0 {vtune}\nrtune vtsrc vtune 6k"
-    corners, control = [f"0 {vtune:g}"], ["0 0"]
-    level = vtune
-    for time, volts in steps:
-        corners += [f"{time:.6g} {level:g}", f"{time + STEP_EDGE:.6g} {volts:g}"]
-        control += [f"{time:.6g} 0", f"{time + STEP_EDGE:.6g} 1", f"{time + STEP_SHORT:.6g} 1",
-                    f"{time + STEP_SHORT + STEP_EDGE:.6g} 0"]
-        level = volts
-    return f"""vtsrc vtsrc 0 pwl({' '.join(corners)})
-rtune vtsrc vtune 6k
-vstep step 0 pwl({' '.join(control)})
-sstep vtsrc vtune step 0 tuning_step
-.model tuning_step sw vt=0.5 vh=0 ron=50 roff=1e12"""
-
-
-def _tank(vtune, kick, steps=None, drive=None):
+def _tank(vtune, kick, drive=None):
     if drive is None:
-        drive = f"* loop filter output as seen from vtune\n{tuning_source(vtune, steps)}\nctune vtune 0 0.2p"
+        drive = f"* loop filter output as seen from vtune\n{tuning_source(vtune)}\nctune vtune 0 0.2p"
     return f"""* vco, its supply measured alone
 vmeas vddl vcosup 0
 xvco vcosup 0 outp outn vtune vbm vba vbv b0 b1 b2 b3 vco
@@ -263,10 +242,9 @@ def _preamble(title, header, netlist):
 
 
 def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from=SAVE_FROM, extra_save="", kick=KICK_A,
-             extend=None, lines=None, steps=None):
+             extend=None, lines=None):
     """Transient of the VCO with its loads. With lines (operating_point's answer for this trim code) the bias block
-    and the regulators are replaced by their DC outputs behind their output resistance and network; steps moves
-    vtune during the run (tuning_source)."""
+    and the regulators are replaced by their DC outputs behind their output resistance and network."""
     if lines is None:
         blocks = _full_blocks("xldol vdd 0 en vref vddl ldo" if vddl is None else f"vddl vddl 0 {vddl}")
     else:
@@ -288,7 +266,7 @@ def vco_deck(header, netlist, band, vtune, trim, vddl=None, stop=STOP, save_from
 
 {blocks}
 
-{_tank(vtune, kick, steps)}
+{_tank(vtune, kick)}
 .save {saved}
 
 .control
@@ -708,14 +686,19 @@ def corner_of(header):
     return process.group(1), float(temp.group(1)), float(vdd.group(1))
 
 
-def likely_lowest(header):
+def corner_entry(header, table):
+    """The entry of table, keyed by (process, temperature, supply), for the header's corner, or None."""
     corner = corner_of(header)
     if corner is None:
         return None
-    for (process, temp, vdd), code in LIKELY_LOWEST.items():
+    for (process, temp, vdd), entry in table.items():
         if corner[0] == process and abs(corner[1] - temp) < 0.5 and abs(corner[2] - vdd) < 1e-3:
-            return code
+            return entry
     return None
+
+
+def likely_lowest(header):
+    return corner_entry(header, LIKELY_LOWEST)
 
 
 def light_lines(header, netlist, folder, codes, known, jobs=None):

@@ -1,6 +1,6 @@
 # VCO: further tuning points from a settled tank
 
-A band's second tuning point could start from the tank already settled at the first one instead of from the operating point and the kick. `vco_deck(..., steps=[(time, volts), ...])` steps the loop filter's output voltage during a run for this. Because vtune reaches the varactors through the filter's 6 kohm, about 2.5 ns a time constant, a plain step left vtune 0.6 mV short after 24 ns, so the 6 kohm is shorted for the first nanosecond after each step by a switch of 50 ohm (1 Tohm open, so it is out of every measuring window). vtune then lands within 0.1 mV.
+A band's second tuning point could start from the tank already settled at the first one instead of from the operating point and the kick. For the trial, vco_deck took a list of (time, volts) steps of the loop filter's output voltage during a run; that option was removed again once the trial showed no saving. Because vtune reaches the varactors through the filter's 6 kohm, about 2.5 ns a time constant, a plain step left vtune 0.6 mV short after 24 ns, so the 6 kohm is shorted for the first nanosecond after each step by a switch of 50 ohm (1 Tohm open, so it is out of every measuring window). vtune then lands within 0.1 mV.
 
 The tank does not follow the step quietly. Its amplitude rises by 9 % within 2 ns of the step (0.736 to 0.806 V at tt) and relaxes over the same 10 to 15 ns as after the kick, and the frequency follows it.
 

@@ -178,6 +178,11 @@ def loop_edges(folder):
     return time, signals, ref, fb
 
 
+def frequency_error_ppm(edges, reference_hz):
+    """Error of the mean frequency of a run of edges against the reference, in ppm."""
+    return abs((edges.size - 1) / (edges[-1] - edges[0]) / reference_hz - 1.0) * 1e6
+
+
 def lock_figures(ref, fb, reference_hz):
     if fb.size < FREQUENCY_CYCLES + 1 or ref.size < FREQUENCY_CYCLES + 1:
         raise LoopMeasureError(f"too few edges to judge lock ({ref.size} reference, {fb.size} feedback)")
@@ -185,7 +190,7 @@ def lock_figures(ref, fb, reference_hz):
     last = fb[-(FREQUENCY_CYCLES + 1):]
     half = FREQUENCY_CYCLES // 2
     windows = (last, last[:half + 1], last[half:])
-    freq_err_ppm = max(abs((edges.size - 1) / (edges[-1] - edges[0]) / reference_hz - 1.0) for edges in windows) * 1e6
+    freq_err_ppm = max(frequency_error_ppm(edges, reference_hz) for edges in windows)
     offsets = measure.edge_offsets(ref, fb[-PHASE_CYCLES:])
     return freq_err_ppm, abs(float(np.mean(offsets))) * 1e12
 
@@ -206,7 +211,7 @@ def left_range_figures(fit, time, vtune, ref, fb):
     measured = 0.0
     last = fb[-(FREQUENCY_CYCLES + 1):]
     if last.size >= 3:
-        measured = abs((last.size - 1) / (last[-1] - last[0]) / REFERENCE_HZ - 1.0) * 1e6
+        measured = frequency_error_ppm(last, REFERENCE_HZ)
     figures["freq_err_ppm"] = max(measured, figures["range_error_ppm"])
     after = fb[fb > ref[0]] if ref.size else fb[:0]
     figures["phase_err_ps"] = (abs(float(np.mean(measure.edge_offsets(ref, after[-PHASE_CYCLES:])))) * 1e12

@@ -94,7 +94,7 @@ The first transistor loop showed that no CMOS gate divides at the VCO rate on VD
      - high
      - Nine CMOS stages in the output path and 0.45 ns in the feedback path add 3.4 ps of supply jitter at ss.
      - Each path is budgeted from its schematic delay at ss, and the LDO rejects 18 dB at 10 MHz on VDDL and 20 dB on VDDO.
-     - benches/ldo.sp: -23.3 dB (VDDL) and -23.4 dB (VDDO) at ss, each at its instance's load. benches/supply.py prints each path's share through the loop: at ss VCO 1.18, feedback 0.34, bias 0.21 and output 1.33 ps, 3.06 ps in the worst phase of every path, so supply_jitter stays pending (doc/notes/supply-jitter.md). The VCO's VDDL sensitivity at 10 MHz (about 200 MHz/V against -23 MHz/V at DC) is the largest share.
+     - benches/ldo.sp: -23.3 dB (VDDL) and -23.4 dB (VDDO) at ss, each at its instance's load. benches/supply.py prints each path's share through the loop: at ss VCO 1.18, feedback 0.34, bias 0.21 and output 1.33 ps, 3.06 ps in the worst phase of every path, so supply_jitter stays pending (doc/notes/supply-jitter.md). The VCO's share is the largest: a 10 MHz ripple on the regulators' supply moves it by about 200 MHz per volt of the ripple that reaches VDDL. That figure is not VDDL's own pushing (-23 MHz/V at DC), which rises with frequency and was not measured as a curve.
    * - R14
      - high
      - The current-mode divide-by-2 at ss reaches about 5.9 GHz with rppd at its worst case, against the 6.62 GHz needed.

@@ -14,7 +14,7 @@ refin ─► refbuf ─► refck ───────────────�
 
 ## Results
 
-The loop locks at tt, ss and ff in the settling run, with a behavioural oscillator and /24 fitted to their transistor benches at each corner, as the specification allows for a run longer than 30 minutes. Ten reference cycles of the whole PLL on transistors then count 24 VCO cycles in every reference cycle and correct a 50 ps phase step with the right sign at all three corners, and the real-number model's correction of the same step agrees within 9 %. pll_ctrl calibrates the real-number model from reset at every reference from 245 to 255 MHz, and its own bench, reset test and flow pass. The rows that miss are in signoff/pending with their figures and reasons: the duty cycle at ss with mismatch and the supply-induced jitter at ss. Figures marked schematic come from transistor simulations, figures marked model from the real-number model with parameters fitted at the corner. None is from an extracted layout.
+The loop locks at tt, ss and ff in the settling run, with a behavioural oscillator and /24 fitted to their transistor benches at each corner, as the specification allows for a run longer than 30 minutes. Ten reference cycles of the whole PLL on transistors then count 24 VCO cycles in every reference cycle and correct a 50 ps phase step with the right sign at all three corners, and the real-number model's correction of the same step agrees within 9 %. pll_ctrl calibrates the real-number model from reset at every reference from 245 to 255 MHz, and its own bench, reset test and flow pass. The rows that miss are in signoff/pending with their figures and reasons: in the sign-off run, the duty cycle at ss with mismatch and the supply-induced jitter at ss. Start-up and lock fail as well in two runs outside the sign-off, on the netlists of c98bd56: at ss, 1.14 V and -40 C, a crossing of the stated ranges, the VCO's top trim code reaches 0.59 V against the detector's 0.70 V, so calibration ends in cal_fail and the PLL does not lock there, and the duty cycle is out of its limits at 55.8 to 56.3 % (`make crossings`); and codes calibrated at one temperature do not hold across -40 to 125 C: band 6 calibrated at -40 C loses the 6.0 GHz lock window at 125 C, and the trim kept at 27 C gives 0.634 V at -40 C against amp_ok's 0.70 V (`make drift` at tt). Figures marked schematic come from transistor simulations, figures marked model from the real-number model with parameters fitted at the corner. None is from an extracted layout.
 
 The figures are from the sign-off run of `.ci/run` on a fresh clone of commit d72d581 (build/signoff/harcc6/spec/table.md there), unless stated otherwise. Every bench made its own runs at its own corner, with the loads, pushing, varactor load and pump code of that corner.
 
@@ -31,7 +31,7 @@ The figures are from the sign-off run of `.ci/run` on a fresh clone of commit d7
 | phase margin, worst | 50° | 62.2 | 62.1 | 61.6 | model |
 | lock from reset, worst over 245 to 255 MHz and both output modes | 20 µs | 11.7 | 13.5 | 11.7 | model, with the LDO state at 2.0 µs |
 | model assertions failed | 0 | 0 | 0 | 0 | model |
-| integrated jitter, 10 kHz to 50 MHz, 3 GHz output | 1.5 ps | 0.94 | 1.33 | 1.40 | estimate from ISF and .noise sensitivities (model/budget.py), not a noise simulation; the VCO's supply share takes the pushing measured at 10 MHz at every offset, an upper bound below 10 MHz (doc/notes/model-bench-runtime.md) |
+| integrated jitter, 10 kHz to 50 MHz, 3 GHz output | 1.5 ps | 0.94 | 1.33 | 1.40 | estimate from ISF and .noise sensitivities (model/budget.py), not a noise simulation; the VCO's supply share takes one figure at every offset: the VCO's frequency modulation from a 10 MHz ripple on the regulators' supply, per volt of the ripple that reaches VDDL (the supply bench's vco_pushing_mhz_per_v). That is not VDDL's own pushing, which rises with frequency and was not measured as a curve, so the share is neither an upper nor a lower bound (doc/notes/supply-jitter.md) |
 | VCO figure of merit at 1 MHz (stretch) | -172 dB | -175.2 | | | same estimate |
 | supply-induced jitter, 20 mV pp at 10 MHz | 2 ps pp | 1.67 | 3.41 | 1.81 | schematic sensitivities (benches/supply.py) through the fitted loop |
 | VCO range over the bands | 5.88 to 6.12 GHz | 5.60 to 6.32 | 5.46 to 6.22 | 5.72 to 6.41 | schematic: `benches/vco.py --rows` on the light deck (trim codes 18, 25, 12) |

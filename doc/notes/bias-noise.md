@@ -17,7 +17,7 @@ The trim buffer is a five-transistor amplifier with a PMOS pair (XMB2, XMB3) on 
 
 In the earlier block vbm, vba and vbv each left through two 80 ns sections (corners near 2 MHz), and only vbm's were bypassed, by fast. The model bench at tt gave 1.94 ps of integrated jitter, of which vbm gave 1.66 ps, vba 0.76 ps and vbv 0.53 ps. At 1 MHz, about 80 % of vbm's 116 nV/rtHz came from the bandgap core (XMP1, XMP2, XR1, the pnps) through the DAC mirrors and XRDAC, and 15 % from the two filter resistors (.noise of the budget's lines deck at tt, by device). vbm moves the VCO by -665 MHz/V, 2.7 times Kvco, so a filter with its corner near the loop bandwidth could not remove this.
 
-The same lines carried most of the supply-induced jitter. At 10 MHz the VCO moved by 664 MHz per volt of VDDL against -23 MHz/V at DC (benches/supply.py at tt). With the bias block's supply quiet, vbm still rippled by 1.20 mV pp for 1.39 mV pp on VDDL, vba by 0.96 mV and vbv by 0.60 mV. The tank's common mode is VDDL, and each main-pair gate sees it through XC1 or XC2 (2.4 pF) against its 4 kohm gate resistor, while vbm's filter ended in 0.5 pF, 32 kohm at 10 MHz. vbm therefore followed VDDL at 0.86 of its ripple, which at -665 MHz/V gave 800 of the 920 kHz pp of modulation. vba and vbv were coupled in the same way through XC3, XC4 and XC7, XC8. The bias block's own share, 397 kHz pp, came mostly through vref: the mirror's supply ripple reached vref at -39 dB, and both regulators doubled it onto their outputs.
+The same lines carried most of the supply-induced jitter. At 10 MHz the VCO moved by 664 MHz per volt of the ripple that reached VDDL, with the ripple on the regulators' supply (benches/supply.py at tt; not VDDL's own pushing, which is -23 MHz/V at DC). With the bias block's supply quiet, vbm still rippled by 1.20 mV pp for 1.39 mV pp on VDDL, vba by 0.96 mV and vbv by 0.60 mV. The tank's common mode is VDDL, and each main-pair gate sees it through XC1 or XC2 (2.4 pF) against its 4 kohm gate resistor, while vbm's filter ended in 0.5 pF, 32 kohm at 10 MHz. vbm therefore followed VDDL at 0.86 of its ripple, which at -665 MHz/V gave 800 of the 920 kHz pp of modulation. vba and vbv were coupled in the same way through XC3, XC4 and XC7, XC8. The bias block's own share, 397 kHz pp, came mostly through vref: the mirror's supply ripple reached vref at -39 dB, and both regulators doubled it onto their outputs.
 
 ## Fix
 

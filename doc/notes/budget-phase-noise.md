@@ -10,7 +10,7 @@ The VCO runs with the bias block, both regulators, both buffers and the peak det
 | varactor bias resistors, low frequency | noise at each varactor gate times Kvco times its share of the varactor width |
 | vbv line | bias block's .noise on vbv, through the vbv-fed share of Kvco and the gate's RC |
 | vbm and vba lines | bias block's .noise, times the frequency shift of a restarted run with the line stepped by 10 mV (and the gate nodes behind its resistors moved with it) |
-| VDDL | regulator's .noise at the VCO's current plus the feedback path's, times the pushing. In the model bench both come from the supply bench at the corner (its pushing at 10 MHz and its loads run); a hand run of budget.py takes the parameters' pushing, else the 40 MHz/V limit, and 2.2 mA |
+| VDDL | regulator's .noise at the VCO's current plus the feedback path's, times the pushing. In the model bench both come from the supply bench at the corner (its vco_pushing_mhz_per_v at 10 MHz, which supply-jitter.md defines, and its loads run); a hand run of budget.py takes the parameters' pushing, else the 40 MHz/V limit, and 2.2 mA |
 | pump | .noise of cp at vcp 0.6 V with up and dn on, scaled by the on-time fraction (pfd reset time times the reference) |
 | R1, R3 | 4kTR through the filter's transfer to vtune |
 | refbuf, pfd, feedback divider | each stage's noise current at its output crossing, integrated over its transition and divided by its charging current |

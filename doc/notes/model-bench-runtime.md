@@ -33,7 +33,7 @@ The supply bench is 42 % of the bench and the VCO runs of the fit another 35 %.
 |---|---|---|
 | VCO supply current in the path runs | 3.75 mA (tt, band 6, trim 28) | the fit's run at the named band, 0.6 V and the kept trim code |
 | divider and odiv with obuf currents in the VCO runs, the path runs' start sinks | 1.14, 3.51, 0.34 and 1.36 mA (tt) | a 12 ns loads run of the path deck without ripple (buffers metered apart from the dividers), mean from 4 to 12 ns against the operating point |
-| pushing in the budget's VDDL share | 40 MHz/V (the architecture's limit) | the supply bench's pushing at 10 MHz |
+| gain of the budget's VDDL share | 40 MHz/V (the architecture's limit) | the supply bench's vco_pushing_mhz_per_v, not VDDL's own pushing (Results below) |
 | regulator loads of the budget's lines run | 2.2 mA on VDDL besides the VCO, 4.0 mA on VDDO | the loads run's feedback path and output path currents |
 | varactor load on vtune in the filter fit | 0.15 pF (tt) | sim.vco.vtune_load at the named band, kept trim code and 0.6 V |
 | pump bias in the PFD run | an ideal 25 µA | the bias block's ibcp |
@@ -73,7 +73,7 @@ The bandwidth moved by more than a tenth of its margin. Refitting the tank on su
 
 lock_us rose by 0.77 µs, 0.5 µs of it the longer LDO state of pll_ctrl (d6f1c30).
 
-jitter_ps rose because the VDDL share now takes the pushing that the supply bench measures at 10 MHz (298 MHz/V at ss) instead of the 40 MHz/V limit: jitter_ldo_vddl_ps went from 0.176 to 1.281 ps, and every other source moved by less than 0.003 ps. The pushing is known at 10 MHz only and is applied at every offset. At DC it is -22.6 MHz/V (vco-pushing.md), so below about 10 MHz the figure is an upper bound.
+jitter_ps rose because the VDDL share now takes the supply bench's vco_pushing_mhz_per_v (298 MHz/V at ss) instead of the 40 MHz/V limit: jitter_ldo_vddl_ps went from 0.176 to 1.281 ps, and every other source moved by less than 0.003 ps. That figure is the VCO's frequency modulation from a 10 MHz ripple on the regulators' supply, per volt of the ripple that reaches VDDL, and the budget applies it at every offset. It is not VDDL's own pushing, which is -22.6 MHz/V at DC (vco-pushing.md), rises with frequency and was not measured as a curve, so the share is neither an upper nor a lower bound at any offset.
 
 The supply bench's loads at ss were 4.47 mA for the VCO (3.75 mA before), 0.97 mA for the divider (1.14 mA) and 6.01 mA for odiv with obuf (3.51 mA). dj_output moved by 0.001 ps and dj_vco by 0.04 ps, within the VCO fit's spread of 27 %.
 
@@ -86,7 +86,7 @@ At tt the bench on 9c523dc as committed (build/model/after_tt, with sim/vco.py o
 | bw_mhz | 2.78 to 3.56 | 2.641 to 3.578 |
 | pm_deg | 62.1 | 62.03 |
 | lock_us | 11.2 | 11.688 |
-| jitter_ps | 0.29 | 0.965 (pushing 262.7 MHz/V, jitter_ldo_vddl_ps 0.932) |
+| jitter_ps | 0.29 | 0.965 (vco_pushing_mhz_per_v 262.7, jitter_ldo_vddl_ps 0.932) |
 | vco_fom_db | -178.1 | -178.18 |
 | supply_dj_ps (dj_vco, dj_output) | 1.81 | 1.760 (0.668, 0.691) |
 

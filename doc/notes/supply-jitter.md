@@ -6,7 +6,7 @@ benches/supply.py puts a 20 mV peak-to-peak, 10 MHz ripple on the 1.2 V supply a
 
 | path | modulated quantity | reaches the output through |
 |---|---|---|
-| vco | VCO frequency, through VDDL | the loop's high pass, 1 / (1 + G) |
+| vco | VCO frequency, through the regulators' supply: VDDL, and in these runs also VDDO, ldo_en and the band bits | the loop's high pass, 1 / (1 + G) |
 | bias | VCO frequency, through vbm, vba, vbv (and vref into both regulators) | the loop's high pass |
 | feedback | delay of vcobuf, prediv, div2, div3 (VDDL) and lvlsh (1.2 V) | the loop's low pass, -G / (1 + G) |
 | output | delay of vcobuf, odiv and obuf into 150 fF (VDDO) | directly |
@@ -54,7 +54,7 @@ Schematic, benches/supply.py through sim/runbench.py on the blocks of the workin
 | \|1 / (1 + G)\|, \|G / (1 + G)\| at 10 MHz | | 1.137, 0.159 | 1.125, 0.140 | 1.108, 0.141 |
 | VDDL ripple in the VCO runs, mV pp (rejection) | | 1.39 (-23.2 dB) | 1.72 (-21.3 dB) | 1.29 (-23.8 dB) |
 | VDDO ripple in the path runs, mV pp (rejection) | | 1.05 (-25.6 dB) | 1.41 (-23.0 dB) | 1.01 (-26.0 dB) |
-| VCO modulation through VDDL, kHz pp (MHz per V of VDDL) | | 259 (186) | 396 (230) | 260 (202) |
+| VCO modulation from the regulators' supply, kHz pp (MHz per V of the VDDL ripple) | | 259 (186) | 396 (230) | 260 (202) |
 | vbm, vba, vbv ripple, uV pp | | 388, 227, 211 | 256, 200, 141 | 572, 466, 277 |
 | feedback delay modulation before the loop, ps pp | | 1.30 | 2.40 | 1.12 |
 | lvlsh's share of it, ps pp (lvlsh delay) | | 0.24 (86 ps) | 0.76 (111 ps) | 0.13 (69 ps) |
@@ -64,7 +64,7 @@ Schematic, benches/supply.py through sim/runbench.py on the blocks of the workin
 
 Runs: build/supply/run_tt, run_ss and run_ff.
 
-The limit of 2 ps is missed at every corner. At ff the VCO's amplitude loop has not settled by 40 ns (top trim code, 0.90 V), the two polarities do not cancel its wander, and the VCO and bias figures there move by up to 45 % with the fit's order, so they are known only to about that. The bias block also passes more ripple to vbm and vba at ff (572 and 466 uV pp), and the bias path reaches 0.74 ps there. The VCO path is 2.9 times its budget at tt and 4.4 times at ss. At 10 MHz the VCO moves by 186 to 230 MHz per volt of VDDL, against -22.6 MHz/V at DC (vco-pushing.md). The DC figure rests on two thirds of the varactor width taking its gate bias from VDDL through 30 kohm, and that branch's pole near 13 MHz leaves the cancellation well out of phase at 10 MHz. The output path is within its budget at tt and 0.23 ps over it at ss, where obuf alone takes 263 ps. The output path moves by 0.79 (tt) and 0.94 ps (ss) per mV of VDDO, about twice what obuf's delay at 1.8 % per 10 mV accounts for, so odiv's resistor-loaded stages and its first CMOS stage carry about half of it. The feedback path is at its budget at tt and 0.12 ps over at ss, where lvlsh on the 1.2 V supply gives a third of the delay modulation. The bias lines are 0.01 to 0.06 ps over their budget at tt and ss.
+The limit of 2 ps is missed at every corner. At ff the VCO's amplitude loop has not settled by 40 ns (top trim code, 0.90 V), the two polarities do not cancel its wander, and the VCO and bias figures there move by up to 45 % with the fit's order, so they are known only to about that. The bias block also passes more ripple to vbm and vba at ff (572 and 466 uV pp), and the bias path reaches 0.74 ps there. The VCO path is 2.9 times its budget at tt and 4.4 times at ss. At 10 MHz the VCO moves by 186 to 230 MHz per volt of the ripple that reaches VDDL. That figure (vco_pushing_mhz_per_v) is the VCO's frequency modulation from the ripple on the regulators' supply, which in the VCO runs also moves VDDO, ldo_en and the band bits, divided by the ripple on VDDL alone; it is not VDDL's own pushing. The model bench's jitter estimate takes it as the gain of its VDDL share at every offset, so that share is neither an upper nor a lower bound. VDDL's own pushing is -22.6 MHz/V at DC (vco-pushing.md) and rises with frequency; it was not measured as a curve. The DC figure rests on two thirds of the varactor width taking its gate bias from VDDL through 30 kohm, and that branch's pole near 13 MHz leaves the cancellation well out of phase at 10 MHz. The output path is within its budget at tt and 0.23 ps over it at ss, where obuf alone takes 263 ps. The output path moves by 0.79 (tt) and 0.94 ps (ss) per mV of VDDO, about twice what obuf's delay at 1.8 % per 10 mV accounts for, so odiv's resistor-loaded stages and its first CMOS stage carry about half of it. The feedback path is at its budget at tt and 0.12 ps over at ss, where lvlsh on the 1.2 V supply gives a third of the delay modulation. The bias lines are 0.01 to 0.06 ps over their budget at tt and ss.
 
 ## Run time
 

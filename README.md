@@ -14,7 +14,7 @@ refin ─► refbuf ─► refck ───────────────�
 
 ## Results
 
-The loop locks at tt, ss and ff in the settling run, with a behavioural oscillator and /24 fitted to their transistor benches at each corner, as the specification allows for a run longer than 30 minutes. Ten reference cycles of the whole PLL on transistors then count 24 VCO cycles in every reference cycle and correct a 50 ps phase step with the right sign at all three corners, and the real-number model's correction of the same step agrees within 9 %. pll_ctrl calibrates the real-number model from reset at every reference from 245 to 255 MHz, and its own bench, reset test and flow pass. The rows that miss are in signoff/pending with their figures and reasons: in the sign-off run, the duty cycle at ss with mismatch and the supply-induced jitter at ss. Start-up and lock fail as well in two runs outside the sign-off, on the netlists of c98bd56: at ss, 1.14 V and -40 C, a crossing of the stated ranges, the VCO's top trim code reaches 0.59 V against the detector's 0.70 V, so calibration ends in cal_fail and the PLL does not lock there, and the duty cycle is out of its limits at 55.8 to 56.3 % (`make crossings`); and codes calibrated at one temperature do not hold across -40 to 125 C: band 6 calibrated at -40 C loses the 6.0 GHz lock window at 125 C, and the trim kept at 27 C gives 0.634 V at -40 C against amp_ok's 0.70 V (`make drift` at tt). Figures marked schematic come from transistor simulations, figures marked model from the real-number model with parameters fitted at the corner. None is from an extracted layout.
+The loop locks at tt, ss and ff in the settling run, with a behavioural oscillator and /24 fitted to their transistor benches at each corner, as the specification allows for a run longer than 30 minutes. Ten reference cycles of the whole PLL on transistors then count 24 VCO cycles in every reference cycle and correct a 50 ps phase step with the right sign at all three corners, and the real-number model's correction of the same step agrees within 9 %. pll_ctrl calibrates the real-number model from reset at every reference from 245 to 255 MHz, and its own bench, reset test and flow pass. The rows that miss are in signoff/pending with their figures and reasons: in the sign-off run, the duty cycle at ss with mismatch and the supply-induced jitter at ss. Start-up and lock fail as well in two sets of block runs outside the sign-off, on the netlists of c98bd56: at ss, 1.14 V and -40 C, a crossing of the stated ranges, the VCO's top trim code reaches 0.59 V against the detector's 0.70 V, so calibration, which waits for amp_ok at the top code, ends in cal_fail and the PLL does not lock there (the VCO bench ran at that crossing, the loop did not), and the duty cycle without mismatch is out of its limits at 55.8 to 56.3 % (`make crossings`); and codes calibrated at one temperature do not hold across -40 to 125 C: band 6 calibrated at -40 C loses the 6.0 GHz lock window at 125 C, and the trim kept at 27 C gives 0.634 V at -40 C against amp_ok's 0.70 V (`make drift` at tt). Figures marked schematic come from transistor simulations, figures marked model from the real-number model with parameters fitted at the corner. None is from an extracted layout.
 
 The figures are from the sign-off run of `.ci/run` on a fresh clone of commit d72d581 (build/signoff/harcc6/spec/table.md there), unless stated otherwise. Every bench made its own runs at its own corner, with the loads, pushing, varactor load and pump code of that corner.
 
@@ -70,7 +70,7 @@ A block bench at one corner, for example the LDO at ss:
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: `signoff run signoff/harcc6.toml` runs every bench of the configuration at its corners and holds each figure to the specification's limits, which are copied unchanged into signoff/harcc6.limits.toml. Only a last line of SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their reasons, and `.ci/run` prints that list and the CPU time that the sign-off took. Every bench makes each ngspice run that its rows need, and signoff's fault copies simulate again; no run passes between benches and nothing is stored between runs. The run of `.ci/run` on a fresh clone of d72d581 ended SIGNOFF OPEN (only pending rows failed; the three faults caught) and took 5020 s of wall time and 528.8 CPU-minutes on 8 cores (specification 3609 s, faults 1382 s). Neither the 60 minutes nor the 200 CPU-minutes that a 2-core machine would need are reached yet (signoff/pending, ci-cpu-time); doc/notes/signoff-time.md gives the CPU time of each bench and corner.
+`signoff` is a tool that the project needs: `signoff run signoff/harcc6.toml` runs every bench of the configuration at its corners and holds each figure to the specification's limits, which are copied unchanged into signoff/harcc6.limits.toml. Only a last line of SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending with their reasons, and `.ci/run` prints that list and the CPU time that the sign-off took. Every bench makes each ngspice run that its rows need, and signoff's fault copies simulate again; no run passes between benches and nothing is stored between runs. The run of `.ci/run` on a fresh clone of 826c753, with nothing beside it and HOME unset, ended SIGNOFF OPEN (only pending rows failed; the three faults caught) and took 2366 s of wall time and 252.7 CPU-minutes on 8 cores (specification 1728 s, faults 613 s). The run on a fresh clone of d72d581 took 5020 s and 528.8 CPU-minutes; the cause of the difference was not looked into. The 60 minutes are met in the run of 826c753, the 200 CPU-minutes that a 2-core machine would need are not (signoff/pending, ci-cpu-time); doc/notes/signoff-time.md gives the CPU time of each bench and corner.
 
 Other tools: ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under $PDK_ROOT, Verilator 5 (the real-number model and the logic's lint), Icarus Verilog (the reset test), Yosys with read_slang, OpenROAD-flow-scripts under $FLOW_HOME (the logic's flow), and Python 3.11 with numpy, matplotlib and pytest (requirements.txt).
 

@@ -56,4 +56,6 @@ In this run the sign-off started up to eight bench runs at once and took them in
 | faults | 1382 s |
 | `.ci/run` in all | 5020 s, 528.8 CPU-minutes |
 
+`.ci/run` on a fresh clone of 826c753, which differs from d72d581 in documents and in the code clean-up of a3d70a4 and e94f1c3, took 1728 s for the specification, 613 s for the faults and 2366 s with 252.7 CPU-minutes in all, SIGNOFF OPEN with the same three pending rows failing. The loop bench's whole-PLL held and step runs there took 293 to 297 s at tt against 604 to 610 s in the profile above. The cause of the difference was not looked into; the split by bench and corner above is from d72d581's run.
+
 Neither the 60 minutes of wall time nor the 250 CPU-minutes is met. What is left is the model bench (its supply bench alone is 27 minutes a corner, and the filter fault runs it again at three corners) and the loop bench's whole-PLL runs (about 27 minutes a corner). A restart of the held and step runs from the probe's state does not work in ngspice with this kit (doc/notes/loop-restart.md), and shortening the supply bench's runs moved the VCO's share by far more than a tenth of its margin (doc/notes/model-bench-runtime.md). A larger step limit in the supply bench's runs, 8 ps against 5 ps with the parameters of the model bench's run at tt, took 319 to 354 s a run against 296 to 414 s (both on a busy machine) and moved the VCO's share from 0.67 to 1.22 ps with the fit's spread at 134 %, so the limit stays at 5 ps.
